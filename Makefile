@@ -1,0 +1,34 @@
+LEAVES := bgr_pnp bgr_res bgr_mirror ota_in ota_out bias startup range_sw
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+.PHONY: all vref netlist test signoff pending check clean
+
+all: vref
+
+vref: netlist
+	signoff sim signoff/impergap.toml vref --corner tt --samples 0
+
+netlist: $(NETLISTS)
+
+# xschem needs $(HOME)/.xschem, and parallel runs need the undo buffer in memory
+build/netlist/%.spice: design/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
+	@test -s $@
+
+test:
+	python3 -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/impergap.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+check: netlist test signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,17 @@
+* comparator input stage that loads VREF in every bench
+.subckt comparator_input in vdd vss
+xm1 out1 in tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 out2 reference tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl1 out1 out1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl2 out2 out1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+itail tail vss 2u
+vreference reference vss 0.5
+.ends
+
+* one resistor unit of bgr_res with 1 V across it, so that the core current can be read from node voltages
+xunit_meter meter 0 0 sky130_fd_pr__res_high_po W=2 L=60 mult=1
+vunit_meter meter 0 1
+.param r1_units = {40 + 1/3}
+.param r0_units = 4
+.csparam r1_units = {r1_units}
+.csparam r0_units = {r0_units}

@@ -1,0 +1,46 @@
+impergap psrr: supply rejection from VDD to VREF
+.include netlist/impergap.spice
+.include bench/fixture.spice
+
+vsupply supply 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
+rsupply supply vdd 10
+vrange range_source 0 dc {range_sel*vdd} pwl(0 0 10u 0 10.001u {range_sel*vdd})
+rrange range_source range 1k
+xdut vdd 0 range vref impergap
+xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
+vcomparator comparator_supply 0 {vdd}
+xcomparator vref comparator_supply 0 comparator_input
+.nodeset v(xdut.xcore.pg)=0.55 v(xdut.xcore.na)=0.69 v(xdut.xcore.nb)=0.69
+.csparam range_sel = {range_sel}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* core current, operating point of the ac run
+op
+let unit = -1/i(vunit_meter)
+let core_op = v(xdut.xcore.nb)/(r1_units*unit) + (v(xdut.xcore.nb) - v(xdut.xcore.eb))/(r0_units*unit)
+
+* core current, settled transient
+save v(xdut.xcore.nb) v(xdut.xcore.eb) v(vref) i(vunit_meter)
+tran 0.1u 160u
+let unit = -1/i(vunit_meter)
+let core = v(xdut.xcore.nb)/(r1_units*unit) + (v(xdut.xcore.nb) - v(xdut.xcore.eb))/(r0_units*unit)
+meas tran core_tran avg core from=150u to=160u
+let core_op = op1.core_op
+let core_tran_ua = core_tran*1e6
+let core_op_ua = core_op*1e6
+print core_tran_ua core_op_ua
+
+* ngspice can converge to the zero-current state, so the ac run must stand on the transient's
+if abs(core_op - core_tran) > 0.2*core_tran
+  echo "operating point is not the transient's: no rejection figure"
+else
+  ac dec 20 0.5 20k
+  let gain = mag(v(vref))
+  wrdata psrr.dat gain
+end
+.endc
+.end

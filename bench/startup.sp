@@ -1,0 +1,72 @@
+impergap startup: supply ramp of ramp_us, then 300 us
+.include netlist/impergap.spice
+.include bench/fixture.spice
+
+vsupply supply 0 pwl(0 0 {ramp_us*1u} {vdd})
+rsupply supply vdd 10
+vrange range_source 0 pwl(0 0 {ramp_us*1u} 0 {ramp_us*1u + 1n} {range_sel*vdd})
+rrange range_source range 1k
+xdut vdd 0 range vref impergap
+xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
+vcomparator comparator_supply 0 {vdd}
+xcomparator vref comparator_supply 0 comparator_input
+
+* injector degeneration resistor, same geometry as the one in the startup cell
+xinjector_meter injector_meter 0 0 sky130_fd_pr__res_high_po W=1 L=60 mult=1
+vinjector_meter injector_meter 0 1
+
+.param core_typical = 3.1u
+.csparam range_sel = {range_sel}
+.csparam ramp_us = {ramp_us}
+.csparam core_typical = {core_typical}
+
+.control
+set num_threads=1
+save v(vref) v(xdut.xcore.nb) v(xdut.xcore.eb) v(xdut.xcore.xstartup.inj) i(vunit_meter) i(vinjector_meter)
+let ramp_end = ramp_us*1u
+let stop = ramp_end + 300u
+tran 0.1u $&stop
+
+let unit = -1/i(vunit_meter)
+let core = v(xdut.xcore.nb)/(r1_units*unit) + (v(xdut.xcore.nb) - v(xdut.xcore.eb))/(r0_units*unit)
+let injector = -v(xdut.xcore.xstartup.inj)*i(vinjector_meter)
+let window = stop - 10u
+meas tran vref_final avg v(vref) from=$&window to=$&stop
+meas tran core_final avg core from=$&window to=$&stop
+meas tran injector_final avg injector from=$&window to=$&stop
+
+* last time outside the 1 % band and below half the final current
+let band = abs(v(vref) - vref_final) - 0.01*vref_final
+meas tran band_last when band=0 cross=last
+let core_margin = core - 0.5*core_final
+meas tran core_last when core_margin=0 cross=last
+
+let nominal = 0.6 + 0.4*range_sel
+let settle_us = (band_last - ramp_end)*1e6
+let core_low_us = (core_last - ramp_end)*1e6
+if settle_us < 0
+  let settle_us = 0
+end
+if core_low_us < 0
+  let core_low_us = 0
+end
+let core_final_ua = core_final*1e6
+let injector_final_ua = injector_final*1e6
+print vref_final core_final_ua injector_final_ua
+
+* a dead start, a weak core or an injector that never lets go gives no figure
+if abs(vref_final - nominal) > 0.03*nominal
+  echo "vref ends outside 3 % of nominal: no start-up figure"
+else
+  if core_final < 0.5*core_typical
+    echo "core current ends below half of typical: no start-up figure"
+  else
+    if injector_final > 0.5u
+      echo "injector still carries more than 0.5 uA: no start-up figure"
+    else
+      print settle_us core_low_us
+    end
+  end
+end
+.endc
+.end

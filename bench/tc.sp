@@ -1,0 +1,38 @@
+impergap tc: VREF from -40 to 125 C in 5 C steps, each from its own transient
+.include netlist/impergap.spice
+.include bench/fixture.spice
+
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdd 10
+vrange range_source 0 pwl(0 0 10u 0 10.001u {range_sel*vdd})
+rrange range_source range 1k
+xdut vdd 0 range vref impergap
+xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
+vcomparator comparator_supply 0 {vdd}
+xcomparator vref comparator_supply 0 comparator_input
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vref)
+
+setplot const
+let temperature = vector(34)*5 - 40
+let vref = vector(34)*0
+let index = 0
+while const.index < 34
+  let point = const.temperature[const.index]
+  option temp = $&point
+  tran 0.2u 120u
+  meas tran level avg v(vref) from=110u to=120u
+  let const.vref[const.index] = level
+  destroy
+  let const.index = const.index + 1
+end
+
+setplot const
+setscale vref temperature
+wrdata tc.dat vref
+.endc
+.end

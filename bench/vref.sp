@@ -1,0 +1,24 @@
+impergap vref: output level after a 10 us supply ramp
+.include netlist/impergap.spice
+.include bench/fixture.spice
+
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdd 10
+vrange range_source 0 pwl(0 0 10u 0 10.001u {range_sel*vdd})
+rrange range_source range 1k
+xdut vdd 0 range vref impergap
+xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
+vcomparator comparator_supply 0 {vdd}
+xcomparator vref comparator_supply 0 comparator_input
+.csparam range_sel = {range_sel}
+
+.control
+set num_threads=1
+save v(vref)
+tran 0.1u 160u
+meas tran vref avg v(vref) from=150u to=160u
+let nominal = 0.6 + 0.4*range_sel
+let vref_err_pct = (vref - nominal)/nominal*100
+print vref vref_err_pct
+.endc
+.end

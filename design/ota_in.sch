@@ -1,0 +1,145 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {input quad} -20 -90 0 0 0.4 0.4 {}
+T {600 um2 a side in weak inversion for 0.3 mV of offset
+lvt keeps headroom at 0.85 V cold
+cross-coupled ABBA quad for common centroid} -20 60 0 0 0.3 0.3 {}
+T {degenerated load} 180 -500 0 0 0.4 0.4 {}
+T {res_high_po degeneration with gm Rs near 2
+cuts the load's share of offset threefold} 260 -460 0 0 0.3 0.3 {}
+N 220 -330 220 -280 {lab=s1}
+N 520 -330 520 -280 {lab=s2}
+C {devices/ipin.sym} -300 -400 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} -300 -370 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} -300 -340 0 0 {name=p3 lab=x}
+C {devices/iopin.sym} -300 -310 0 0 {name=p4 lab=tail}
+C {devices/iopin.sym} -300 -280 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -300 -250 0 0 {name=p6 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=A1
+L=10
+W=30
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=A2
+L=10
+W=30
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=B1
+L=10
+W=30
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=B2
+L=10
+W=30
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=x}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=d}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=inn}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=tail}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=d}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=inn}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=tail}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l13 lab=x}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=inp}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=tail}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l16 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -250 0 0 {name=L1
+L=6
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -250 0 0 {name=L2
+L=6
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/res_high_po.sym} 220 -360 2 0 {name=RL1
+W=0.35
+L=160
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 -360 2 0 {name=RL2
+W=0.35
+L=160
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 220 -220 0 1 {name=l17 lab=d}
+C {devices/lab_pin.sym} 180 -250 0 0 {name=l18 lab=d}
+C {devices/lab_pin.sym} 220 -280 0 1 {name=l19 lab=s1}
+C {devices/lab_pin.sym} 220 -250 0 1 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} 520 -220 0 1 {name=l21 lab=x}
+C {devices/lab_pin.sym} 480 -250 0 0 {name=l22 lab=d}
+C {devices/lab_pin.sym} 520 -280 0 1 {name=l23 lab=s2}
+C {devices/lab_pin.sym} 520 -250 0 1 {name=l24 lab=vdd}
+C {devices/lab_pin.sym} 220 -390 0 1 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 240 -360 0 1 {name=l26 lab=vss}
+C {devices/lab_pin.sym} 520 -390 0 1 {name=l27 lab=vdd}
+C {devices/lab_pin.sym} 540 -360 0 1 {name=l28 lab=vss}
