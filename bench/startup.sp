@@ -22,7 +22,7 @@ vinjector_meter injector_meter 0 1
 
 .control
 set num_threads=1
-save v(vref) v(xdut.xcore.nb) v(xdut.xcore.eb) v(xdut.xcore.xstartup.inj) i(vunit_meter) i(vinjector_meter)
+save v(vref) v(xdut.xcore.nbias) v(xdut.xcore.nb) v(xdut.xcore.eb) v(xdut.xcore.xstartup.inj) i(vunit_meter) i(vinjector_meter)
 let ramp_end = ramp_us*1u
 let stop = ramp_end + 300u
 tran 0.1u $&stop
@@ -41,6 +41,11 @@ meas tran band_last when band=0 cross=last
 let core_margin = core - 0.5*core_final
 meas tran core_last when core_margin=0 cross=last
 
+* last time the OTA bias is more than 25 mV from its final level, where the tail carries half its current
+meas tran nbias_final avg v(xdut.xcore.nbias) from=$&window to=$&stop
+let bias_band = abs(v(xdut.xcore.nbias) - nbias_final) - 25m
+meas tran bias_last when bias_band=0 cross=last
+
 let nominal = 0.6 + 0.4*range_sel
 let settle_us = (band_last - ramp_end)*1e6
 let core_low_us = (core_last - ramp_end)*1e6
@@ -49,6 +54,10 @@ if settle_us < 0
 end
 if core_low_us < 0
   let core_low_us = 0
+end
+let bias_settle_us = (bias_last - ramp_end)*1e6
+if bias_settle_us < 0
+  let bias_settle_us = 0
 end
 let core_final_ua = core_final*1e6
 let injector_final_ua = injector_final*1e6
@@ -64,7 +73,7 @@ else
     if injector_final > 0.5u
       echo "injector still carries more than 0.5 uA: no start-up figure"
     else
-      print settle_us core_low_us
+      print settle_us core_low_us bias_settle_us
     end
   end
 end

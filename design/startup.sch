@@ -194,13 +194,13 @@ C {devices/lab_pin.sym} 1720 -330 0 1 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 1720 -300 0 1 {name=l37 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -150 0 0 {name=BC
 model=cap_mim_m3_1
-W=32
-L=32
+W=55
+L=55
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -180 0 0 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 1700 -120 0 0 {name=l39 lab=bypass}
-T {2 pF, about 6 us of hold} 1760 -160 0 0 0.3 0.3 {}
+T {6 pF holds the bypass until pg and nraw have settled, cold and slow too} 1760 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=BS
 L=8
 W=0.42
