@@ -19,10 +19,11 @@ vinjector_meter injector_meter 0 1
 .csparam range_sel = {range_sel}
 .csparam ramp_us = {ramp_us}
 .csparam core_typical = {core_typical}
+.csparam vdd = {vdd}
 
 .control
 set num_threads=1
-save v(vref) v(xdut.xcore.nbias) v(xdut.xcore.nb) v(xdut.xcore.eb) v(xdut.xcore.xstartup.inj) i(vunit_meter) i(vinjector_meter)
+save v(vref) v(xdut.xcore.xstartup.kick) v(xdut.xcore.nbias) v(xdut.xcore.nb) v(xdut.xcore.eb) v(xdut.xcore.xstartup.inj) i(vunit_meter) i(vinjector_meter)
 let ramp_end = ramp_us*1u
 let stop = ramp_end + 300u
 tran 0.1u $&stop
@@ -45,6 +46,12 @@ meas tran core_last when core_margin=0 cross=last
 meas tran nbias_final avg v(xdut.xcore.nbias) from=$&window to=$&stop
 let bias_band = abs(v(xdut.xcore.nbias) - nbias_final) - 25m
 meas tran bias_last when bias_band=0 cross=last
+
+* core current when the injector lets go for the last time
+let half = vdd/2
+meas tran release_time when v(xdut.xcore.xstartup.kick)=$&half fall=last
+meas tran core_release find core at=$&release_time
+let release_pct = core_release/core_final*100
 
 let nominal = 0.6 + 0.4*range_sel
 let settle_us = (band_last - ramp_end)*1e6
@@ -73,7 +80,7 @@ else
     if injector_final > 0.5u
       echo "injector still carries more than 0.5 uA: no start-up figure"
     else
-      print settle_us core_low_us bias_settle_us
+      print settle_us core_low_us bias_settle_us release_pct
     end
   end
 end
