@@ -1,4 +1,4 @@
-* comparator input stage that loads VREF in every bench
+* comparator input stage that loads VREF in every bench, with its own bias
 .subckt comparator_input in vdd vss
 xm1 out1 in tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2 out2 reference tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

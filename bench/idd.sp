@@ -7,7 +7,7 @@ rsupply supply vdd 10
 vrange range_source 0 pwl(0 0 10u 0 10.001u {range_sel*vdd})
 rrange range_source range 1k
 xdut vdd 0 range vref impergap
-xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
+xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1
 vcomparator comparator_supply 0 {vdd}
 xcomparator vref comparator_supply 0 comparator_input
 

@@ -12,7 +12,7 @@ rrange range_source range 1k
 xdut vdd 0 range vref pg_amp pg pg impergap_open
 vprobe pg pg_amp dc 0 ac 1
 iprobe 0 pg_amp dc 0 ac 0
-xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
+xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1
 xcomparator vref comparator_supply 0 comparator_input
 
 * nbias local loop: the mirror gates are held for ac, the bias and start-up gates follow the probe
@@ -23,7 +23,7 @@ lhold pg_amp_local pg_local 1e6
 chold pg_local 0 1
 vprobe_local pg_bias_local pg_amp_local dc 0 ac 1
 iprobe_local 0 pg_amp_local dc 0 ac 0
-xload_local vref_local 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
+xload_local vref_local 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1
 xcomparator_local vref_local comparator_supply 0 comparator_input
 
 .nodeset v(pg)=0.55 v(xdut.na)=0.69 v(xdut.nb)=0.69 v(pg_local)=0.55 v(xlocal.na)=0.69 v(xlocal.nb)=0.69

@@ -14,7 +14,7 @@ the capacitor in a few microseconds} 560 -380 0 0 0.3 0.3 {}
 T {shorts the filter resistor until the start-up
 releases bypass, so the OTA is biased early} 700 -20 0 0 0.3 0.3 {}
 T {cascode bias} 1230 -320 0 0 0.4 0.4 {}
-T {long lvt diode puts about 0.25 V across the mirror devices} 1230 -280 0 0 0.3 0.3 {}
+T {long lvt diode puts about 0.2 V across the mirror devices} 1230 -280 0 0 0.3 0.3 {}
 T {copy of the nbias diode on the unfiltered node,
 so the cascodes conduct as soon as pg does} 1230 60 0 0 0.3 0.3 {}
 N 480 -310 480 -280 {lab=nraw}

@@ -9,8 +9,8 @@ T {600 um2 a side in weak inversion for 0.3 mV of offset
 lvt keeps headroom at 0.85 V cold
 cross-coupled ABBA quad for common centroid} -20 60 0 0 0.3 0.3 {}
 T {degenerated load} 180 -500 0 0 0.4 0.4 {}
-T {res_high_po degeneration with gm Rs near 2
-cuts the load's share of offset threefold} 260 -460 0 0 0.3 0.3 {}
+T {res_high_po degeneration with gm Rs near 1
+halves the load's share of offset} 260 -460 0 0 0.3 0.3 {}
 N 220 -330 220 -280 {lab=s1}
 N 520 -330 520 -280 {lab=s2}
 C {devices/ipin.sym} -300 -400 0 0 {name=p1 lab=inp}

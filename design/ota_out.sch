@@ -13,8 +13,8 @@ keeps about 30 uS for the pg pole} 420 -310 0 0 0.3 0.3 {}
 T {sink} 280 -90 0 0 0.4 0.4 {}
 T {three copies of the tail device so the tail and sink currents track} 280 60 0 0 0.3 0.3 {}
 T {Miller compensation} 960 -320 0 0 0.4 0.4 {}
-T {rz near 65 kOhm puts the Miller zero on the pg pole} 1020 -270 0 0 0.3 0.3 {}
-T {9.8 pF puts the crossover near 110 kHz} 1100 -60 0 0 0.3 0.3 {}
+T {rz near 70 kOhm puts the Miller zero on the pg pole} 1020 -270 0 0 0.3 0.3 {}
+T {9.8 pF puts the crossover near 120 kHz} 1100 -60 0 0 0.3 0.3 {}
 N 1000 -120 1000 -80 {lab=z}
 N 1000 -20 1000 20 {lab=pg_amp}
 C {devices/ipin.sym} -300 -400 0 0 {name=p1 lab=x}

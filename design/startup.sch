@@ -5,17 +5,17 @@ V {}
 S {}
 E {}
 T {core current replica} -20 -320 0 0 0.4 0.4 {}
-T {a quarter of a mirror device at the same length
-so it tracks the core current} 60 -280 0 0 0.3 0.3 {}
-T {sets release above 70 % of the final
-core current at typical} 100 -125 0 0 0.3 0.3 {}
+T {a quarter of a mirror device at the same length,
+with no cascode, so it follows pg} 60 -280 0 0 0.3 0.3 {}
+T {0.8 V at the final current, against the
+detector's threshold near 0.5 V} 100 -125 0 0 0.3 0.3 {}
 T {detector and pull-up} 430 -320 0 0 0.4 0.4 {}
 T {long pfet of a fraction of a microampere} 480 -280 0 0 0.3 0.3 {}
 T {pulls kick low at release} 430 60 0 0 0.3 0.3 {}
 T {injector} 780 -90 0 0 0.4 0.4 {}
 T {pulls pg low until release} 860 -20 0 0 0.3 0.3 {}
-T {degeneration bounds the injector near 40 uA
-and lets the bench read its current} 860 90 0 0 0.3 0.3 {}
+T {degeneration bounds the injector to tens of
+microamperes and lets the bench read its current} 860 90 0 0 0.3 0.3 {}
 T {clamp} 1080 -320 0 0 0.4 0.4 {}
 T {inverter for the clamp gate} 1080 60 0 0 0.3 0.3 {}
 T {holds x high while kicking
