@@ -1,10 +1,8 @@
 import math
-import os
 import sys
-from pathlib import Path
 from typing import NamedTuple
 
-from measure.spicedata import SpiceDataError, read_pairs
+from measure.spicedata import SpiceDataError, run_command
 
 LOW = 1.0
 HIGH = 1e4
@@ -37,21 +35,7 @@ def worst_rejection(pairs, low=LOW, high=HIGH):
 
 
 def main(arguments=None):
-    arguments = sys.argv[1:] if arguments is None else arguments
-    try:
-        if arguments:
-            path = Path(arguments[0])
-        elif "SIGNOFF_DIR" in os.environ:
-            path = Path(os.environ["SIGNOFF_DIR"]) / "psrr.dat"
-        else:
-            raise SpiceDataError("no file given and SIGNOFF_DIR is not set")
-        result = worst_rejection(read_pairs(path, minimum_rows=2))
-    except SpiceDataError as error:
-        print(f"measure.rejection: {error}", file=sys.stderr)
-        return 1
-    print(f"psrr_db = {result.psrr_db:.4f}")
-    print(f"psrr_worst_hz = {result.psrr_worst_hz:.6g}")
-    return 0
+    return run_command("measure.rejection", "psrr.dat", worst_rejection, {"psrr_db": ".4f", "psrr_worst_hz": ".6g"}, arguments)
 
 
 if __name__ == "__main__":

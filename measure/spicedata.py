@@ -1,5 +1,7 @@
 import math
+import os
 import re
+import sys
 from pathlib import Path
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
@@ -51,3 +53,21 @@ def read_pairs(path, minimum_rows=1):
     if len(pairs) < minimum_rows:
         raise SpiceDataError(f"{path}: {len(pairs)} rows, expected at least {minimum_rows}")
     return pairs
+
+
+def run_command(name, default_file, measure, formats, arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    try:
+        if arguments:
+            path = Path(arguments[0])
+        elif "SIGNOFF_DIR" in os.environ:
+            path = Path(os.environ["SIGNOFF_DIR"]) / default_file
+        else:
+            raise SpiceDataError("no file given and SIGNOFF_DIR is not set")
+        result = measure(read_pairs(path, minimum_rows=2))
+    except SpiceDataError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for field, value in result._asdict().items():
+        print(f"{field} = {value:{formats[field]}}")
+    return 0

@@ -1,9 +1,7 @@
-import os
 import sys
-from pathlib import Path
 from typing import NamedTuple
 
-from measure.spicedata import SpiceDataError, read_pairs
+from measure.spicedata import SpiceDataError, run_command
 
 COLD = -40.0
 HOT = 125.0
@@ -47,21 +45,7 @@ def box(pairs, cold=COLD, hot=HOT, largest_step=LARGEST_STEP):
 
 
 def main(arguments=None):
-    arguments = sys.argv[1:] if arguments is None else arguments
-    try:
-        if arguments:
-            path = Path(arguments[0])
-        elif "SIGNOFF_DIR" in os.environ:
-            path = Path(os.environ["SIGNOFF_DIR"]) / "tc.dat"
-        else:
-            raise SpiceDataError("no file given and SIGNOFF_DIR is not set")
-        result = box(read_pairs(path, minimum_rows=2))
-    except SpiceDataError as error:
-        print(f"measure.tc: {error}", file=sys.stderr)
-        return 1
-    print(f"tc_ppm = {result.tc_ppm:.4f}")
-    print(f"tc_slope_ppm = {result.tc_slope_ppm:.4f}")
-    return 0
+    return run_command("measure.tc", "tc.dat", box, {"tc_ppm": ".4f", "tc_slope_ppm": ".4f"}, arguments)
 
 
 if __name__ == "__main__":
