@@ -26,7 +26,7 @@ iprobe_local 0 pg_amp_local dc 0 ac 0
 xload_local vref_local 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1
 xcomparator_local vref_local comparator_supply 0 comparator_input
 
-.nodeset v(pg)=0.55 v(xdut.na)=0.69 v(xdut.nb)=0.69 v(pg_local)=0.55 v(xlocal.na)=0.69 v(xlocal.nb)=0.69
+.nodeset v(xdut.na)=0.75 v(xdut.nb)=0.75 v(xdut.eb)=0.70 v(xlocal.na)=0.75 v(xlocal.nb)=0.75 v(xlocal.eb)=0.70
 
 .control
 set num_threads=1

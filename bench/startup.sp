@@ -11,7 +11,7 @@ xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1
 vcomparator comparator_supply 0 {vdd}
 xcomparator vref comparator_supply 0 comparator_input
 
-* injector degeneration resistor, same geometry as the one in the startup cell
+* resistor of the same geometry as the two that carry the start-up injection
 xinjector_meter injector_meter 0 0 sky130_fd_pr__res_high_po W=1 L=60 mult=1
 vinjector_meter injector_meter 0 1
 
@@ -19,18 +19,18 @@ vinjector_meter injector_meter 0 1
 .csparam range_sel = {range_sel}
 .csparam ramp_us = {ramp_us}
 .csparam core_typical = {core_typical}
-.csparam vdd = {vdd}
+.csparam supply_level = {vdd}
 
 .control
 set num_threads=1
-save v(vref) v(xdut.xcore.xstartup.kick) v(xdut.xcore.nbias) v(xdut.xcore.nb) v(xdut.xcore.eb) v(xdut.xcore.xstartup.inj) i(vunit_meter) i(vinjector_meter)
+save v(vref) v(xdut.xcore.na) v(xdut.xcore.xstartup.kick) v(xdut.xcore.nbias) v(xdut.xcore.nb) v(xdut.xcore.eb) v(xdut.xcore.xstartup.inject_a) v(xdut.xcore.xstartup.inject_bias) i(vunit_meter) i(vinjector_meter)
 let ramp_end = ramp_us*1u
 let stop = ramp_end + 300u
 tran 0.1u $&stop
 
 let unit = -1/i(vunit_meter)
 let core = v(xdut.xcore.nb)/(r1_units*unit) + (v(xdut.xcore.nb) - v(xdut.xcore.eb))/(r0_units*unit)
-let injector = -v(xdut.xcore.xstartup.inj)*i(vinjector_meter)
+let injector = -(v(xdut.xcore.xstartup.inject_a) - v(xdut.xcore.na) + v(xdut.xcore.xstartup.inject_bias) - v(xdut.xcore.nbias))*i(vinjector_meter)
 let window = stop - 10u
 meas tran vref_final avg v(vref) from=$&window to=$&stop
 meas tran core_final avg core from=$&window to=$&stop
@@ -48,7 +48,7 @@ let bias_band = abs(v(xdut.xcore.nbias) - nbias_final) - 25m
 meas tran bias_last when bias_band=0 cross=last
 
 * core current when the injector lets go for the last time
-let half = vdd/2
+let half = supply_level/2
 meas tran release_time when v(xdut.xcore.xstartup.kick)=$&half fall=last
 meas tran core_release find core at=$&release_time
 let release_pct = core_release/core_final*100
