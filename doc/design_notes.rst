@@ -14,8 +14,9 @@ Start-up held by the second stage
 With the second stage widened for zero systematic offset, the reference stayed
 at a core node voltage of 0.12 V with the injector fully on. The injector pulled
 pg_amp down, the Miller capacitor pulled x down with it, and the second stage
-turned on and held pg up against the injector. The start-up now clamps x to VDD
-while it kicks, so the second stage is off until release.
+turned on and held pg up against the injector. A clamp that held x at VDD while
+kicking mended it, and the start-up that replaced the pg injector (below) needs
+no clamp.
 
 Loop margin of the first cut
 ----------------------------
@@ -42,8 +43,8 @@ Replica conducting before the core
 
 A start-up replica at L=2 reported current while the L=20 mirror was still off,
 because the short device turns on at a lower source-gate voltage, so the
-injector let go before the core had started. The replica now has the mirror's
-length and a quarter of its width.
+injector let go before the core had started. The replica was given the mirror's
+length, and was later replaced by the detector on the R0 drop (below).
 
 Cascodes waiting for the filtered bias
 --------------------------------------
@@ -63,39 +64,62 @@ VREF overshot to 1.57 V. The filter is now 5.3 MOhm with 3 pF, which keeps the
 pole near 10 kHz, and the start-up holds a bypass switch across the resistor
 until the core current is up. A 2 pF hold capacitor still left nbias 27 us away
 from its final level at ss_cold (startup_bias row), because the bypass let go
-while pg was still moving. A 6 pF hold capacitor gives 5.3 us at ss_cold.
+while pg was still moving. In the kept start-up the hold capacitor is
+5.4 pF, drained by a fraction of the bias current, and nbias is within 25 mV
+of its final level 19.9 us after a 1 us ramp at ss_cold, against at most 20 us.
 
 Models that stop at the slow corner
 -----------------------------------
 
 A pfet_01v8 of W=0.42 L=20 stops ngspice at ss with a negative Pclm in that bin,
-and an nfet_01v8 of W=0.42 L=20 failed to converge there. The pull-ups are W=1
-L=20 and the bypass drain is W=0.42 L=8.
+and an nfet_01v8 of W=0.42 L=20 failed to converge there. No device of the
+design is 0.42 um wide at L=20, and the long pull-ups are W=1 L=20.
 
 Injector released below 70 % of the final current
 --------------------------------------------------
 
-The startup_release row reads the core current when the injector lets go for
-the last time. With the pg replica it is 0.91 % of the final current at ss_cold
-after a 1 us ramp and 29.7 % at best, against at least 70 %. The replica has no
-cascode, so it conducts while the cascoded core is still charging its nodes,
-and its threshold is the source-gate voltage of an nfet, which moves by about
-0.3 V across the corners while the replica voltage does not. Three attempts were
-made and the replica design was kept, because every attempt broke another row.
+The startup_release row reads the core current when the start-up lets go for
+the last time. The first start-up pulled pg low until a pg replica conducted,
+and it let go at 0.91 % of the final current at ss_cold after a 1 us ramp and
+at 29.7 % at best, against at least 70 %. The replica has no cascode, so it
+conducts while the cascoded core is still charging its nodes, and its threshold
+is the source-gate voltage of an nfet, which moves by about 0.3 V across the
+corners while the replica voltage does not. Four attempts were made.
 
-1. A cascode on the replica, gated by pc like the core's, released at 90 % at
-   ss_cold but at 14.5 % at typical and 27 % at ff_hot. The later release left
-   nbias 36 us from its final level at typical (startup_bias row).
+1. A cascode on the replica, gated by pc like the core's, let go at 90 % at
+   ss_cold but at 14.5 % at typical and 27 % at ff_hot, and the later release
+   left nbias 36 us from its final level at typical (startup_bias row).
 2. A detector on the R0 drop, the core's own PTAT voltage, compared against the
-   offset of a 2:1 lvt pfet pair, released at 98 % to 367 % of the final current.
+   offset of a 2:1 lvt pfet pair, let go at 98 % to 367 % of the final current.
    The x clamp, held until that release, let the second stage's sink drive the
    core to three times its final current, so VREF settled in 49 us at typical
-   and nbias in 42 us. At ff_hot the bench found no release of the injector after the 100 us ramp.
+   and nbias in 42 us. At ff_hot the bench found no release after the 100 us
+   ramp. The pfet pair has no headroom at the zero-current state, where its
+   inputs sit at 0 V.
 3. The same detector with x clamped to the load diode instead of VDD gave no
    start-up figure at any corner, because the bench's guards found a dead or
    unfinished start. At ff_hot after the 100 us ramp VREF ended below 1 mV with
-   the injector still on.
+   the start-up still on.
+4. The kept design. An nfet pair compares the R0 drop against its own offset,
+   with a tail from nbias, so the detector is off and reads kick until the OTA
+   is biased. While kicking, the start-up injects current into node A and into
+   nbias instead of pulling pg, so the OTA itself pulls pg low and nothing
+   fights through the Miller capacitor. It lets go at 136 % to 179 % of the
+   final current at every corner.
 
-The mismatch start-up row at ss_cold, which the release rule protects, passes
-with the replica design: all 30 samples settle within 31 us. The row stays open
-in signoff/pending.
+Three faults of attempt 4 were met and mended on the way. With a 1:1 pair once
+released, one mismatch sample at ss_cold was released into a low-current state
+and started again only 140 us later (startup_mismatch row), so the released
+pair is 1.3:1, about 9 mV. A single L=20 pull-up held kick against the
+detector at ff_hot, where the R0 drop was 99 mV, so the pull-up is two L=20
+devices in series and is on only while kicking. Source resistors on the
+injection pfets weakened the injection enough to make ss_cold settle in 49 us,
+so the resistors that let the bench read the injection currents sit on the
+drain side. A bias injection from an L=10 pfet instead of L=20 holds the
+start-up kicking at every corner, so its strength is the parameter to watch
+when the corners are closed.
+
+The AC benches found a second operating point at ss_cold with the start-up
+kicking and nbias at 1.54 V, from nodesets tuned for typical. The benches'
+check against the transient refused it, and the nodesets now set the core
+nodes and the R0 drop instead of pg.

@@ -10,22 +10,27 @@ The core is a Banba cell. Three matched, cascoded PMOS mirror devices feed node 
 PNP Q2, and R1b to ground) and the output. A two-stage Miller OTA with an lvt
 input pair forces A and B equal, so each branch carries VEB1/R1 + VT ln(8)/R0.
 The output mirror drives the tapped resistor R3, and a transmission gate on RANGE
-puts its top (1.0 V) or its tap (0.6 V) on VREF. Every resistor is built from one
-2 um wide res_high_po unit, so sheet resistance, head resistance and their
-temperature coefficients cancel in every ratio.
+puts its top (1.0 V) or its tap (0.6 V) on VREF. The start-up watches the drop
+across R0 and, until the core runs above its final current, injects current
+into node A and into the OTA bias so that the OTA itself pulls the mirror gates
+low. Every resistor is built from one 2 um wide res_high_po unit, so sheet
+resistance, head resistance and their temperature coefficients cancel in every
+ratio.
 
 ```
- VDD ──┬───────────┬────────────┬───────────────┬──────────────┐
-       │           │            │               │              │
-   bgr_mirror  bgr_mirror   bgr_mirror        bias          startup
-    M1/MC1      M2/MC2       M3/MC3       nbias, pc      injector on pg,
-       │ A         │ B          │ top        (filtered)    nbias bypass
-       │           │            │               │              │
-   bgr_pnp Q1   bgr_res R0   bgr_res R3 ── tap  │              │
-   bgr_res R1a  bgr_pnp Q2      │       │       │              │
-                bgr_res R1b     └─ range_sw ─ VREF ◄── RANGE   │
-       │           │                                           │
-       └─ ota_in (inn = A, inp = B) ── ota_out ── pg_amp ═ pg ─┘
+              VDD
+   ┌───────────┼────────────┬──────────────┐
+ bgr_mirror  bgr_mirror  bgr_mirror        bias ── nbias ──► ota_out
+  M1 MC1      M2 MC2      M3 MC3            ▲        ▲
+   │ A         │ B         │ top            │ pg     │ bypass, injection
+   │           │           │                │        │
+ bgr_pnp Q1  bgr_res R0   bgr_res R3       pg      startup ◄── R0 drop (B, eB)
+ bgr_res R1a bgr_pnp Q2    ├── tap          │        │
+             bgr_res R1b   │                │        └──► injection into A
+   │           │        range_sw ── VREF    │
+   │           │           ▲                │
+   └─ inn      └─ inp      RANGE            │
+        ota_in ──── x ──── ota_out ── pg_amp ═ pg (mirror and bias gates)
 ```
 
 ## Ports
@@ -47,26 +52,25 @@ capacitance). Mismatch rows use 30 fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VREF error, 0.6 V range | ±0.5 % at tt, ±3 % at corners | +0.20 % | -0.18 % | -0.08 % |
-| VREF error, 1.0 V range | ±0.5 % at tt, ±3 % at corners | -0.14 % | -0.52 % | -0.42 % |
+| VREF error, 0.6 V range | ±0.5 % at tt, ±3 % at corners | +0.21 % | -0.17 % | -0.08 % |
+| VREF error, 1.0 V range | ±0.5 % at tt, ±3 % at corners | -0.13 % | -0.51 % | -0.42 % |
 | VREF sigma over mean, untrimmed (0.6 V / 1.0 V) | 1 % (stretch 0.6 %) | 0.646 % / 0.638 % | | |
-| Temperature coefficient, box method, worst range | 50 ppm/°C (stretch 25) | 23.3 ppm/°C | 24.4 ppm/°C | 25.1 ppm/°C |
-| Supply rejection, DC to 10 kHz, 0.6 V range | at least 40 dB | 58.3 dB | 53.9 dB | 61.2 dB |
-| OTA loop phase margin | at least 55° | 68.2° | 71.7° | 67.8° |
-| Loop crossover | | 118 kHz | 140 kHz | 93 kHz |
-| VREF within 1 % after the ramp, worst of 1 and 100 us | at most 50 us | 18.0 us | 28.8 us | 15.4 us |
-| Core current below half, after the ramp | at most 50 us | 3.7 us | 5.1 us | 2.6 us |
-| Supply current | at most 20 µA | 15.5 µA | | |
-| Start-up in mismatch, 100 us ramp, 30 samples | at most 50 us | | 30.9 us | |
-| nbias within 25 mV of final, after the ramp | at most 20 us | 3.9 us | 5.3 us | 3.9 us |
-| Core current when the injector lets go | at least 70 % | 2.5 % | 0.91 % | 4.6 % |
+| Temperature coefficient, box method, worst range | 50 ppm/°C (stretch 25) | 24.6 ppm/°C | 21.8 ppm/°C | 25.5 ppm/°C |
+| Supply rejection, DC to 10 kHz, 0.6 V range | at least 40 dB | 58.3 dB | 54.2 dB | 61.2 dB |
+| OTA loop phase margin | at least 55° | 68.3° | 71.7° | 67.8° |
+| Loop crossover | | 120 kHz | 141 kHz | 94 kHz |
+| VREF within 1 % after the ramp, worst of 1 and 100 us | at most 50 us | 24.9 us | 39.4 us | 23.3 us |
+| Core current below half, after the ramp | at most 50 us | 7.8 us | 18.3 us | 12.1 us |
+| Supply current | at most 20 µA | 15.2 µA | | |
+| Start-up in mismatch, 100 us ramp, 30 samples | at most 50 us | | 35.3 us | |
+| nbias within 25 mV of final, after the ramp | at most 20 us | 8.8 us | 19.9 us | 13.5 us |
+| Core current when the start-up lets go | at least 70 % | 172 % | 172 % | 136 % |
 | Model against transistors | at most 3 mV | not built | | |
 
-The last three rows above the model are the project's own, kept in
-signoff/impergap.toml. The injector release row is missed and stands open in
-signoff/pending with the model and the parts not built yet. The stretch rows
-for spread (0.646 %) and temperature coefficient (25.1 ppm/°C at ff_hot) are
-missed and gate nothing.
+The three rows above the model are the project's own, kept in
+signoff/impergap.toml. The model row stands open in signoff/pending with the
+parts not built yet. The stretch rows for spread (0.646 %) and temperature
+coefficient (25.5 ppm/°C at ff_hot) are missed and gate nothing.
 
 ## Use
 
@@ -76,8 +80,8 @@ missed and gate nothing.
 `make check` is what CI runs, from `.ci/run`. It needs:
 
 - `signoff`, the project's sign-off command. Only a run that ends in
-  SIGNOFF PASS is signed off. The run ends in SIGNOFF OPEN today, because the
-  items in signoff/pending are still open.
+  SIGNOFF PASS is signed off. The run ends in SIGNOFF OPEN, because the items
+  in signoff/pending are still open.
 - ngspice 45, xschem 3.4 and the sky130A kit under `$PDK_ROOT`.
 - Python 3.11 with pytest (`.ci/run` installs it from PyPI).
 
@@ -95,5 +99,5 @@ missed and gate nothing.
 
 The leaf netlists are built into build/netlist by `make netlist` and are not
 committed. `impergap_open` brings out the OTA output (pg_amp), the mirror gates
-(pg) and the bias and start-up gates (pg_bias) as separate ports, so the loop
-bench breaks the main loop and the nbias local loop without a copy of the top.
+(pg) and the bias gate (pg_bias) as separate ports, so the loop bench breaks the
+main loop and the nbias local loop without a copy of the top.
