@@ -11,6 +11,7 @@ vreference reference vss 0.5
 * one resistor unit of bgr_res with 1 V across it, so that the core current can be read from node voltages
 xunit_meter meter 0 0 sky130_fd_pr__res_high_po W=2 L=60 mult=1
 vunit_meter meter 0 1
+* R1 and R0 in units, as drawn in bgr_res
 .param r1_units = {40 + 1/3}
 .param r0_units = 4
 .csparam r1_units = {r1_units}
