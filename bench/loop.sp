@@ -15,7 +15,7 @@ iprobe 0 pg_amp dc 0 ac 0
 xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1
 xcomparator vref comparator_supply 0 comparator_input
 
-* nbias local loop: the mirror gates are held for ac, the bias and start-up gates follow the probe
+* nbias local loop: the mirror gates are held for ac, the bias gate follows the probe
 rsupply_local supply vdd_local 10
 rrange_local range_source range_local 1k
 xlocal vdd_local 0 range_local vref_local pg_amp_local pg_local pg_bias_local impergap_open

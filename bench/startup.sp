@@ -47,7 +47,7 @@ meas tran nbias_final avg v(xdut.xcore.nbias) from=$&window to=$&stop
 let bias_band = abs(v(xdut.xcore.nbias) - nbias_final) - 25m
 meas tran bias_last when bias_band=0 cross=last
 
-* core current when the injector lets go for the last time
+* core current when the start-up lets go for the last time
 let half = supply_level/2
 meas tran release_time when v(xdut.xcore.xstartup.kick)=$&half fall=last
 meas tran core_release find core at=$&release_time
