@@ -9,7 +9,7 @@ vreference reference vss 0.5
 .ends
 
 * one resistor unit of bgr_res with 1 V across it, so that the core current can be read from node voltages
-xunit_meter meter 0 0 sky130_fd_pr__res_high_po W=2 L=60 mult=1
+xunit_meter meter 0 0 sky130_fd_pr__res_high_po_2p85 L=85.5 mult=1
 vunit_meter meter 0 1
 * R1 and R0 in units, as drawn in bgr_res
 .param r1_units = {40 + 1/3}

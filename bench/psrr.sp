@@ -2,34 +2,42 @@ impergap psrr: supply rejection from VDD to VREF
 .include netlist/impergap.spice
 .include bench/fixture.spice
 
-vsupply supply 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
+vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 10
-vrange range_source 0 dc {range_sel*vdd} pwl(0 0 10u 0 10.001u {range_sel*vdd})
+vrange range_source 0 dc {range_sel*vdd}
 rrange range_source range 1k
 xdut vdd 0 range vref impergap
 xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1
 vcomparator comparator_supply 0 {vdd}
 xcomparator vref comparator_supply 0 comparator_input
-.nodeset v(xdut.xcore.na)=0.75 v(xdut.xcore.nb)=0.75 v(xdut.xcore.eb)=0.70
+* the bias diode behind its megohm filter is the node that Newton finds last
+.nodeset v(xdut.xcore.na)=0.75 v(xdut.xcore.nb)=0.75 v(xdut.xcore.eb)=0.70 v(xdut.xcore.nraw)=0.65 v(xdut.xcore.nbias)=0.65
 .csparam range_sel = {range_sel}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* find every operating point by 10 ms of transient on a ramped supply, long enough for the start-up and the filter bypass to let go, since Newton from a guess can land on a dead core
+optran 0 0 0 1u 10m 20u
 
-* core current, operating point of the ac run
+* rejection first, while the operating point is found from scratch as for the op below
+ac dec 20 0.5 20k
+let gain = mag(v(vref))
+
+* core current at that operating point
 op
 let unit = -1/i(vunit_meter)
 let core_op = v(xdut.xcore.nb)/(r1_units*unit) + (v(xdut.xcore.nb) - v(xdut.xcore.eb))/(r0_units*unit)
+set core_op_value = $&core_op
 
-* core current, settled transient
+* core current after a power-on from all nodes at zero
 save v(xdut.xcore.nb) v(xdut.xcore.eb) v(vref) i(vunit_meter)
-tran 0.1u 160u
+tran 0.1u 160u uic
 let unit = -1/i(vunit_meter)
 let core = v(xdut.xcore.nb)/(r1_units*unit) + (v(xdut.xcore.nb) - v(xdut.xcore.eb))/(r0_units*unit)
 meas tran core_tran avg core from=150u to=160u
-let core_op = op1.core_op
+let core_op = $core_op_value
 let core_tran_ua = core_tran*1e6
 let core_op_ua = core_op*1e6
 print core_tran_ua core_op_ua
@@ -38,8 +46,7 @@ print core_tran_ua core_op_ua
 if abs(core_op - core_tran) > 0.2*core_tran
   echo "operating point is not the transient's: no rejection figure"
 else
-  ac dec 20 0.5 20k
-  let gain = mag(v(vref))
+  setplot ac1
   wrdata psrr.dat gain
 end
 .endc

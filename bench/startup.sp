@@ -11,9 +11,13 @@ xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1
 vcomparator comparator_supply 0 {vdd}
 xcomparator vref comparator_supply 0 comparator_input
 
-* resistor of the same geometry as the two that carry the start-up injection
-xinjector_meter injector_meter 0 0 sky130_fd_pr__res_high_po W=1 L=60 mult=1
-vinjector_meter injector_meter 0 1
+* resistors of the same geometry as those that carry the start-up injection
+xinjector_meter_a injector_meter_a 0 0 sky130_fd_pr__res_high_po_0p35 L=400 mult=1
+vinjector_meter_a injector_meter_a 0 1
+xinjector_meter_bias injector_meter_bias 0 0 sky130_fd_pr__res_high_po_0p35 L=1800 mult=1
+vinjector_meter_bias injector_meter_bias 0 1
+xinjector_meter_pg injector_meter_pg 0 0 sky130_fd_pr__res_high_po_0p69 L=30 mult=1
+vinjector_meter_pg injector_meter_pg 0 1
 
 .param core_typical = 3.1u
 .csparam range_sel = {range_sel}
@@ -23,14 +27,14 @@ vinjector_meter injector_meter 0 1
 
 .control
 set num_threads=1
-save v(vref) v(xdut.xcore.na) v(xdut.xcore.xstartup.kick) v(xdut.xcore.nbias) v(xdut.xcore.nb) v(xdut.xcore.eb) v(xdut.xcore.xstartup.inject_a) v(xdut.xcore.xstartup.inject_bias) i(vunit_meter) i(vinjector_meter)
+save v(vref) v(xdut.xcore.na) v(xdut.xcore.xstartup.kick_b) v(xdut.xcore.nbias) v(xdut.xcore.nb) v(xdut.xcore.eb) v(xdut.xcore.xstartup.inject_a) v(xdut.xcore.xstartup.inject_bias) v(xdut.xcore.xstartup.replica_gate) v(xdut.xcore.xstartup.follow_switch) v(xdut.xcore.xstartup.follow) v(xdut.xcore.xstartup.inject_pg) v(xdut.pg) i(vunit_meter) i(vinjector_meter_a) i(vinjector_meter_bias) i(vinjector_meter_pg)
 let ramp_end = ramp_us*1u
 let stop = ramp_end + 300u
 tran 0.1u $&stop
 
 let unit = -1/i(vunit_meter)
 let core = v(xdut.xcore.nb)/(r1_units*unit) + (v(xdut.xcore.nb) - v(xdut.xcore.eb))/(r0_units*unit)
-let injector = -(v(xdut.xcore.xstartup.inject_a) - v(xdut.xcore.na) + v(xdut.xcore.xstartup.inject_bias) - v(xdut.xcore.nbias))*i(vinjector_meter)
+let injector = -(v(xdut.xcore.xstartup.inject_a) - v(xdut.xcore.na))*i(vinjector_meter_a) - (v(xdut.xcore.xstartup.inject_bias) - v(xdut.xcore.xstartup.replica_gate))*i(vinjector_meter_bias) - (v(xdut.xcore.xstartup.follow_switch) - v(xdut.xcore.xstartup.follow) + v(xdut.pg) - v(xdut.xcore.xstartup.inject_pg))*i(vinjector_meter_pg)
 let window = stop - 10u
 meas tran vref_final avg v(vref) from=$&window to=$&stop
 meas tran core_final avg core from=$&window to=$&stop
@@ -49,7 +53,7 @@ meas tran bias_last when bias_band=0 cross=last
 
 * core current when the start-up lets go for the last time
 let half = supply_level/2
-meas tran release_time when v(xdut.xcore.xstartup.kick)=$&half fall=last
+meas tran release_time when v(xdut.xcore.xstartup.kick_b)=$&half rise=last
 meas tran core_release find core at=$&release_time
 let release_pct = core_release/core_final*100
 

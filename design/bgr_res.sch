@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {every resistor is one unit, res_high_po W=2 L=60 with its body on vss} 60 -560 0 0 0.3 0.3 {}
+T {every resistor is one unit, res_high_po_2p85 L=85.5 with its body on vss} 60 -560 0 0 0.3 0.3 {}
 T {one unit segment so every ratio cancels heads and tc} 60 -525 0 0 0.3 0.3 {}
-T {2 um wide unit so R0 has 120 squares and the ratio resolves to 0.5 %} 60 -490 0 0 0.3 0.3 {}
+T {2.85 um wide unit, the narrowest drawn width that keeps R0 at 975 um2 and the ratio resolves to 0.5 %} 60 -490 0 0 0.3 0.3 {}
 T {dummies} 60 -400 0 0 0.4 0.4 {}
 T {R1a} 380 -400 0 0 0.4 0.4 {}
 T {R1a fine} 700 -400 0 0 0.4 0.4 {}
@@ -40,100 +40,89 @@ C {devices/iopin.sym} 40 -660 0 0 {name=p3 lab=eb}
 C {devices/iopin.sym} 40 -630 0 0 {name=p4 lab=top}
 C {devices/iopin.sym} 40 -600 0 0 {name=p5 lab=tap}
 C {devices/iopin.sym} 40 -570 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 100 -300 0 0 {name=RD[1:0]
-W=2
-L=60
-model=res_high_po
+C {sky130_fd_pr/res_high_po_2p85.sym} 100 -300 0 0 {name=RD[1:0]
+L=85.5
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 100 -330 0 0 {name=l1 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 100 -270 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 -300 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 420 -300 0 0 {name=R1A[39:0]
-W=2
-L=60
-model=res_high_po
+C {sky130_fd_pr/res_high_po_2p85.sym} 420 -300 0 0 {name=R1A[39:0]
+L=85.5
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 420 -330 0 0 {name=l4 sig_type=std_logic lab=na,r1a[38:0]}
 C {devices/lab_pin.sym} 420 -270 0 0 {name=l5 sig_type=std_logic lab=r1a[38:0],r1a_fine}
 C {devices/lab_pin.sym} 400 -300 0 0 {name=l6 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 740 -300 0 0 {name=R1AF[2:0]
-W=2
-L=60
-model=res_high_po
+C {sky130_fd_pr/res_high_po_2p85.sym} 740 -300 0 0 {name=R1AF[2:0]
+L=85.5
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 740 -330 0 0 {name=l7 sig_type=std_logic lab=r1a_fine}
 C {devices/lab_pin.sym} 740 -270 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -300 0 0 {name=l9 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1060 -300 0 0 {name=R1B[39:0]
-W=2
-L=60
-model=res_high_po
+C {sky130_fd_pr/res_high_po_2p85.sym} 1060 -300 0 0 {name=R1B[39:0]
+L=85.5
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1060 -330 0 0 {name=l10 sig_type=std_logic lab=nb,r1b[38:0]}
 C {devices/lab_pin.sym} 1060 -270 0 0 {name=l11 sig_type=std_logic lab=r1b[38:0],r1b_fine}
 C {devices/lab_pin.sym} 1040 -300 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1380 -300 0 0 {name=R1BF[2:0]
-W=2
-L=60
-model=res_high_po
+C {sky130_fd_pr/res_high_po_2p85.sym} 1380 -300 0 0 {name=R1BF[2:0]
+L=85.5
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1380 -330 0 0 {name=l13 sig_type=std_logic lab=r1b_fine}
 C {devices/lab_pin.sym} 1380 -270 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1360 -300 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1700 -300 0 0 {name=R0[3:0]
-W=2
-L=60
-model=res_high_po
+C {sky130_fd_pr/res_high_po_2p85.sym} 1700 -300 0 0 {name=R0[3:0]
+L=85.5
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1700 -330 0 0 {name=l16 sig_type=std_logic lab=nb,r0[2:0]}
 C {devices/lab_pin.sym} 1700 -270 0 0 {name=l17 sig_type=std_logic lab=r0[2:0],eb}
 C {devices/lab_pin.sym} 1680 -300 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2020 -300 0 0 {name=R3U[12:0]
-W=2
-L=60
-model=res_high_po
+C {sky130_fd_pr/res_high_po_2p85.sym} 2020 -300 0 0 {name=R3U[12:0]
+L=85.5
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2020 -330 0 0 {name=l19 sig_type=std_logic lab=top,r3_upper[11:0]}
 C {devices/lab_pin.sym} 2020 -270 0 0 {name=l20 sig_type=std_logic lab=r3_upper[11:0],tap}
 C {devices/lab_pin.sym} 2000 -300 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2340 -300 0 0 {name=R3L[18:0]
-W=2
-L=60
-model=res_high_po
+C {sky130_fd_pr/res_high_po_2p85.sym} 2340 -300 0 0 {name=R3L[18:0]
+L=85.5
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2340 -330 0 0 {name=l22 sig_type=std_logic lab=tap,r3_lower[17:0]}
 C {devices/lab_pin.sym} 2340 -270 0 0 {name=l23 sig_type=std_logic lab=r3_lower[17:0],r3_fine}
 C {devices/lab_pin.sym} 2320 -300 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2660 -300 0 0 {name=R3F[1:0]
-W=2
-L=60
-model=res_high_po
+C {sky130_fd_pr/res_high_po_2p85.sym} 2660 -300 0 0 {name=R3F[1:0]
+L=85.5
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2660 -330 0 0 {name=l25 sig_type=std_logic lab=r3_fine,r3_fine_middle}
 C {devices/lab_pin.sym} 2660 -270 0 0 {name=l26 sig_type=std_logic lab=r3_fine_middle,vss}
 C {devices/lab_pin.sym} 2640 -300 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2900 -300 0 0 {name=R3F[2]
-W=2
-L=60
-model=res_high_po
+C {sky130_fd_pr/res_high_po_2p85.sym} 2900 -300 0 0 {name=R3F[2]
+L=85.5
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2900 -330 0 0 {name=l28 sig_type=std_logic lab=r3_fine}
 C {devices/lab_pin.sym} 2900 -270 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2880 -300 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3220 -300 0 0 {name=RD[3:2]
-W=2
-L=60
-model=res_high_po
+C {sky130_fd_pr/res_high_po_2p85.sym} 3220 -300 0 0 {name=RD[3:2]
+L=85.5
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 3220 -330 0 0 {name=l31 sig_type=std_logic lab=vss}

@@ -25,7 +25,8 @@ N 480 80 480 120 {lab=nbias}
 N 480 180 480 210 {lab=vss}
 C {devices/ipin.sym} -300 -400 0 0 {name=p1 lab=pg}
 C {devices/opin.sym} -300 -370 0 0 {name=p2 lab=pc}
-C {devices/opin.sym} -300 -340 0 0 {name=p3 lab=nbias}
+C {devices/iopin.sym} -300 -340 0 0 {name=p3 lab=nraw}
+C {devices/opin.sym} -300 -325 0 0 {name=p7 lab=nbias}
 C {devices/ipin.sym} -300 -310 0 0 {name=p4 lab=bypass}
 C {devices/iopin.sym} -300 -280 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -300 -250 0 0 {name=p6 lab=vss}

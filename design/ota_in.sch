@@ -119,16 +119,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 220 -360 2 0 {name=RL1
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 220 -360 2 0 {name=RL1
 L=160
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 520 -360 2 0 {name=RL2
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 -360 2 0 {name=RL2
 L=160
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 220 -220 0 1 {name=l17 lab=d}

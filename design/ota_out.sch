@@ -7,11 +7,12 @@ E {}
 T {tail} -20 -90 0 0 0.4 0.4 {}
 T {same W=4 L=8 as the nbias diode} -20 60 0 0 0.3 0.3 {}
 T {second stage} 260 -360 0 0 0.4 0.4 {}
-T {W=16 L=2 so its source-gate voltage equals the load's
+T {W=32 L=2 at six sink currents so its source-gate voltage equals the load's
 plus the degeneration drop, which leaves no systematic offset
 keeps about 30 uS for the pg pole} 420 -310 0 0 0.3 0.3 {}
 T {sink} 280 -90 0 0 0.4 0.4 {}
-T {three copies of the tail device so the tail and sink currents track} 280 60 0 0 0.3 0.3 {}
+T {six copies of the tail device so the tail and sink currents track,
+enough sink to slew the mirror gates down at start-up in a few us} 280 260 0 0 0.3 0.3 {}
 T {Miller compensation} 960 -320 0 0 0.4 0.4 {}
 T {rz near 70 kOhm puts the Miller zero on the pg pole} 1020 -270 0 0 0.3 0.3 {}
 T {9.8 pF puts the crossover near 120 kHz} 1100 -60 0 0 0.3 0.3 {}
@@ -43,8 +44,8 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -220 0 0 {name=P
 L=2
-W=16
-nf=2
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -113,6 +114,60 @@ C {devices/lab_pin.sym} 680 -30 0 1 {name=l17 lab=pg_amp}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l18 lab=nbias}
 C {devices/lab_pin.sym} 680 30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 680 0 0 1 {name=l20 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 160 0 0 {name=S4
+L=8
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 130 0 1 {name=l57 lab=pg_amp}
+C {devices/lab_pin.sym} 280 160 0 0 {name=l58 lab=nbias}
+C {devices/lab_pin.sym} 320 190 0 1 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 320 160 0 1 {name=l60 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 480 160 0 0 {name=S5
+L=8
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 130 0 1 {name=l61 lab=pg_amp}
+C {devices/lab_pin.sym} 460 160 0 0 {name=l62 lab=nbias}
+C {devices/lab_pin.sym} 500 190 0 1 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 500 160 0 1 {name=l64 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 660 160 0 0 {name=S6
+L=8
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 130 0 1 {name=l65 lab=pg_amp}
+C {devices/lab_pin.sym} 640 160 0 0 {name=l66 lab=nbias}
+C {devices/lab_pin.sym} 680 190 0 1 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 680 160 0 1 {name=l68 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1000 -150 2 0 {name=RZ
 W=0.35
 L=70

@@ -6,8 +6,8 @@ xres na nb eb top tap vss bgr_res
 xmirror vdd pg pc na nb top bgr_mirror
 xinput nb na x tail vdd vss ota_in
 xoutput x tail nbias pg_amp vdd vss ota_out
-xbias pg_bias pc nbias bypass vdd vss bias
-xstartup na nb eb nbias bypass vdd vss startup
+xbias pg_bias pc nraw nbias bypass vdd vss bias
+xstartup na nb eb pg nraw tail bypass vdd vss startup
 xswitch range top tap vref vdd vss range_sw
 
 * wire loads, estimated until a leaf is drawn
@@ -42,7 +42,9 @@ xw_bias_bypass bypass vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 xw_startup_na na vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 xw_startup_nb nb vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 xw_startup_eb eb vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
-xw_startup_nbias nbias vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+xw_startup_nraw nraw vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+xw_startup_pg pg vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+xw_startup_tail tail vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 * range_sw
 xw_switch_vref vref vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
 xw_switch_top top vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
