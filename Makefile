@@ -2,7 +2,7 @@ LEAVES := bgr_pnp bgr_res bgr_mirror ota_in ota_out bias startup range_sw
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all vref netlist test signoff pending check clean
+.PHONY: all vref netlist layout test signoff crossings pending check clean
 
 all: vref
 
@@ -20,6 +20,10 @@ build/netlist/%.spice: design/%.sch
 
 test:
 	python3 -m pytest -q tests
+
+# every crossing of process, supply, temperature and passives, outside CI
+crossings: netlist
+	tclsh crossings/run.tcl
 
 signoff: netlist
 	signoff run signoff/impergap.toml
