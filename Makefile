@@ -1,6 +1,9 @@
 LEAVES := bgr_pnp bgr_res bgr_mirror ota_in ota_out bias startup range_sw
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+DRAWN := bgr_pnp bgr_res bgr_mirror ota_in
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all vref netlist layout test signoff crossings pending check clean
 
@@ -18,6 +21,14 @@ build/netlist/%.spice: design/%.sch
 	  --tcl 'set top_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
 	@test -s $@
 
+layout: $(LAYOUTS)
+
+# each script draws one leaf of the core and checks it in Magic's DRC
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@
+
 test:
 	python3 -m pytest -q tests
 
@@ -25,7 +36,8 @@ test:
 crossings: netlist
 	tclsh crossings/run.tcl
 
-signoff: netlist
+signoff: netlist layout
+	signoff run signoff/core.toml
 	signoff run signoff/impergap.toml
 
 pending:

@@ -14,7 +14,8 @@ the capacitor in a few microseconds} 560 -380 0 0 0.3 0.3 {}
 T {shorts the filter resistor until the start-up
 releases bypass, so the OTA is biased early} 700 -20 0 0 0.3 0.3 {}
 T {cascode bias} 1230 -320 0 0 0.4 0.4 {}
-T {long lvt diode puts about 0.2 V across the mirror devices} 1230 -280 0 0 0.3 0.3 {}
+T {long lvt diode puts 0.2 to 0.3 V across the mirror devices, out of
+their triode edge at ss and -40 C, where the cascodes' mismatch would pass} 1230 -280 0 0 0.3 0.3 {}
 T {copy of the nbias diode on the unfiltered node,
 so the cascodes conduct as soon as pg does} 1230 60 0 0 0.3 0.3 {}
 N 480 -310 480 -280 {lab=nraw}
@@ -125,7 +126,7 @@ C {devices/lab_pin.sym} 740 -100 0 0 {name=l21 lab=bypass}
 C {devices/lab_pin.sym} 780 -70 0 1 {name=l22 lab=nbias}
 C {devices/lab_pin.sym} 780 -100 0 1 {name=l23 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -200 0 0 {name=PD
-L=4
+L=8
 W=1
 nf=1
 mult=1

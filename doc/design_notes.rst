@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each note records a failure met while the first cut was brought up at the
-typical corner, its cause and the fix that the design now carries. Figures are
+Each note records a failure met while the circuit was brought up, first at the
+typical corner and then at the five corners and the crossings, its cause and
+the fix that the design now carries. Figures are
 from ngspice on the schematic. Where a note names a bench, the figure comes from
 ``signoff sim signoff/impergap.toml BENCH --corner tt`` unless it says otherwise;
 the earlier notes come from a flat prototype deck of the same circuit that was
@@ -72,8 +73,11 @@ Models that stop at the slow corner
 -----------------------------------
 
 A pfet_01v8 of W=0.42 L=20 stops ngspice at ss with a negative Pclm in that bin,
-and an nfet_01v8 of W=0.42 L=20 failed to converge there. No device of the
-design is 0.42 um wide at L=20, and the long pull-ups are W=1 L=20.
+and an nfet_01v8 of W=0.42 L=20 failed to converge there. The pfet bin of
+W=1 L=8 to 20 has the same fault at ss. It shows as a fatal parameter check
+only in ngspice's hsa mode, which signoff uses, and otherwise as operating
+points that fail gmin and source stepping. No device of the design is 0.42 um
+wide at L=20, and every long pfet is W=1.5 L=20.
 
 Injector released below 70 % of the final current
 --------------------------------------------------
@@ -100,7 +104,7 @@ corners while the replica voltage does not. Four attempts were made.
    start-up figure at any corner, because the bench's guards found a dead or
    unfinished start. At ff_hot after the 100 us ramp VREF ended below 1 mV with
    the start-up still on.
-4. The kept design. An nfet pair compares the R0 drop against its own offset,
+4. The design of the first circuit. An nfet pair compares the R0 drop against its own offset,
    with a tail from nbias, so the detector is off and reads kick until the OTA
    is biased. While kicking, the start-up injects current into node A and into
    nbias instead of pulling pg, so the OTA itself pulls pg low and nothing
@@ -121,5 +125,91 @@ when the corners are closed.
 
 The AC benches found a second operating point at ss_cold with the start-up
 kicking and nbias at 1.54 V, from nodesets tuned for typical. The benches'
-check against the transient refused it, and the nodesets now set the core
-nodes and the R0 drop instead of pg.
+check against the transient refused it, and the nodesets then set the core
+nodes and the R0 drop instead of pg. The start-up of attempt 4 failed at two
+crossings that are now corners (fs_cold and ss_cold_low_rc) and was replaced,
+as the notes below record.
+
+Injection into the filtered nbias
+---------------------------------
+
+At fs_cold (fs, 1.62 V, -40 C, passives high) the first circuit never settled:
+its start-up injected into nbias behind the 5.3 MOhm filter, so once the bypass
+let go nothing held nbias, which climbed to 1.55 V, and the detector's tail on
+nbias raised its own threshold. The start-up now feeds the bias diode's
+unfiltered node nraw, through a follower of a replica diode (below), and the
+detector's tail hangs from VDD.
+
+Node A below the input pair's threshold
+---------------------------------------
+
+At ss_cold_low_rc the L=10 injection into node A held it at 0.37 V, below the
+lvt pair's threshold at -40 C, so the OTA could not pull pg and the core waited
+about 80 us at zero current. The node A injection is now a switch and 400 um of
+0.35 um res_high_po, 2 to 4 uA at every corner, which lifts node A to the
+emitter-base voltage of Q1. With L=4 and then 650 um of resistor the same
+corner still needed 21 to 26 us to settle, since the start is fastest when node
+A is lifted hard.
+
+Detector dead at zero inputs
+----------------------------
+
+The nfet detector pair with a tail from VDD had no current once a core had
+collapsed to zero, since its gates sit at the core nodes, and kick then stayed
+wherever it was. After a release at ff, 1.98 V and -40 C the core fell back to
+zero and stayed there, which the tc bench showed as 6400 ppm/C at ff_hot from
+the three coldest points. A weak pull-up that was always on left kick in
+mid-rail at ff_hot, half injecting. The detector is now an lvt pfet pair, which
+conducts with both inputs at 0 V, so a dead core always kicks, followed by an
+lvt nfet stage that makes kick_b full swing.
+
+Release that collapsed the core
+-------------------------------
+
+Strong pg sinks (an nfet at L=8 on kick, and later a mirror of nraw four times
+the branch current) were fought by the second stage while kicking. At the
+release the second stage kept pulling pg up, the core current fell to a few
+percent within 2 us, the pfet detector kicked again, and the circuit settled
+into a relaxation oscillation with a period of 2 to 5 us. The pg pull-down is
+now a pfet, which lets go by itself near its threshold above the operating pg,
+and kick_b rises over a few us on 1.15 pF, so the node A injection fades while
+the loop follows.
+
+Bias injection above the operating level
+----------------------------------------
+
+An L=20 pfet feeding nraw, the fastest bias start found, held nraw 54 mV above
+its operating level at tt and 102 mV at ff_hot with the core still off. A
+3 mm resistor in its place stayed 33 to 46 mV below, but left the OTA so weakly
+biased that nbias settled 28.8 us after the ramp at ss_cold (startup_bias row,
+limit 20 us), and opening the bias branch while kicking made it slower still.
+The kept injection is a follower: F copies the voltage of a replica of the bias
+diode fed by 1.8 mm of resistor, charges nraw and nbias at once, and stops
+sourcing when the branch's own current lifts nraw past the replica. A DC run of
+the follower alone puts nraw 18 mV (ff_hot) to 61 mV (fs_cold) below its
+operating level.
+
+Second stage too weak to slew pg
+--------------------------------
+
+With the bias held below its operating level, the three sink devices of the
+second stage slewed the 30 pF of pg at about 0.04 V/us at ss_cold, and the core
+conducted only 20 us after the ramp. The second stage now has six sinks, and
+its pfet is W=32 L=2 so that its source-gate voltage still equals the load's.
+With six sinks and the W=16 pfet, VREF moved by 0.56 % at tt from the
+systematic offset. The loop gains phase margin from the higher second-stage
+current (83 degrees at tt) and the supply current rises to 16.4 uA at tt.
+
+Operating points of the AC benches
+----------------------------------
+
+With the new start-up, Newton, gmin stepping and source stepping all failed at
+ff_hot and fs_cold in signoff's hsa mode, and ngspice's transient fallback
+started from the supplies' PWL value at 0 V, so the loop and psrr benches stood
+on a dead core and the check against the transient refused them. The AC benches
+now have DC supplies, find every operating point by ``optran`` over 10 ms with
+a 20 us supply ramp, long enough for the start-up and the filter bypass, and
+run their independent power-on transient with ``uic``. The loop bench's copy
+that broke the nbias local loop alone held its mirror gates through 1 MH and
+1 F, which cannot settle in such a transient, so that copy was removed.
+

@@ -10,27 +10,7 @@ xbias pg_bias pc nraw nbias bypass vdd vss bias
 xstartup na nb eb pg nraw tail bypass vdd vss startup
 xswitch range top tap vref vdd vss range_sw
 
-* wire loads, estimated until a leaf is drawn
-* bgr_pnp
-xw_pnp_ea na vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xw_pnp_eb eb vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-* bgr_res
-xw_res_na na vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
-xw_res_nb nb vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
-xw_res_eb eb vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xw_res_top top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
-xw_res_tap tap vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
-* bgr_mirror
-xw_mirror_pg pg vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-xw_mirror_pc pc vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
-xw_mirror_da na vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xw_mirror_db nb vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xw_mirror_dout top vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-* ota_in
-xw_input_inp nb vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xw_input_inn na vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xw_input_x x vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xw_input_tail tail vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+* wire loads, estimated for the leaves not drawn yet; the drawn core brings its own extracted capacitance
 * ota_out
 xw_output_pg_amp pg_amp vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 xw_output_nbias nbias vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
