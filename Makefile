@@ -33,7 +33,7 @@ test:
 	python3 -m pytest -q tests
 
 # every crossing of process, supply, temperature and passives, outside CI
-crossings: netlist
+crossings: netlist layout
 	tclsh crossings/run.tcl
 
 signoff: netlist layout

@@ -61,9 +61,10 @@ if {$dirty} {
 set out [open $report w]
 puts $out "# Crossings"
 puts $out ""
-puts $out "This file is written by `make crossings` (crossings/run.tcl), which runs the vref, loop and start-up benches once each,"
-puts $out "on the schematic, at every crossing of process (tt, ss, ff, sf, fs), supply (1.62, 1.98 V), temperature (-40, 125 C)"
-puts $out "and passives (low, high), from crossings/crossings.toml. It was made at commit $revision."
+puts $out "This file is written by `make crossings` (crossings/run.tcl), which runs the vref, loop and start-up benches once each"
+puts $out "at every crossing of process (tt, ss, ff, sf, fs), supply (1.62, 1.98 V), temperature (-40, 125 C) and passives"
+puts $out "(low, high), from crossings/crossings.toml. The core (bgr_pnp, bgr_res, bgr_mirror, ota_in) is simulated from its"
+puts $out "extracted layout and the other leaves from their schematics. It was made at commit $revision."
 puts $out "Each cell is the worst value over both ranges and both supply ramps. A figure in bold misses its limit,"
 puts $out "and 'no figure' means the bench printed none there."
 puts $out ""
