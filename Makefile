@@ -24,7 +24,7 @@ build/netlist/%.spice: design/%.sch
 layout: $(LAYOUTS)
 
 # each script draws one leaf of the core and checks it in Magic's DRC
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
 	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@

@@ -211,5 +211,22 @@ now have DC supplies, find every operating point by ``optran`` over 10 ms with
 a 20 us supply ramp, long enough for the start-up and the filter bypass, and
 run their independent power-on transient with ``uic``. The loop bench's copy
 that broke the nbias local loop alone held its mirror gates through 1 MH and
-1 F, which cannot settle in such a transient, so that copy was removed.
+1 F, which cannot settle in such a transient, so that copy was removed. A copy
+whose mirror gates an ideal source held at the main copy's pg gave figures at
+four corners, but its transient operating point had not finished after 6
+minutes at ss_cold_low_rc, so it was not kept and the local loop is listed in
+signoff/pending.
+
+Mirror at the edge of triode
+----------------------------
+
+With the extracted core, one of the 30 mismatch samples of the startup_mismatch
+row at ss_cold ended at -3.4 % of nominal, outside the bench's 3 % guard, and
+the spread there was 0.84 % against 0.63 % at tt. The cascode diode (lvt,
+W=1 L=4) left only 0.16 V across M1 to M3 at ss_cold, so the cascodes' own
+threshold mismatch (3.4 mV sigma at W=10 L=1) reached the branch currents. The
+diode is now L=8, which leaves 0.2 to 0.3 V, and the spread is 0.558 % at tt.
+The output level moved up by 0.24 % in both ranges, and the temperature
+coefficient rose from 24.5 to 28.4 ppm/C at tt, which misses the stretch row
+of 25 ppm/C.
 

@@ -1,14 +1,7 @@
-if {[info exists ::env(LAYOUT_DIR)]} {
-    set out [file normalize $::env(LAYOUT_DIR)]
-} else {
-    set out [file normalize build/layout]
-}
-file mkdir $out
-cd $out
+set cell bgr_mirror
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 drc off
 snap internal
-
-proc um {value} { return [format %.3fum $value] }
 
 proc rect {layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
@@ -161,18 +154,8 @@ if {[catch {
     exit 1
 }
 
-# checks and output
-select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-puts "bgr_mirror DRC count: $errors"
+# output and checks
 writeall force bgr_mirror $lower_finger $upper_finger $cascode
 gds write bgr_mirror.gds
-if {$errors != 0} {
-    puts stderr "bgr_mirror: $errors DRC errors"
-    exit 1
-}
+check_drc
 quit -noprompt

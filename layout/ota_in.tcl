@@ -1,40 +1,5 @@
 set cell ota_in
-set out_dir build/layout
-if {[info exists env(LAYOUT_DIR)] && $env(LAYOUT_DIR) ne ""} {
-    set out_dir $env(LAYOUT_DIR)
-}
-set out_dir [file normalize $out_dir]
-file mkdir $out_dir
-cd $out_dir
-
-proc fail {message} {
-    puts stderr "ota_in: $message"
-    exit 1
-}
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc ring {layers x1 y1 x2 y2 width} {
-    foreach layer $layers {
-        paint_box $layer $x1 $y1 $x2 [expr {$y1 + $width}]
-        paint_box $layer $x1 [expr {$y2 - $width}] $x2 $y2
-        paint_box $layer $x1 $y1 [expr {$x1 + $width}] $y2
-        paint_box $layer [expr {$x2 - $width}] $y1 $x2 $y2
-    }
-}
-
-proc label_box {name layer number x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make $number
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc via {type x y} {
     set pads [dict get {via1 {metal1 metal2} via2 {metal2 metal3} stack {metal1 metal2 metal3}} $type]
@@ -257,20 +222,5 @@ foreach name [concat $cell [cellname list children $cell]] {
 writeall force
 gds write $out_dir/$cell.gds
 
-# checks
-select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-puts "ota_in: drc count $errors"
-select top cell
-set bounds [box values]
-set width [expr {([lindex $bounds 2] - [lindex $bounds 0]) * 0.005}]
-set height [expr {([lindex $bounds 3] - [lindex $bounds 1]) * 0.005}]
-puts [format "ota_in: size %.3f x %.3f um" $width $height]
-if {$errors != 0} {
-    fail "$errors drc errors"
-}
+check_drc
 quit -noprompt

@@ -10,25 +10,32 @@ The core is a Banba cell. Three matched, cascoded PMOS mirror devices feed node 
 PNP Q2, and R1b to ground) and the output. A two-stage Miller OTA with an lvt
 input pair forces A and B equal, so each branch carries VEB1/R1 + VT ln(8)/R0.
 The output mirror drives the tapped resistor R3, and a transmission gate on RANGE
-puts its top (1.0 V) or its tap (0.6 V) on VREF. The start-up watches the drop
-across R0 and, until the core runs above its final current, injects current
-into node A and into the OTA bias so that the OTA itself pulls the mirror gates
-low. Every resistor is built from one 2 um wide res_high_po unit, so sheet
-resistance, head resistance and their temperature coefficients cancel in every
-ratio.
+puts its top (1.0 V) or its tap (0.6 V) on VREF. Every resistor is built from one
+res_high_po unit, 2.85 um wide and 85.5 um long, so sheet resistance, head
+resistance and their temperature coefficients cancel in every ratio.
+
+The start-up compares the drop across R0, the core's own PTAT voltage, with the
+offset of an lvt pfet pair whose tail hangs from VDD. The pair conducts with its
+inputs at 0 V, so a dead core always kicks. While it kicks, the start-up lifts
+node A through a resistor past the OTA's input threshold, charges the bias diode
+through a follower of a replica that sits below the diode's operating level,
+pulls the mirror gates down with a pfet that lets go at its own threshold, and
+doubles the OTA's tail current. It lets go once the core runs near its final
+current, and its control line rises over a few microseconds so that the
+injection fades while the loop follows.
 
 ```
               VDD
    ┌───────────┼────────────┬──────────────┐
  bgr_mirror  bgr_mirror  bgr_mirror        bias ── nbias ──► ota_out
-  M1 MC1      M2 MC2      M3 MC3            ▲        ▲
-   │ A         │ B         │ top            │ pg     │ bypass, injection
-   │           │           │                │        │
- bgr_pnp Q1  bgr_res R0   bgr_res R3       pg      startup ◄── R0 drop (B, eB)
- bgr_res R1a bgr_pnp Q2    ├── tap          │        │
-             bgr_res R1b   │                │        └──► injection into A
-   │           │        range_sw ── VREF    │
-   │           │           ▲                │
+  M1 MC1      M2 MC2      M3 MC3            ▲  ▲
+   │ A         │ B         │ top            │  └── nraw ◄─ follower
+   │           │           │                │                ▲
+ bgr_pnp Q1  bgr_res R0   bgr_res R3       pg ◄── pull-down  │
+ bgr_res R1a bgr_pnp Q2    ├── tap          │         startup ◄── R0 drop (B, eB)
+             bgr_res R1b   │                │          │  │
+   │           │        range_sw ── VREF    │          │  └──► tail boost
+   │           │           ▲                │          └──► injection into A
    └─ inn      └─ inp      RANGE            │
         ota_in ──── x ──── ota_out ── pg_amp ═ pg (mirror and bias gates)
 ```
@@ -45,59 +52,109 @@ ratio.
 ## Results
 
 Every figure below comes from `signoff run signoff/impergap.toml` (run by
-`make check`) on the schematic: the xschem leaves with estimated wire loads, no
-layout extracted. Corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C, high
-resistance and capacitance) and ff_hot (1.98 V, 125 °C, low resistance and
-capacitance). Mismatch rows use 30 fixed-seed samples.
+`make check`) at commit 7f046ef. The core (bgr_pnp, bgr_res, bgr_mirror and
+ota_in) is simulated from its drawn layout, extracted with capacitance only, and
+the other leaves from their xschem schematics with estimated wire loads. The
+corners are those of the locked limits.
 
-| Row | Limit | tt | ss_cold | ff_hot |
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
-| VREF error, 0.6 V range | ±0.5 % at tt, ±3 % at corners | +0.21 % | -0.17 % | -0.08 % |
-| VREF error, 1.0 V range | ±0.5 % at tt, ±3 % at corners | -0.13 % | -0.51 % | -0.42 % |
-| VREF sigma over mean, untrimmed (0.6 V / 1.0 V) | 1 % (stretch 0.6 %) | 0.646 % / 0.638 % | | |
-| Temperature coefficient, box method, worst range | 50 ppm/°C (stretch 25) | 24.6 ppm/°C | 21.8 ppm/°C | 25.5 ppm/°C |
-| Supply rejection, DC to 10 kHz, 0.6 V range | at least 40 dB | 58.3 dB | 54.2 dB | 61.2 dB |
-| OTA loop phase margin | at least 55° | 68.3° | 71.7° | 67.8° |
-| Loop crossover | | 120 kHz | 141 kHz | 94 kHz |
-| VREF within 1 % after the ramp, worst of 1 and 100 us | at most 50 us | 24.9 us | 39.4 us | 23.3 us |
-| Core current below half, after the ramp | at most 50 us | 7.8 us | 18.3 us | 12.1 us |
-| Supply current | at most 20 µA | 15.2 µA | | |
-| Start-up in mismatch, 100 us ramp, 30 samples | at most 50 us | | 35.3 us | |
-| nbias within 25 mV of final, after the ramp | at most 20 us | 8.8 us | 19.9 us | 13.5 us |
-| Core current when the start-up lets go | at least 70 % | 172 % | 172 % | 136 % |
-| Model against transistors | at most 3 mV | not built | | |
+| tt | tt | 1.8 V | 27 °C | typical |
+| ss_cold | ss | 1.62 V | -40 °C | high |
+| ff_hot | ff | 1.98 V | 125 °C | low |
+| fs_cold | fs | 1.62 V | -40 °C | high |
+| ss_cold_low_rc | ss | 1.62 V | -40 °C | low |
+
+| Row | Limit | tt | ss_cold | ff_hot | fs_cold | ss_cold_low_rc |
+|---|---|---|---|---|---|---|
+| VREF error, 0.6 V range | ±0.5 % at tt, ±3 % at corners | +0.45 % | +0.09 % | +0.15 % | +0.09 % | +0.07 % |
+| VREF error, 1.0 V range | ±0.5 % at tt, ±3 % at corners | +0.11 % | -0.24 % | -0.19 % | -0.25 % | -0.27 % |
+| VREF sigma over mean, untrimmed, 30 samples (0.6 V / 1.0 V) | 1 % (stretch 0.6 %) | 0.558 % / 0.557 % | | | | |
+| Temperature coefficient, box method, worst range | 50 ppm/°C (stretch 25) | 28.4 | 28.1 | 28.8 | 27.4 | 28.3 |
+| Supply rejection, DC to 10 kHz, 0.6 V range | at least 40 dB | 60.6 dB | 66.0 dB | 63.2 dB | 64.0 dB | 64.7 dB |
+| OTA loop phase margin | at least 55° | 84.9° | 86.4° | 80.6° | 85.8° | 78.3° |
+| Loop crossover | | 119 kHz | 165 kHz | 99 kHz | 190 kHz | 200 kHz |
+| VREF within 1 % after the ramp, worst of 1 and 100 us | at most 50 us | 20.9 us | 31.4 us | 17.5 us | 34.4 us | 18.8 us |
+| Core current below half, after the ramp | at most 50 us | 7.5 us | 13.1 us | 5.6 us | 16.9 us | 9.2 us |
+| Supply current | at most 20 µA | 16.2 µA | | | | |
+| Start-up in mismatch, 100 us ramp, 30 samples | at most 50 us | | 19.0 us | | | |
+| nbias within 25 mV of final, after the ramp | at most 20 us | 8.3 us | 12.7 us | 7.3 us | 16.7 us | 9.0 us |
+| Core current when the start-up lets go | at least 70 % | 110 % | 115 % | 108 % | 116 % | 110 % |
+| Model against transistors | at most 3 mV | not built | | | | |
 
 The three rows above the model are the project's own, kept in
-signoff/impergap.toml. The model row stands open in signoff/pending with the
-parts not built yet. The stretch rows for spread (0.646 %) and temperature
-coefficient (25.5 ppm/°C at ff_hot) are missed and gate nothing.
+signoff/impergap.toml. The mismatch start-up row runs at ss_cold, the slowest
+corner for the 100 us ramp. The model row stands open in signoff/pending with
+the parts not built yet. The stretch row for the temperature coefficient
+(28.8 ppm/°C at ff_hot) is missed and gates nothing.
+
+The start-up, vref and loop benches were also run once at each of the 40
+crossings of process, supply, temperature and passives by `make crossings`,
+with the extracted core. doc/crossings.md holds the table and the commit that
+made it.
+
+## Core layout
+
+`make layout` draws the four leaves of the core with the Magic scripts in
+layout/ into build/layout. Each is clean in Magic's and the kit's KLayout DRC
+and matches its schematic in netgen LVS, as `signoff run signoff/core.toml`
+checks at commit 7f046ef (SIGNOFF PASS). doc/core_layout.png shows them, made by
+layout/picture.py.
+
+| Leaf | Matching | Area |
+|---|---|---|
+| bgr_pnp | 3x3 array, Q1 in the centre, one guard ring | 530 µm² |
+| bgr_res | 129 units in one row, R1a, R1b, R0 and R3 interdigitated about the centre slot, two dummies at each end | 46,509 µm² |
+| bgr_mirror | twelve fingers of M1 to M3 in two mirrored rows about one centroid, dummies at both ends, cascodes beside | 4,764 µm² |
+| ota_in | input pair as an ABBA quad, loads side by side, the two degeneration resistors side by side | 7,214 µm² |
+| core | | 59,017 µm² |
+
+signoff/core.toml judges each drawn leaf alone at the five corners, on its
+extracted netlist.
+
+| Row | Limit | Result |
+|---|---|---|
+| ΔVEB of the pair above VT ln 8, 1.37 µA each | 0.5 to 2 % | 1.10 % to 1.32 % |
+| R1/R0 against 121/12 | ±0.5 % | below 1e-9 % |
+| M2 against M1, sigma of 30 samples at tt | 0.28 % | 0.274 % |
+| Input offset of the quad and load, sigma of 30 samples at tt | 0.45 mV | 0.296 mV |
+
+A planted layout fault (tests/faults/r1b_on_na.patch) wires R1b to node A in the
+layout script, and LVS catches it.
 
 ## Use
 
-    make          # netlists the leaves and runs the vref bench at tt in both ranges
-    make check    # the test command: netlists, runs pytest, runs signoff run, prints signoff/pending
+    make            # netlists the leaves and runs the vref bench at tt in both ranges
+    make layout     # draws the core into build/layout
+    make check      # the test command: netlists, draws, runs pytest, runs signoff run on both configurations, prints signoff/pending
+    make crossings  # the start-up, vref and loop benches at the 40 crossings, into doc/crossings.md (not run by CI)
 
 `make check` is what CI runs, from `.ci/run`. It needs:
 
 - `signoff`, the project's sign-off command. Only a run that ends in
-  SIGNOFF PASS is signed off. The run ends in SIGNOFF OPEN, because the items
-  in signoff/pending are still open.
-- ngspice 45, xschem 3.4 and the sky130A kit under `$PDK_ROOT`.
-- Python 3.11 with pytest (`.ci/run` installs it from PyPI).
+  SIGNOFF PASS is signed off. signoff/core.toml ends in SIGNOFF PASS.
+  signoff/impergap.toml ends in SIGNOFF OPEN, because the items in
+  signoff/pending are still open.
+- ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout and the sky130A kit under
+  `$PDK_ROOT`.
+- Python 3.11 with pytest and klayout (`.ci/run` installs them from PyPI).
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
 | design/ | the xschem leaves: bgr_pnp, bgr_res, bgr_mirror, ota_in, ota_out, bias, startup, range_sw |
-| netlist/impergap.spice | the hand-written top: impergap_open and the impergap wrapper, with estimated wire loads grouped by leaf |
-| bench/ | the ngspice benches: vref, tc, psrr, loop, startup, idd, and their fixture |
+| layout/ | the Magic scripts that draw the core's four leaves, and the script of its picture |
+| netlist/impergap.spice | the hand-written top: impergap_open and the impergap wrapper, with estimated wire loads for the leaves not drawn |
+| bench/ | the ngspice benches: vref, tc, psrr, loop, startup, idd, their fixture, and the benches of the drawn leaves (pnp_pair, res_ratio, mirror_ratio, quad_offset) |
+| crossings/ | the configuration and the Tcl script of `make crossings` |
 | measure/ | the box-method temperature coefficient and the worst supply rejection, read from the tc and psrr decks |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the configuration of the whole reference, the configuration of the drawn core, and the pending list |
 | tests/ | pytest tests of the measurements, their cases, and the planted faults |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes, the crossings and the picture of the core |
 
-The leaf netlists are built into build/netlist by `make netlist` and are not
-committed. `impergap_open` brings out the OTA output (pg_amp), the mirror gates
-(pg) and the bias gate (pg_bias) as separate ports, so the loop bench breaks the
-main loop and the nbias local loop without a copy of the top.
+The leaf netlists are built into build/netlist by `make netlist` and the layouts
+into build/layout by `make layout`, and neither is committed. `impergap_open`
+brings out the OTA output (pg_amp), the mirror gates (pg) and the bias gate
+(pg_bias) as separate ports, so the loop bench breaks the loop without a copy of
+the top.
