@@ -211,11 +211,12 @@ now have DC supplies, find every operating point by ``optran`` over 10 ms with
 a 20 us supply ramp, long enough for the start-up and the filter bypass, and
 run their independent power-on transient with ``uic``. The loop bench's copy
 that broke the nbias local loop alone held its mirror gates through 1 MH and
-1 F, which cannot settle in such a transient, so that copy was removed. A copy
-whose mirror gates an ideal source held at the main copy's pg gave figures at
-four corners, but its transient operating point had not finished after 6
-minutes at ss_cold_low_rc, so it was not kept and the local loop is listed in
-signoff/pending.
+1 F, which cannot settle in such a transient. A copy whose mirror gates an
+ideal source held at the main copy's pg left that transient unfinished after 6
+minutes at ss_cold_low_rc. The bench now has no copy. The mirror gates and the
+bias gate each have their own probe, and the local loop is read from the
+voltage and current injections at the bias probe, each plus the share of a run
+that drives the mirror gates alone which brings them to zero.
 
 Mirror at the edge of triode
 ----------------------------

@@ -52,7 +52,7 @@ injection fades while the loop follows.
 ## Results
 
 Every figure below comes from `signoff run signoff/impergap.toml` (run by
-`make check`) at commit 7f046ef. The core (bgr_pnp, bgr_res, bgr_mirror and
+`make check`) at the commit that last changed this table. The core (bgr_pnp, bgr_res, bgr_mirror and
 ota_in) is simulated from its drawn layout, extracted with capacitance only, and
 the other leaves from their xschem schematics with estimated wire loads. The
 corners are those of the locked limits.
@@ -72,8 +72,9 @@ corners are those of the locked limits.
 | VREF sigma over mean, untrimmed, 30 samples (0.6 V / 1.0 V) | 1 % (stretch 0.6 %) | 0.558 % / 0.557 % | | | | |
 | Temperature coefficient, box method, worst range | 50 ppm/°C (stretch 25) | 28.4 | 28.1 | 28.8 | 27.4 | 28.3 |
 | Supply rejection, DC to 10 kHz, 0.6 V range | at least 40 dB | 60.6 dB | 66.0 dB | 63.2 dB | 64.0 dB | 64.7 dB |
-| OTA loop phase margin | at least 55° | 84.9° | 86.4° | 80.6° | 85.8° | 78.3° |
-| Loop crossover | | 119 kHz | 165 kHz | 99 kHz | 190 kHz | 200 kHz |
+| OTA loop phase margin | at least 55° | 82.9° | 86.4° | 80.5° | 85.7° | 78.3° |
+| Loop crossover | | 132 kHz | 165 kHz | 100 kHz | 191 kHz | 200 kHz |
+| nbias local loop at the crossover | | 0.010 | 0.015 | 0.023 | 0.010 | 0.013 |
 | VREF within 1 % after the ramp, worst of 1 and 100 us | at most 50 us | 20.9 us | 31.4 us | 17.5 us | 34.4 us | 18.8 us |
 | Core current below half, after the ramp | at most 50 us | 7.5 us | 13.1 us | 5.6 us | 16.9 us | 9.2 us |
 | Supply current | at most 20 µA | 16.2 µA | | | | |
@@ -98,7 +99,7 @@ made it.
 `make layout` draws the four leaves of the core with the Magic scripts in
 layout/ into build/layout. Each is clean in Magic's and the kit's KLayout DRC
 and matches its schematic in netgen LVS, as `signoff run signoff/core.toml`
-checks at commit 7f046ef (SIGNOFF PASS). doc/core_layout.png shows them, made by
+checks (SIGNOFF PASS). doc/core_layout.png shows them, made by
 layout/picture.py.
 
 | Leaf | Matching | Area |
@@ -156,5 +157,5 @@ layout script, and LVS catches it.
 The leaf netlists are built into build/netlist by `make netlist` and the layouts
 into build/layout by `make layout`, and neither is committed. `impergap_open`
 brings out the OTA output (pg_amp), the mirror gates (pg) and the bias gate
-(pg_bias) as separate ports, so the loop bench breaks the loop without a copy of
-the top.
+(pg_bias) as separate ports, so the loop bench breaks the main loop and the
+nbias local loop without a copy of the top.
