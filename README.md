@@ -52,7 +52,7 @@ injection fades while the loop follows.
 ## Results
 
 Every figure below comes from `signoff run signoff/impergap.toml` (run by
-`make check`) at the commit that last changed this table. The core (bgr_pnp, bgr_res, bgr_mirror and
+`make check`) at commit 4bf67d4. The core (bgr_pnp, bgr_res, bgr_mirror and
 ota_in) is simulated from its drawn layout, extracted with capacitance only, and
 the other leaves from their xschem schematics with estimated wire loads. The
 corners are those of the locked limits.
@@ -99,7 +99,7 @@ made it.
 `make layout` draws the four leaves of the core with the Magic scripts in
 layout/ into build/layout. Each is clean in Magic's and the kit's KLayout DRC
 and matches its schematic in netgen LVS, as `signoff run signoff/core.toml`
-checks (SIGNOFF PASS). doc/core_layout.png shows them, made by
+checks at commit 4bf67d4 (SIGNOFF PASS). doc/core_layout.png shows them, made by
 layout/picture.py.
 
 | Leaf | Matching | Area |
