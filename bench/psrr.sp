@@ -10,7 +10,7 @@ xdut vdd 0 range vref impergap
 xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1
 vcomparator comparator_supply 0 {vdd}
 xcomparator vref comparator_supply 0 comparator_input
-* the bias diode behind its megohm filter is the node that Newton finds last
+* starting state of the transient that finds the operating point, with the bias diode near its level
 .nodeset v(xdut.xcore.na)=0.75 v(xdut.xcore.nb)=0.75 v(xdut.xcore.eb)=0.70 v(xdut.xcore.nraw)=0.65 v(xdut.xcore.nbias)=0.65
 .csparam range_sel = {range_sel}
 

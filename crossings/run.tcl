@@ -20,16 +20,12 @@ close $handle
 # one run of each bench at each crossing
 set failures 0
 foreach corner $corners {
+    foreach row $rows {
+        set result($corner,$row) {}
+    }
     foreach bench $benches {
-        if {[catch {exec signoff sim $config $bench --corner $corner --samples 0 2>@1} output]} {
-            # signoff exits non-zero on a missed row, so keep its output either way
-            set output $::errorInfo
-        }
-        foreach row $rows {
-            if {![info exists result($corner,$row)]} {
-                set result($corner,$row) {}
-            }
-        }
+        # signoff exits non-zero on a missed row, and catch keeps its output either way
+        catch {exec signoff sim $config $bench --corner $corner --samples 0 2>@1} output
         foreach line [split $output \n] {
             if {[regexp {^row (\w+), (met|missed|not measured)[^:]*: (\S+)} $line -> row state value]} {
                 if {[lsearch -exact $rows $row] < 0} {
