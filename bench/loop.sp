@@ -86,6 +86,11 @@ else
   let local_magnitude = mag(loop_local)
   meas ac bias_loop_crossover find local_magnitude at=crossover
   print pm_deg crossover_khz dc_gain_db bias_loop_dc bias_loop_crossover
+
+  * loop gain and phase for doc/plots.py
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop.dat loop_db loop_phase
 end
 .endc
 .end

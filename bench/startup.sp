@@ -27,7 +27,7 @@ vinjector_meter_pg injector_meter_pg 0 1
 
 .control
 set num_threads=1
-save v(vref) v(xdut.xcore.na) v(xdut.xcore.xstartup.kick_b) v(xdut.xcore.nbias) v(xdut.xcore.nb) v(xdut.xcore.eb) v(xdut.xcore.xstartup.inject_a) v(xdut.xcore.xstartup.inject_bias) v(xdut.xcore.xstartup.replica_gate) v(xdut.xcore.xstartup.follow_switch) v(xdut.xcore.xstartup.follow) v(xdut.xcore.xstartup.inject_pg) v(xdut.pg) i(vunit_meter) i(vinjector_meter_a) i(vinjector_meter_bias) i(vinjector_meter_pg)
+save v(vdd) v(vref) v(xdut.xcore.na) v(xdut.xcore.xstartup.kick_b) v(xdut.xcore.nbias) v(xdut.xcore.nb) v(xdut.xcore.eb) v(xdut.xcore.xstartup.inject_a) v(xdut.xcore.xstartup.inject_bias) v(xdut.xcore.xstartup.replica_gate) v(xdut.xcore.xstartup.follow_switch) v(xdut.xcore.xstartup.follow) v(xdut.xcore.xstartup.inject_pg) v(xdut.pg) i(vunit_meter) i(vinjector_meter_a) i(vinjector_meter_bias) i(vinjector_meter_pg)
 let ramp_end = ramp_us*1u
 let stop = ramp_end + 300u
 tran 0.1u $&stop
@@ -88,5 +88,10 @@ else
     end
   end
 end
+
+* waveforms for doc/plots.py
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vdd) v(vref) core
 .endc
 .end

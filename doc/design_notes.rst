@@ -231,3 +231,27 @@ The output level moved up by 0.24 % in both ranges, and the temperature
 coefficient rose from 24.5 to 28.4 ppm/C at tt, which misses the stretch row
 of 25 ppm/C.
 
+
+Model supply slope taken at 27 C only
+-------------------------------------
+
+The first model bench took the gain term (output mirror ratio and OTA offset)
+at 1.8 V and the supply slope from 1.62 V and 1.98 V at 27 C. At fs_cold in
+the 1.0 V range the model then stood 4.6 mV above the circuit at 125 C, past
+the 3 mV of the model row. At fs and 125 C the OTA's systematic offset is
+-0.49 mV at 1.8 V and +0.03 mV at 1.62 V, a supply dependence far larger than
+at 27 C, because the second stage's sinks and pfet see the supply through the
+mirror gate level. The bench now takes the gain term at -40 and 125 C and at
+1.62 and 1.98 V, and the model holds both of its parts bilinear in temperature
+and supply. The worst difference at the five corners fell to 0.24 mV.
+
+Rejection band edge between sweep points
+----------------------------------------
+
+The rejection measurement judged only the points of the AC sweep, and the
+sweep of 20 points a decade from 0.5 Hz has none between 8.93 kHz and
+10.02 kHz, so the top of the band from DC to 10 kHz was never read. At tt the
+figure was 60.6 dB at 8.93 kHz against about 59.9 dB at 10 kHz. The
+measurement now adds the gain at both ends of the band by interpolation on
+log scales, and a test holds a curve whose worst point falls between two
+sweep points.

@@ -13,6 +13,14 @@ class Rejection(NamedTuple):
     psrr_worst_hz: float
 
 
+def edge_gain(pairs, frequency):
+    for (lower, lower_gain), (upper, upper_gain) in zip(pairs, pairs[1:]):
+        if lower <= frequency <= upper:
+            share = math.log(frequency / lower) / math.log(upper / lower)
+            return math.exp(math.log(lower_gain) + share * math.log(upper_gain / lower_gain))
+    raise SpiceDataError(f"{frequency} Hz lies outside the sweep")
+
+
 def worst_rejection(pairs, low=LOW, high=HIGH):
     if len(pairs) < 2:
         raise SpiceDataError(f"sweep has {len(pairs)} points, expected at least 2")
@@ -28,8 +36,8 @@ def worst_rejection(pairs, low=LOW, high=HIGH):
         raise SpiceDataError(f"sweep ends at {pairs[-1][0]} Hz, below {high} Hz")
 
     band = [(frequency, gain) for frequency, gain in pairs if low <= frequency <= high]
-    if not band:
-        raise SpiceDataError(f"no points from {low} Hz to {high} Hz")
+    # the sweep's grid rarely lands on the band's ends, so both are added by interpolation
+    band += [(edge, edge_gain(pairs, edge)) for edge in (low, high)]
     frequency, gain = max(band, key=lambda point: point[1])
     return Rejection(psrr_db=-20 * math.log10(gain), psrr_worst_hz=frequency)
 

@@ -67,6 +67,14 @@ def test_worst_peak(peaks):
     assert result.psrr_worst_hz == (10 if peaks[0] > peaks[1] else 1e3)
 
 
+def test_band_edge_between_points():
+    # gain doubles per decade, so 10 kHz lies between points at 8.9 and 11.2 kHz
+    pairs = [(f, 1e-3 * 2 ** math.log10(f)) for f in (0.5, 1, 10, 100, 1e3, 8.9125e3, 1.122e4)]
+    result = worst_rejection(pairs)
+    assert result.psrr_worst_hz == 1e4
+    assert result.psrr_db == pytest.approx(-20 * math.log10(1e-3 * 2 ** 4), abs=1e-6)
+
+
 @pytest.mark.parametrize("name", ["tc_cut.dat", "tc_garbled.dat", "tc_nan.dat",
                                   "tc_missing_column.dat", "empty.dat", "missing.dat"])
 def test_bad_file(name):

@@ -1,0 +1,327 @@
+set root [pwd]
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_RANGE_SEL} {
+    if {![info exists env($name)]} {
+        puts stderr "model: $name is not set"
+        exit 1
+    }
+}
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set run_dir $env(SIGNOFF_DIR)
+set supply $env(SIGNOFF_VDD)
+set range_sel $env(SIGNOFF_RANGE_SEL)
+set osdi [file join $root build/model/impergap.osdi]
+if {![file exists $osdi]} {
+    puts stderr "model: $osdi is missing, run make model"
+    exit 1
+}
+
+set boltzmann_over_charge 8.617333262e-5
+set zero_celsius 273.15
+set temperature_fit 27.0
+set fit_temperatures {-40 27 125}
+set low_current 1.0e-6
+set high_current 2.0e-6
+set current_fit [expr {sqrt($low_current * $high_current)}]
+set compare_temperatures {-40 -16.43 7.14 30.71 54.29 77.86 101.43 125}
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+proc thermal {celsius} {
+    expr {$::boltzmann_over_charge * ($celsius + $::zero_celsius)}
+}
+
+# one ngspice run of a deck over the corner's cells, returning its printed figures
+proc simulate {name title body {wanted {}}} {
+    set deck [file join $::run_dir $name.sp]
+    set file [open $deck w]
+    puts $file "impergap model fit: $title"
+    puts $file ".include $::header"
+    puts $file ".include $::netlist"
+    puts $file $body
+    puts $file ".end"
+    close $file
+    set log [file join $::run_dir $name.log]
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        fail "$name: ngspice failed, see $log ($message)"
+    }
+    set figures [dict create]
+    set file [open $log]
+    while {[gets $file line] >= 0} {
+        if {[regexp -nocase {^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|singular matrix} $line]} {
+            close $file
+            fail "$name: $line"
+        }
+        if {[regexp {^([a-z][a-z0-9_]*)\s+=\s+(\S+)$} $line -> key value]} {
+            if {![string is double -strict $value]} {
+                close $file
+                fail "$name: $key is not a number: $value"
+            }
+            dict set figures $key $value
+        }
+    }
+    close $file
+    foreach key $wanted {
+        if {![dict exists $figures $key]} {
+            fail "$name: no figure $key in $log"
+        }
+    }
+    return $figures
+}
+
+# quadratic through three points about the fit temperature
+proc quadratic {temperatures values} {
+    lassign $temperatures t1 t2 t3
+    lassign $values v1 v2 v3
+    set d1 [expr {$t1 - $::temperature_fit}]
+    set d3 [expr {$t3 - $::temperature_fit}]
+    set slope1 [expr {($v1 - $v2) / $d1}]
+    set slope3 [expr {($v3 - $v2) / $d3}]
+    set curvature [expr {($slope3 - $slope1) / ($d3 - $d1)}]
+    set slope [expr {$slope1 - $curvature * $d1}]
+    return [list $v2 $slope $curvature]
+}
+
+proc line {temperatures values} {
+    lassign $temperatures t1 t2
+    lassign $values v1 v2
+    set slope [expr {($v2 - $v1) / ($t2 - $t1)}]
+    return [list [expr {$v1 + $slope * ($::temperature_fit - $t1)}] $slope]
+}
+
+file mkdir $run_dir
+set spiceinit [open [file join $run_dir .spiceinit] w]
+puts $spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+close $spiceinit
+cd $run_dir
+
+# pnp pair at two currents and three temperatures
+set body "xpnp ea eb 0 bgr_pnp\niea 0 ea dc $low_current\nieb 0 eb dc $low_current\n.control\nset num_threads=1"
+set wanted {}
+foreach temperature $fit_temperatures index {0 1 2} {
+    foreach current [list $low_current $high_current] level {low high} {
+        append body "\noption temp = $temperature\nalter iea dc = $current\nalter ieb dc = $current\nop"
+        append body "\nlet pnp_${index}_${level}_a = v(ea)\nlet pnp_${index}_${level}_b = v(eb)"
+        append body "\nprint pnp_${index}_${level}_a pnp_${index}_${level}_b\ndestroy"
+        lappend wanted pnp_${index}_${level}_a pnp_${index}_${level}_b
+    }
+}
+append body "\n.endc"
+set pnp [simulate pnp "bgr_pnp at two currents and three temperatures" $body $wanted]
+
+# VEB of Q1 after Tsividis, with its ideality at each temperature
+set logarithm [expr {log($high_current / $low_current)}]
+foreach temperature $fit_temperatures index {0 1 2} {
+    set low_a [dict get $pnp pnp_${index}_low_a]
+    set high_a [dict get $pnp pnp_${index}_high_a]
+    set low_delta [expr {$low_a - [dict get $pnp pnp_${index}_low_b]}]
+    set high_delta [expr {$high_a - [dict get $pnp pnp_${index}_high_b]}]
+    set vt [thermal $temperature]
+    lappend emitter [expr {($low_a + $high_a) / 2.0}]
+    lappend ideality [expr {($high_a - $low_a) / ($vt * $logarithm)}]
+    lappend excess [expr {($low_delta + $high_delta) / 2.0 - $vt * log(8.0)}]
+    lappend excess_current [expr {($high_delta - $low_delta) / $logarithm}]
+}
+set kelvin_fit [expr {$temperature_fit + $zero_celsius}]
+set emitter_fit [lindex $emitter 1]
+# two equations, for the bandgap voltage and the temperature exponent
+foreach index {0 2} {
+    set kelvin [expr {[lindex $fit_temperatures $index] + $zero_celsius}]
+    set ratio [expr {$kelvin / $kelvin_fit}]
+    lappend rows [list [expr {1.0 - $ratio}] [expr {-[thermal [lindex $fit_temperatures $index]] * log($ratio)}] \
+        [expr {[lindex $emitter $index] - $emitter_fit * $ratio}]]
+}
+lassign [lindex $rows 0] a11 a12 b1
+lassign [lindex $rows 1] a21 a22 b2
+set determinant [expr {$a11 * $a22 - $a12 * $a21}]
+if {abs($determinant) < 1e-12} {
+    fail "VEB fit is singular"
+}
+set bandgap [expr {($b1 * $a22 - $a12 * $b2) / $determinant}]
+set exponent [expr {($a11 * $b2 - $b1 * $a21) / $determinant}]
+lassign [quadratic $fit_temperatures $ideality] ideality_fit ideality_slope ideality_curvature
+lassign [quadratic $fit_temperatures $excess] excess_fit excess_slope excess_curvature
+lassign [quadratic $fit_temperatures $excess_current] excess_current_fit excess_current_slope excess_current_curvature
+
+# resistor cell at the core's node voltages
+set body "xres na nb eb top tap 0 bgr_res\nvna na 0 dc 0.7\nvnb nb 0 dc 0.7\nveb eb 0 dc 0.65\nvtop top 0 dc 1.0\n.control\nset num_threads=1"
+set wanted {}
+foreach temperature $fit_temperatures index {0 1 2} {
+    set node [lindex $emitter $index]
+    set lower [expr {$node - [thermal $temperature] * log(8.0) - [lindex $excess $index]}]
+    append body "\noption temp = $temperature\nalter vna dc = $node\nalter vnb dc = $node\nalter veb dc = $lower\nop"
+    append body "\nlet res_${index}_r0 = (v(nb) - v(eb))/i(veb)"
+    append body "\nlet res_${index}_r1a = -v(na)/i(vna)"
+    append body "\nlet res_${index}_r1b = -v(nb)/(i(vnb) + i(veb))"
+    append body "\nlet res_${index}_r3 = -v(top)/i(vtop)"
+    append body "\nlet res_${index}_tap = v(tap)/v(top)"
+    append body "\nprint res_${index}_r0 res_${index}_r1a res_${index}_r1b res_${index}_r3 res_${index}_tap\ndestroy"
+    lappend wanted res_${index}_r0 res_${index}_r1a res_${index}_r1b res_${index}_r3 res_${index}_tap
+}
+append body "\n.endc"
+set resistors [simulate resistors "bgr_res at three temperatures" $body $wanted]
+foreach index {0 1 2} {
+    lappend r0 [dict get $resistors res_${index}_r0]
+}
+lassign [quadratic $fit_temperatures $r0] resistance resistance_slope resistance_curvature
+set resistance_slope [expr {$resistance_slope / $resistance}]
+set resistance_curvature [expr {$resistance_curvature / $resistance}]
+set ratio_r1 [expr {[dict get $resistors res_1_r1a] / $resistance}]
+set ratio_r3 [expr {[dict get $resistors res_1_r3] / $resistance}]
+set tap_ratio [dict get $resistors res_1_tap]
+
+# mirror and OTA at the core's current, with the bias leaf
+# A servo on pg sets M1's current, and a servo on the input makes the OTA's output equal pg,
+# so the input difference is the OTA's systematic offset.
+proc gain_deck {name temperature vdd} {
+    set index [lsearch $::fit_temperatures $temperature]
+    set kelvin [expr {$temperature + $::zero_celsius}]
+    set vt [thermal $temperature]
+    set ratio [expr {$kelvin / $::kelvin_fit}]
+    set node [expr {$::bandgap - ($::bandgap - $::emitter_fit) * $ratio - $::exponent * $vt * log($ratio)}]
+    set delta [expr {$::boltzmann_over_charge * $kelvin * log(8.0)}]
+    set resistance_now [expr {$::resistance * (1.0 + $::resistance_slope * ($temperature - $::temperature_fit) \
+        + $::resistance_curvature * pow($temperature - $::temperature_fit, 2))}]
+    set ptat [expr {$delta / $resistance_now}]
+    set current [expr {$ptat + $node / ($::ratio_r1 * $resistance_now)}]
+    set top [expr {$::ratio_r3 * $resistance_now * $current}]
+    set body [join [list \
+        "vsupply vdd 0 dc $vdd" \
+        "xmirror vdd pg pc da db dout bgr_mirror" \
+        "xbias pg pc nraw nbias 0 vdd 0 bias" \
+        "xinput inp inn x tail vdd 0 ota_in" \
+        "xoutput x tail nbias pg_amp vdd 0 ota_out" \
+        "vda da 0 dc $node" \
+        "vdb db 0 dc $node" \
+        "vdout dout 0 dc $top" \
+        "vinn inn 0 dc $node" \
+        "bpg pg 0 v = [expr {$vdd - 0.9}] + 1e8*(i(vda) - $current)" \
+        "binp inp 0 v = $node - (v(pg_amp) - v(pg))" \
+        ".nodeset v(pg)=[expr {$vdd - 0.9}] v(pg_amp)=[expr {$vdd - 0.9}]" \
+        ".control" \
+        "set num_threads=1" \
+        "option temp = $temperature" \
+        "op" \
+        "let ${name}_mirror_b = i(vdb)/i(vda)" \
+        "let ${name}_mirror_out = i(vdout)/i(vda)" \
+        "let ${name}_offset = v(inn) - v(inp)" \
+        "let ${name}_drain = i(vda)" \
+        "let ${name}_ptat = $ptat" \
+        "print ${name}_mirror_b ${name}_mirror_out ${name}_offset ${name}_drain ${name}_ptat" \
+        ".endc"] "\n"]
+    set figures [simulate $name "bgr_mirror, bias and the OTA at $temperature C and $vdd V" $body \
+        [list ${name}_mirror_b ${name}_mirror_out ${name}_offset ${name}_drain]]
+    if {abs([dict get $figures ${name}_drain] / $current - 1.0) > 0.002} {
+        fail "$name: the pg servo did not reach [format %.3g $current] A"
+    }
+    # M2's error moves Q2's current off Q1's, which acts as an offset of VT ln(I_Q2/I_Q1)
+    set mirror_b [dict get $figures ${name}_mirror_b]
+    set imbalance [expr {$vt * log(1.0 + ($mirror_b - 1.0) * $current / $ptat)}]
+    return [list [expr {[dict get $figures ${name}_mirror_out] / $mirror_b}] \
+        [expr {[dict get $figures ${name}_offset] + $imbalance}]]
+}
+# gain term at two temperatures and two supplies, bilinear about 27 C and 1.8 V
+set supply_fit 1.8
+foreach temperature {-40 125} thermal_name {cold hot} {
+    foreach vdd {1.62 1.98} supply_name {low high} {
+        lassign [gain_deck gain_${thermal_name}_$supply_name $temperature $vdd] \
+            gain_points($thermal_name,$supply_name) offset_points($thermal_name,$supply_name)
+    }
+}
+proc bilinear {table} {
+    upvar $table value
+    set span_t [expr {125.0 - -40.0}]
+    set span_v [expr {1.98 - 1.62}]
+    set fraction_t [expr {($::temperature_fit - -40.0) / $span_t}]
+    set fraction_v [expr {($::supply_fit - 1.62) / $span_v}]
+    set supply_cold [expr {($value(cold,high) - $value(cold,low)) / $span_v}]
+    set supply_hot [expr {($value(hot,high) - $value(hot,low)) / $span_v}]
+    set slope_low [expr {($value(hot,low) - $value(cold,low)) / $span_t}]
+    set slope_high [expr {($value(hot,high) - $value(cold,high)) / $span_t}]
+    set low [expr {$value(cold,low) + $slope_low * ($::temperature_fit - -40.0)}]
+    set high [expr {$value(cold,high) + $slope_high * ($::temperature_fit - -40.0)}]
+    set centre [expr {$low + ($high - $low) * $fraction_v}]
+    set slope [expr {$slope_low + ($slope_high - $slope_low) * $fraction_v}]
+    set supply [expr {$supply_cold + ($supply_hot - $supply_cold) * $fraction_t}]
+    set supply_slope [expr {($supply_hot - $supply_cold) / $span_t}]
+    return [list $centre $slope $supply $supply_slope]
+}
+lassign [bilinear gain_points] mirror_ratio mirror_ratio_slope mirror_ratio_supply mirror_ratio_supply_slope
+lassign [bilinear offset_points] offset offset_slope offset_supply offset_supply_slope
+
+# model card
+set parameters [dict create \
+    temperature_fit $temperature_fit current_fit $current_fit emitter_voltage $emitter_fit \
+    bandgap_voltage $bandgap temperature_exponent $exponent \
+    ideality $ideality_fit ideality_slope $ideality_slope ideality_curvature $ideality_curvature \
+    excess $excess_fit excess_slope $excess_slope excess_curvature $excess_curvature \
+    excess_current $excess_current_fit excess_current_slope $excess_current_slope \
+    excess_current_curvature $excess_current_curvature \
+    resistance $resistance resistance_slope $resistance_slope resistance_curvature $resistance_curvature \
+    ratio_r1 $ratio_r1 ratio_r3 $ratio_r3 tap_ratio $tap_ratio supply_fit $supply_fit \
+    mirror_ratio $mirror_ratio mirror_ratio_slope $mirror_ratio_slope \
+    mirror_ratio_supply $mirror_ratio_supply mirror_ratio_supply_slope $mirror_ratio_supply_slope \
+    offset $offset offset_slope $offset_slope offset_supply $offset_supply offset_supply_slope $offset_supply_slope]
+proc card {name parameters} {
+    set text ".model $name impergap"
+    dict for {key value} $parameters {
+        append text "\n+ $key=[format %.10g $value]"
+    }
+    return $text
+}
+set file [open [file join $run_dir impergap_model.spice] w]
+puts $file [card impergap_fitted $parameters]
+close $file
+
+# whole circuit and model at eight temperatures
+set source "pwl(0 0 10u $supply)"
+set range_source "pwl(0 0 10u 0 10.001u [expr {$range_sel * $supply}])"
+set body [join [list \
+    ".include [file join $root netlist/impergap.spice]" \
+    ".include [file join $root bench/fixture.spice]" \
+    "vsupply supply 0 $source" "rsupply supply vdd 10" \
+    "vrange range_source 0 $range_source" "rrange range_source range 1k" \
+    "xdut vdd 0 range vref impergap" \
+    "xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1" \
+    "vcomparator comparator_supply 0 $supply" \
+    "xcomparator vref comparator_supply 0 comparator_input" \
+    ".control" "set num_threads=1" "save v(vref)"] "\n"]
+set wanted {}
+foreach temperature $compare_temperatures index {0 1 2 3 4 5 6 7} {
+    append body "\noption temp = $temperature\ntran 0.2u 120u\nmeas tran circuit_$index avg v(vref) from=110u to=120u\nprint circuit_$index\ndestroy"
+    lappend wanted circuit_$index
+}
+append body "\n.endc"
+set circuit [simulate circuit "the whole circuit at eight temperatures" $body $wanted]
+
+set body [join [list \
+    ".control" "pre_osdi $osdi" ".endc" \
+    "vsupply vdd 0 dc $supply" "vrange range 0 dc [expr {$range_sel * $supply}]" \
+    "nmodel vdd 0 range vref impergap_fitted" \
+    [card impergap_fitted $parameters] \
+    ".control" "set num_threads=1"] "\n"]
+set wanted {}
+foreach temperature [concat $compare_temperatures 27] index {0 1 2 3 4 5 6 7 typical} {
+    append body "\noption temp = $temperature\nop\nlet model_$index = v(vref)\nprint model_$index\ndestroy"
+    lappend wanted model_$index
+}
+append body "\n.endc"
+set model [simulate model "the model at eight temperatures" $body $wanted]
+
+set worst 0.0
+foreach index {0 1 2 3 4 5 6 7} temperature $compare_temperatures {
+    set difference [expr {[dict get $model model_$index] - [dict get $circuit circuit_$index]}]
+    puts [format "# %7.2f C  circuit %.5f V  model %.5f V  difference %+.3f mV" $temperature \
+        [dict get $circuit circuit_$index] [dict get $model model_$index] [expr {$difference * 1e3}]]
+    if {abs($difference) > $worst} {
+        set worst [expr {abs($difference)}]
+    }
+}
+foreach key [lsort [array names gain_points]] {
+    puts [format "# gain term %-9s mirror %.6f  offset %+.4f mV" $key $gain_points($key) [expr {$offset_points($key) * 1e3}]]
+}
+puts [format "vref_model = %.6f" [dict get $model model_typical]]
+puts [format "err_mv = %.4f" [expr {$worst * 1e3}]]

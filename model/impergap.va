@@ -1,0 +1,116 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module impergap(vdd, vss, range, vref);
+    inout vdd, vss;
+    input range;
+    output vref;
+    electrical vdd, vss, range, vref;
+    electrical level;
+
+    // Q1, the unit PNP, after Tsividis with its current term
+    parameter real temperature_fit = 27.0;
+    parameter real current_fit = 1.37e-6 from (0:inf);
+    parameter real emitter_voltage = 0.687;
+    parameter real bandgap_voltage = 1.16;
+    parameter real temperature_exponent = 4.0;
+    parameter real ideality = 1.0;
+    parameter real ideality_slope = 0.0;
+    parameter real ideality_curvature = 0.0;
+
+    // excess of the pair's delta VEB over VT ln 8, and its current term
+    parameter real excess = 0.0;
+    parameter real excess_slope = 0.0;
+    parameter real excess_curvature = 0.0;
+    parameter real excess_current = 0.0;
+    parameter real excess_current_slope = 0.0;
+    parameter real excess_current_curvature = 0.0;
+
+    // R0 and the ratios of bgr_res
+    parameter real resistance = 38.5e3 from (0:inf);
+    parameter real resistance_slope = 0.0;
+    parameter real resistance_curvature = 0.0;
+    parameter real ratio_r1 = 10.0833 from (0:inf);
+    parameter real ratio_r3 = 8.1667 from (0:inf);
+    parameter real tap_ratio = 0.6020 from (0:1];
+
+    // gain term, output mirror ratio and OTA offset (A over B), each bilinear in T and VDD
+    // The supply slope s belongs to both parts, because the OTA's offset moves with VDD far more when hot.
+    parameter real supply_fit = 1.8;
+    parameter real mirror_ratio = 1.0 from (0:inf);
+    parameter real mirror_ratio_slope = 0.0;
+    parameter real mirror_ratio_supply = 0.0;
+    parameter real mirror_ratio_supply_slope = 0.0;
+    parameter real offset = 0.0;
+    parameter real offset_slope = 0.0;
+    parameter real offset_supply = 0.0;
+    parameter real offset_supply_slope = 0.0;
+
+    // start-up, output and supply
+    parameter real settling_time = 5e-6 from (0:inf);
+    parameter real supply_threshold = 1.2;
+    parameter real supply_width = 0.03 from (0:inf);
+    parameter real switch_resistance = 20e3 from [0:inf);
+    parameter real supply_current = 16.2e-6 from [0:inf);
+
+    real temperature, thermal_voltage, difference, supply_difference, kelvin_fit;
+    real ideality_now, excess_now, excess_current_now;
+    real resistance_now, gain_now, offset_now;
+    real current_ptat, emitter_ptat, delta_emitter, current;
+    real range_fraction, ratio_now, supply_on, reference;
+    integer step;
+
+    analog function real emitter;
+        input current_q1, kelvin, kelvin_fit, thermal, bandgap, emitter_fit, exponent, slope_term, current_fit;
+        real current_q1, kelvin, kelvin_fit, thermal, bandgap, emitter_fit, exponent, slope_term, current_fit;
+        begin
+            emitter = bandgap - (bandgap - emitter_fit) * kelvin / kelvin_fit
+                - exponent * thermal * ln(kelvin / kelvin_fit)
+                + slope_term * thermal * ln(current_q1 / current_fit);
+        end
+    endfunction
+
+    analog begin
+        temperature = $temperature;
+        kelvin_fit = temperature_fit + `P_CELSIUS0;
+        difference = temperature - kelvin_fit;
+        thermal_voltage = `P_K * temperature / `P_Q;
+
+        ideality_now = ideality + ideality_slope * difference + ideality_curvature * difference * difference;
+        excess_now = excess + excess_slope * difference + excess_curvature * difference * difference;
+        excess_current_now = excess_current + excess_current_slope * difference
+            + excess_current_curvature * difference * difference;
+        resistance_now = resistance * (1.0 + resistance_slope * difference + resistance_curvature * difference * difference);
+        supply_difference = V(vdd, vss) - supply_fit;
+        gain_now = mirror_ratio + mirror_ratio_slope * difference
+            + (mirror_ratio_supply + mirror_ratio_supply_slope * difference) * supply_difference;
+        offset_now = offset + offset_slope * difference
+            + (offset_supply + offset_supply_slope * difference) * supply_difference;
+
+        // I_PTAT = (delta VEB(I_PTAT, T) - offset) / R0(T)
+        // The current term of delta VEB is small, so a few fixed-point steps converge.
+        current_ptat = thermal_voltage * ln(8.0) / resistance_now;
+        for (step = 0; step < 6; step = step + 1) begin
+            delta_emitter = thermal_voltage * ln(8.0) + excess_now + excess_current_now * ln(current_ptat / current_fit);
+            current_ptat = max((delta_emitter - offset_now) / resistance_now, 1e-9);
+        end
+
+        // I = I_PTAT + VEB(I_PTAT, T) / R1(T)
+        emitter_ptat = emitter(current_ptat, temperature, kelvin_fit, thermal_voltage, bandgap_voltage,
+            emitter_voltage, temperature_exponent, ideality_now, current_fit);
+        current = current_ptat + emitter_ptat / (ratio_r1 * resistance_now);
+
+        // VREF = k(RANGE) g(T, VDD) R3(T) I
+        range_fraction = 0.5 * (1.0 + tanh((V(range, vss) - 0.5 * V(vdd, vss)) / 0.05));
+        ratio_now = tap_ratio + (1.0 - tap_ratio) * range_fraction;
+        reference = ratio_now * gain_now * ratio_r3 * resistance_now * current;
+
+        // first-order settling once the supply is up
+        supply_on = 0.5 * (1.0 + tanh((V(vdd, vss) - supply_threshold) / supply_width));
+        I(level, vss) <+ V(level, vss) - supply_on * reference;
+        I(level, vss) <+ ddt(settling_time * V(level, vss));
+        // The mirror feeds R3 as a current source, so VREF sees the part of R3 below it.
+        I(vref, vss) <+ (V(vref, vss) - V(level, vss)) / (ratio_now * ratio_r3 * resistance_now + switch_resistance);
+        I(vdd, vss) <+ supply_on * supply_current;
+    end
+endmodule
