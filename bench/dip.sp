@@ -40,6 +40,11 @@ let band = abs(v(vref) - vref_final) - 0.01*vref_final
 let band_last = -1
 meas tran band_last when band=0 cross=last
 
+* highest VREF once the supply is back, where the start-up kicks the core again
+let vref_peak = 0
+meas tran vref_peak max v(vref) from=$&dip_end to=$&stop
+let overshoot_pct = (vref_peak/vref_final - 1)*100
+
 let nominal = 0.6 + 0.4*range_sel
 let recover_us = (band_last - dip_end)*1e6
 if recover_us < 0
@@ -52,7 +57,7 @@ else
   if band_last < 0
     echo "vref never crosses its 1 % band: no dip figure"
   else
-    print recover_us
+    print recover_us overshoot_pct
   end
 end
 .endc
