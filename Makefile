@@ -53,7 +53,7 @@ plots: netlist layout
 	signoff sim $(PLOTS_CONFIG) psrr --samples 0
 	signoff sim $(PLOTS_CONFIG) loop --samples 0
 	signoff sim $(PLOTS_CONFIG) startup --corner tt --samples 0 --at ramp_us=1,100
-	python3 doc/plots.py $(PLOTS_NAME)
+	python3 -m doc.plots $(PLOTS_NAME)
 	python3 layout/picture.py
 
 signoff: netlist layout model

@@ -10,6 +10,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.ticker import MultipleLocator
 
+from measure.spicedata import SpiceDataError, parse_number, read_lines
+
 CORNERS = ["tt", "ss_cold", "ff_hot", "fs_cold", "ss_cold_low_rc"]
 RANGES = {0: "0.6 V range", 1: "1.0 V range"}
 SAMPLES = 30
@@ -18,59 +20,37 @@ RAMPS_US = [1, 100]
 AFTER_RAMP_US = 60
 SIZE = (6, 4)
 DPI = 100
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
 plt.style.use("default")
 plt.rcParams.update({"font.size": 8, "axes.grid": True, "grid.alpha": 0.3})
 COLOURS = dict(zip(CORNERS, plt.rcParams["axes.prop_cycle"].by_key()["color"]))
 
 
-class PlotDataError(Exception):
-    pass
-
-
-def parse_number(field, path, line_number):
-    if not NUMBER.fullmatch(field) or not math.isfinite(float(field)):
-        raise PlotDataError(f"{path}:{line_number}: '{field}' is not a number")
-    return float(field)
-
-
 def read_columns(path, names, low, high):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise PlotDataError(f"{path}: cannot read ({error.strerror})") from error
-    if not text.strip():
-        raise PlotDataError(f"{path}: file is empty")
-    # Reject a last row without a line end, because a row cut short can still parse.
-    if not text.endswith("\n"):
-        raise PlotDataError(f"{path}: last row has no line end, the file is cut")
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
-    lines = [(number, fields) for number, fields in lines if fields]
+    lines = read_lines(path)
 
     # header
     header_number, header = lines[0]
     if header != names:
-        raise PlotDataError(f"{path}:{header_number}: header is '{' '.join(header)}', expected '{' '.join(names)}'")
+        raise SpiceDataError(f"{path}:{header_number}: header is '{' '.join(header)}', expected '{' '.join(names)}'")
 
     # rows
     columns = [[] for _ in names]
     for number, fields in lines[1:]:
         if len(fields) != len(names):
-            raise PlotDataError(f"{path}:{number}: row has {len(fields)} fields, expected {len(names)}")
+            raise SpiceDataError(f"{path}:{number}: row has {len(fields)} fields, expected {len(names)}")
         for column, field in zip(columns, fields):
             column.append(parse_number(field, path, number))
 
     # sweep
     scale = columns[0]
     if len(scale) < 2:
-        raise PlotDataError(f"{path}: {len(scale)} rows, expected at least 2")
+        raise SpiceDataError(f"{path}: {len(scale)} rows, expected at least 2")
     for lower, upper in zip(scale, scale[1:]):
         if upper <= lower:
-            raise PlotDataError(f"{path}: {names[0]} does not increase from {lower:g} to {upper:g}")
+            raise SpiceDataError(f"{path}: {names[0]} does not increase from {lower:g} to {upper:g}")
     if scale[0] > low or scale[-1] < high:
-        raise PlotDataError(f"{path}: {names[0]} runs from {scale[0]:g} to {scale[-1]:g}, not over {low:g} to {high:g}")
+        raise SpiceDataError(f"{path}: {names[0]} runs from {scale[0]:g} to {scale[-1]:g}, not over {low:g} to {high:g}")
     return dict(zip(names, columns))
 
 
@@ -79,12 +59,12 @@ def read_figure(path, name):
     try:
         text = path.read_text()
     except OSError as error:
-        raise PlotDataError(f"{path}: cannot read ({error.strerror})") from error
+        raise SpiceDataError(f"{path}: cannot read ({error.strerror})") from error
     # ngspice's print writes 'name = value' alone on its line, where meas adds its window
     line = re.compile(rf"{re.escape(name)} = (\S+)")
     found = [(number, match[1]) for number, match in enumerate(map(line.fullmatch, text.splitlines()), 1) if match]
     if len(found) != 1:
-        raise PlotDataError(f"{path}: {len(found)} lines '{name} = number', expected 1")
+        raise SpiceDataError(f"{path}: {len(found)} lines '{name} = number', expected 1")
     number, field = found[0]
     return parse_number(field, path, number)
 
@@ -218,7 +198,7 @@ def main(name="impergap", out="doc"):
     runs = f"build/signoff/{name}.sim"
     try:
         data = read_runs(runs)
-    except PlotDataError as error:
+    except SpiceDataError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     plot_temperature(data, out)

@@ -20,7 +20,7 @@ def parse_number(field, path, line_number):
     return value
 
 
-def read_pairs(path, minimum_rows=1):
+def read_lines(path):
     path = Path(path)
     try:
         text = path.read_text()
@@ -31,9 +31,12 @@ def read_pairs(path, minimum_rows=1):
     # Reject a last row without a line end, because a row cut short can still parse.
     if not text.endswith("\n"):
         raise SpiceDataError(f"{path}: last row has no line end, the file is cut")
-
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
-    lines = [(number, fields) for number, fields in lines if fields]
+    return [(number, fields) for number, fields in lines if fields]
+
+
+def read_pairs(path, minimum_rows=1):
+    lines = read_lines(path)
 
     # header
     header_number, names = lines[0]

@@ -45,7 +45,7 @@ def test_reads_tc():
     ("missing.dat", "cannot read"),
 ])
 def test_rejects_bad_tc(case, message):
-    with pytest.raises(plots.PlotDataError, match=message):
+    with pytest.raises(plots.SpiceDataError, match=message):
         plots.read_columns(CASES / case, ["temperature", "vref"], -40, 125)
 
 
@@ -54,12 +54,12 @@ def test_rejects_bad_tc(case, message):
     ("tc_nan.dat", "'nan' is not a number"),
 ])
 def test_rejects_bad_rows(case, message):
-    with pytest.raises(plots.PlotDataError, match=message):
+    with pytest.raises(plots.SpiceDataError, match=message):
         plots.read_columns(CASES / case, ["temp-sweep", "vref"], -40, 125)
 
 
 def test_rejects_other_columns():
-    with pytest.raises(plots.PlotDataError, match="expected 'frequency gain'"):
+    with pytest.raises(plots.SpiceDataError, match="expected 'frequency gain'"):
         plots.read_columns(CASES / "plot_loop.dat", ["frequency", "gain"], 1, 1e4)
 
 
@@ -68,7 +68,7 @@ def test_reads_printed_figure(tmp_path):
     # the meas line alone, as a log that stops before the print
     log = tmp_path / "run.log"
     log.write_text("".join(line for line in (CASES / "plot_vref_run.log").open() if not line.startswith("vref = ")))
-    with pytest.raises(plots.PlotDataError, match="0 lines 'vref = number'"):
+    with pytest.raises(plots.SpiceDataError, match="0 lines 'vref = number'"):
         plots.read_figure(log, "vref")
 
 

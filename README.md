@@ -52,10 +52,12 @@ injection fades while the loop follows.
 ## Results
 
 Every figure below comes from `signoff run signoff/impergap.toml` (run by
-`make check`) at commit 4bf67d4. The core (bgr_pnp, bgr_res, bgr_mirror and
+`make check`) at commit f6c7cf6. The core (bgr_pnp, bgr_res, bgr_mirror and
 ota_in) is simulated from its drawn layout, extracted with capacitance only, and
 the other leaves from their xschem schematics with estimated wire loads. The
-corners are those of the locked limits.
+model row compares the Verilog-A model with that circuit. The corners are those
+of the locked limits. doc/datasheet.md gives the same figures as min, typ and
+max.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -71,35 +73,71 @@ corners are those of the locked limits.
 | VREF error, 1.0 V range | ±0.5 % at tt, ±3 % at corners | +0.11 % | -0.24 % | -0.19 % | -0.25 % | -0.27 % |
 | VREF sigma over mean, untrimmed, 30 samples (0.6 V / 1.0 V) | 1 % (stretch 0.6 %) | 0.558 % / 0.557 % | | | | |
 | Temperature coefficient, box method, worst range | 50 ppm/°C (stretch 25) | 28.4 | 28.1 | 28.8 | 27.4 | 28.3 |
-| Supply rejection, DC to 10 kHz, 0.6 V range | at least 40 dB | 60.6 dB | 66.0 dB | 63.2 dB | 64.0 dB | 64.7 dB |
+| Supply rejection, DC to 10 kHz, 0.6 V range | at least 40 dB | 59.9 dB | 66.0 dB | 62.5 dB | 63.7 dB | 63.0 dB |
 | OTA loop phase margin | at least 55° | 82.9° | 86.4° | 80.5° | 85.7° | 78.3° |
-| Loop crossover | | 132 kHz | 165 kHz | 100 kHz | 191 kHz | 200 kHz |
+| Loop crossover | | 132 kHz | 165 kHz | 99.5 kHz | 191 kHz | 200 kHz |
 | nbias local loop at the crossover | | 0.010 | 0.015 | 0.023 | 0.010 | 0.013 |
 | VREF within 1 % after the ramp, worst of 1 and 100 us | at most 50 us | 20.9 us | 31.4 us | 17.5 us | 34.4 us | 18.8 us |
 | Core current below half, after the ramp | at most 50 us | 7.5 us | 13.1 us | 5.6 us | 16.9 us | 9.2 us |
 | Supply current | at most 20 µA | 16.2 µA | | | | |
+| Model against transistors, worst range | at most 3 mV | 0.12 mV | 0.12 mV | 0.13 mV | 0.24 mV | 0.11 mV |
 | Start-up in mismatch, 100 us ramp, 30 samples | at most 50 us | | 19.0 us | | | |
 | nbias within 25 mV of final, after the ramp | at most 20 us | 8.3 us | 12.7 us | 7.3 us | 16.7 us | 9.0 us |
 | Core current when the start-up lets go | at least 70 % | 110 % | 115 % | 108 % | 116 % | 110 % |
-| Model against transistors | at most 3 mV | not built | | | | |
+| VREF within 1 % after a 20 us dip to 1.2 V, worst range | at most 50 us | 14.0 us | 17.7 us | 7.5 us | 13.2 us | 11.5 us |
+| VREF within 1 % after a RANGE change, worse direction | at most 25 us | 12.8 us | 17.4 us | 10.3 us | 16.4 us | 10.8 us |
 
-The three rows above the model are the project's own, kept in
-signoff/impergap.toml. The mismatch start-up row runs at ss_cold, the slowest
-corner for the 100 us ramp. The model row stands open in signoff/pending with
-the parts not built yet. The stretch row for the temperature coefficient
-(28.8 ppm/°C at ff_hot) is missed and gates nothing.
+The last five rows are the project's own, kept in signoff/impergap.toml with
+their reasons. The dip and RANGE rows serve the ADC and brown-out users. A dip
+stops the core and its recovery is held to the start-up time, and firmware
+waits a fixed time after writing RANGE. The stretch row for the temperature
+coefficient (28.8 ppm/°C at ff_hot) is missed and gates nothing. Both
+configurations end in SIGNOFF PASS.
 
 The start-up, vref and loop benches were also run once at each of the 40
 crossings of process, supply, temperature and passives by `make crossings`,
 with the extracted core. doc/crossings.md holds the table and the commit that
 made it.
 
+## Verilog-A model
+
+model/impergap.va gives VREF as a function of temperature, supply and RANGE,
+with start-up as first-order settling on an internal node. It solves the
+core's equations for the PTAT current, with VEB after Tsividis, the pair's
+ΔVEB as fitted, R0(T), the resistor ratios, and the output mirror ratio and
+OTA offset bilinear in temperature and supply. `make model` compiles it with
+OpenVAF into build/model/impergap.osdi.
+
+bench/model.tcl is the command bench `model`. At each corner it fits the
+model's parameters from the leaves alone (bgr_pnp at two currents and three
+temperatures, bgr_res at three temperatures, and the mirror, OTA and bias
+leaves at two temperatures and two supplies), then runs the whole circuit and
+the model at eight temperatures from -40 to 125 °C and prints err_mv, the worst
+difference, and vref_model, the model's VREF at 27 °C. It exits non-zero when a
+simulation fails or a figure is missing. doc/datasheet.md lists the figures at
+each corner.
+
+The planted fault tests/faults/pnp_unit_open.patch leaves out the via of one
+corner emitter in layout/bgr_pnp.tcl, so Q2 is seven units. The model refits
+from the faulty leaf and follows it, so the fault is declared on the vref_typ
+and tc rows, and both fail. On a copy with the patch applied at commit
+f38350f, whose circuit and model bench are those of f6c7cf6, `signoff sim` at
+tt gave:
+
+| Figure | Without the fault | With the fault |
+|---|---|---|
+| vref_model, 0.6 V range | 0.60270 V | 0.58466 V |
+| vref_model, 1.0 V range | 1.00110 V | 0.97113 V |
+| VREF error, 0.6 V / 1.0 V range | +0.45 % / +0.11 % | -2.55 % / -2.88 % |
+| Temperature coefficient, box method | 28.4 ppm/°C | 91.3 ppm/°C |
+| err_mv, 1.0 V range | 0.117 mV | 0.119 mV |
+
 ## Core layout
 
 `make layout` draws the four leaves of the core with the Magic scripts in
 layout/ into build/layout. Each is clean in Magic's and the kit's KLayout DRC
 and matches its schematic in netgen LVS, as `signoff run signoff/core.toml`
-checks at commit 4bf67d4 (SIGNOFF PASS). doc/core_layout.png shows them, made by
+checks at commit f6c7cf6 (SIGNOFF PASS). doc/core_layout.png shows them, made by
 layout/picture.py.
 
 | Leaf | Matching | Area |
@@ -127,18 +165,23 @@ layout script, and LVS catches it.
 
     make            # netlists the leaves and runs the vref bench at tt in both ranges
     make layout     # draws the core into build/layout
-    make check      # the test command: netlists, draws, runs pytest, runs signoff run on both configurations, prints signoff/pending
+    make model      # compiles the Verilog-A model into build/model
+    make check      # the test command: netlists, draws, compiles, runs pytest, runs signoff run on both configurations, prints signoff/pending
+    make plots      # remakes the PNGs of doc/ from signoff sim runs (not run by CI)
     make crossings  # the start-up, vref and loop benches at the 40 crossings, into doc/crossings.md (not run by CI)
 
 `make check` is what CI runs, from `.ci/run`. It needs:
 
 - `signoff`, the project's sign-off command. Only a run that ends in
-  SIGNOFF PASS is signed off. signoff/core.toml ends in SIGNOFF PASS.
-  signoff/impergap.toml ends in SIGNOFF OPEN, because the items in
-  signoff/pending are still open.
-- ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout and the sky130A kit under
-  `$PDK_ROOT`.
-- Python 3.11 with pytest and klayout (`.ci/run` installs them from PyPI).
+  SIGNOFF PASS is signed off. Both configurations end in SIGNOFF PASS at
+  commit f6c7cf6.
+- ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout, OpenVAF, tclsh and the
+  sky130A kit under `$PDK_ROOT`.
+- Python 3.11 with pytest, klayout and matplotlib (`.ci/run` installs them from
+  PyPI).
+
+signoff/pending lists what is still open. It holds one trap of the tools that
+belongs in notes outside this project.
 
 ## Layout of the tree
 
@@ -147,12 +190,13 @@ layout script, and LVS catches it.
 | design/ | the xschem leaves: bgr_pnp, bgr_res, bgr_mirror, ota_in, ota_out, bias, startup, range_sw |
 | layout/ | the Magic scripts that draw the core's four leaves, and the script of its picture |
 | netlist/impergap.spice | the hand-written top: impergap_open and the impergap wrapper, with estimated wire loads for the leaves not drawn |
-| bench/ | the ngspice benches: vref, tc, psrr, loop, startup, idd, their fixture, and the benches of the drawn leaves (pnp_pair, res_ratio, mirror_ratio, quad_offset) |
+| bench/ | the ngspice benches: vref, tc, psrr, loop, startup, idd, dip, toggle, their fixture, the model's command bench model.tcl, and the benches of the drawn leaves (pnp_pair, res_ratio, mirror_ratio, quad_offset) |
+| model/ | the Verilog-A model |
 | crossings/ | the configuration and the Tcl script of `make crossings` |
 | measure/ | the box-method temperature coefficient and the worst supply rejection, read from the tc and psrr decks |
 | signoff/ | the locked limits, the configuration of the whole reference, the configuration of the drawn core, and the pending list |
-| tests/ | pytest tests of the measurements, their cases, and the planted faults |
-| doc/ | the design review table, the design notes, the crossings and the picture of the core |
+| tests/ | pytest tests of the measurements and the plots, their cases, and the planted faults |
+| doc/ | the datasheet, the design review table, the design notes, the crossings, the plot script and its PNGs, and the picture of the core |
 
 The leaf netlists are built into build/netlist by `make netlist` and the layouts
 into build/layout by `make layout`, and neither is committed. `impergap_open`
