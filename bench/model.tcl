@@ -177,7 +177,6 @@ set tap_ratio [dict get $resistors res_1_tap]
 # A servo on pg sets M1's current, and a servo on the input makes the OTA's output equal pg,
 # so the input difference is the OTA's systematic offset.
 proc gain_deck {name temperature vdd} {
-    set index [lsearch $::fit_temperatures $temperature]
     set kelvin [expr {$temperature + $::zero_celsius}]
     set vt [thermal $temperature]
     set ratio [expr {$kelvin / $::kelvin_fit}]
@@ -209,8 +208,7 @@ proc gain_deck {name temperature vdd} {
         "let ${name}_mirror_out = i(vdout)/i(vda)" \
         "let ${name}_offset = v(inn) - v(inp)" \
         "let ${name}_drain = i(vda)" \
-        "let ${name}_ptat = $ptat" \
-        "print ${name}_mirror_b ${name}_mirror_out ${name}_offset ${name}_drain ${name}_ptat" \
+        "print ${name}_mirror_b ${name}_mirror_out ${name}_offset ${name}_drain" \
         ".endc"] "\n"]
     set figures [simulate $name "bgr_mirror, bias and the OTA at $temperature C and $vdd V" $body \
         [list ${name}_mirror_b ${name}_mirror_out ${name}_offset ${name}_drain]]
@@ -223,30 +221,30 @@ proc gain_deck {name temperature vdd} {
     return [list [expr {[dict get $figures ${name}_mirror_out] / $mirror_b}] \
         [expr {[dict get $figures ${name}_offset] + $imbalance}]]
 }
+
 # gain term at two temperatures and two supplies, bilinear about 27 C and 1.8 V
 set supply_fit 1.8
-foreach temperature {-40 125} thermal_name {cold hot} {
-    foreach vdd {1.62 1.98} supply_name {low high} {
+set gain_temperatures {-40 125}
+set gain_supplies {1.62 1.98}
+foreach temperature $gain_temperatures thermal_name {cold hot} {
+    foreach vdd $gain_supplies supply_name {low high} {
         lassign [gain_deck gain_${thermal_name}_$supply_name $temperature $vdd] \
             gain_points($thermal_name,$supply_name) offset_points($thermal_name,$supply_name)
     }
 }
 proc bilinear {table} {
     upvar $table value
-    set span_t [expr {125.0 - -40.0}]
-    set span_v [expr {1.98 - 1.62}]
-    set fraction_t [expr {($::temperature_fit - -40.0) / $span_t}]
-    set fraction_v [expr {($::supply_fit - 1.62) / $span_v}]
-    set supply_cold [expr {($value(cold,high) - $value(cold,low)) / $span_v}]
-    set supply_hot [expr {($value(hot,high) - $value(hot,low)) / $span_v}]
-    set slope_low [expr {($value(hot,low) - $value(cold,low)) / $span_t}]
-    set slope_high [expr {($value(hot,high) - $value(cold,high)) / $span_t}]
-    set low [expr {$value(cold,low) + $slope_low * ($::temperature_fit - -40.0)}]
-    set high [expr {$value(cold,high) + $slope_high * ($::temperature_fit - -40.0)}]
-    set centre [expr {$low + ($high - $low) * $fraction_v}]
-    set slope [expr {$slope_low + ($slope_high - $slope_low) * $fraction_v}]
-    set supply [expr {$supply_cold + ($supply_hot - $supply_cold) * $fraction_t}]
-    set supply_slope [expr {($supply_hot - $supply_cold) / $span_t}]
+    lassign $::gain_temperatures cold hot
+    lassign $::gain_supplies low high
+    set to_fit [expr {$::temperature_fit - $cold}]
+    set slope_low [expr {($value(hot,low) - $value(cold,low)) / ($hot - $cold)}]
+    set slope_high [expr {($value(hot,high) - $value(cold,high)) / ($hot - $cold)}]
+    set at_low [expr {$value(cold,low) + $slope_low * $to_fit}]
+    set at_high [expr {$value(cold,high) + $slope_high * $to_fit}]
+    set supply [expr {($at_high - $at_low) / ($high - $low)}]
+    set supply_slope [expr {($slope_high - $slope_low) / ($high - $low)}]
+    set centre [expr {$at_low + $supply * ($::supply_fit - $low)}]
+    set slope [expr {$slope_low + $supply_slope * ($::supply_fit - $low)}]
     return [list $centre $slope $supply $supply_slope]
 }
 lassign [bilinear gain_points] mirror_ratio mirror_ratio_slope mirror_ratio_supply mirror_ratio_supply_slope

@@ -48,8 +48,8 @@ module impergap(vdd, vss, range, vref);
 
     // start-up, output and supply
     parameter real settling_time = 5e-6 from (0:inf);
-    parameter real supply_threshold = 1.2;
-    parameter real supply_width = 0.03 from (0:inf);
+    parameter real supply_threshold = 1.4;
+    parameter real supply_width = 0.01 from (0:inf);
     parameter real switch_resistance = 20e3 from [0:inf);
     parameter real supply_current = 16.2e-6 from [0:inf);
 
@@ -101,16 +101,18 @@ module impergap(vdd, vss, range, vref);
         current = current_ptat + emitter_ptat / (ratio_r1 * resistance_now);
 
         // VREF = k(RANGE) g(T, VDD) R3(T) I
+        reference = gain_now * ratio_r3 * resistance_now * current;
         range_fraction = 0.5 * (1.0 + tanh((V(range, vss) - 0.5 * V(vdd, vss)) / 0.05));
         ratio_now = tap_ratio + (1.0 - tap_ratio) * range_fraction;
-        reference = ratio_now * gain_now * ratio_r3 * resistance_now * current;
 
-        // first-order settling once the supply is up
+        // top of R3, settling to first order once the supply is up
         supply_on = 0.5 * (1.0 + tanh((V(vdd, vss) - supply_threshold) / supply_width));
         I(level, vss) <+ V(level, vss) - supply_on * reference;
         I(level, vss) <+ ddt(settling_time * V(level, vss));
-        // The mirror feeds R3 as a current source, so VREF sees the part of R3 below it.
-        I(vref, vss) <+ (V(vref, vss) - V(level, vss)) / (ratio_now * ratio_r3 * resistance_now + switch_resistance);
+
+        // The mirror feeds R3 as a current source, so VREF sees the part of R3 below it,
+        // and a RANGE change settles with that resistance alone.
+        I(vref, vss) <+ (V(vref, vss) - ratio_now * V(level, vss)) / (ratio_now * ratio_r3 * resistance_now + switch_resistance);
         I(vdd, vss) <+ supply_on * supply_current;
     end
 endmodule

@@ -173,8 +173,9 @@ those of the IP (vdd vss range vref). It solves the core's equations:
 VEB follows Tsividis with its current term, ΔVEB is VT ln 8 plus an excess
 fitted from the pair, R0 has two temperature coefficients, and Vos and g are
 the OTA's systematic offset and the output mirror's ratio, each bilinear in
-temperature and supply. VREF settles to that level to first order once VDD
-passes 1.2 V, through the tap's resistance.
+temperature and supply. The top of R3 settles to first order once VDD passes
+1.4 V, and VREF takes its share k(RANGE) of it through the tap's resistance, so
+a RANGE change settles with the tap and its load alone, as in the circuit.
 
 The command bench (bench/model.tcl) fits every parameter at the corner that it
 runs at: VEB and ΔVEB from bgr_pnp at 1 and 2 µA and -40, 27 and 125 °C, R0(T)
@@ -191,10 +192,11 @@ model at eight temperatures from -40 to 125 °C and prints the worst difference.
 | fs_cold | 0.60311 V | 1.00178 V | 0.144 mV | 0.242 mV |
 | ss_cold_low_rc | 0.60304 V | 1.00166 V | 0.057 mV | 0.111 mV |
 
-The model's start-up time constant (5 µs), tap resistance and supply current
-(16.2 µA) are defaults taken from the transistor figures above, not fitted.
-It has no noise, no supply rejection beyond the fitted supply terms, and no
-overshoot after a dip.
+The model's start-up time constant (5 µs), the supply level at which it
+starts (1.4 V), the switch resistance (20 kΩ) and the supply current (16.2 µA)
+are defaults read from the transistor figures above, not fitted, and no bench
+compares the model's transients with the circuit. It has no noise, no supply
+rejection beyond the fitted supply terms, and no overshoot after a dip.
 
 ## Core layout
 
