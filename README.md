@@ -115,7 +115,9 @@ leaves at two temperatures and two supplies), then runs the whole circuit and
 the model at eight temperatures from -40 to 125 °C and prints err_mv, the worst
 difference, and vref_model, the model's VREF at 27 °C. It exits non-zero when a
 simulation fails or a figure is missing. doc/datasheet.md lists the figures at
-each corner.
+each corner. Commit 9186f7a changed only the model's RANGE and start-up
+behaviour after the run of f6c7cf6, and the model bench gives the same figures
+there.
 
 The planted fault tests/faults/pnp_unit_open.patch leaves out the via of one
 corner emitter in layout/bgr_pnp.tcl, so Q2 is seven units. The model refits

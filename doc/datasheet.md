@@ -184,6 +184,10 @@ bias at -40 and 125 °C and 1.62 and 1.98 V. It writes the card to
 impergap_model.spice in its run folder, then runs the whole circuit and the
 model at eight temperatures from -40 to 125 °C and prints the worst difference.
 
+The table is from the run at commit f6c7cf6. Commit 9186f7a changed only the
+model's RANGE and start-up behaviour, and `signoff sim signoff/impergap.toml
+model` there gives the same figures at every corner.
+
 | Corner | Model VREF at 27 °C, 0.6 V | Model VREF at 27 °C, 1.0 V | Worst difference, 0.6 V | Worst difference, 1.0 V |
 |---|---|---|---|---|
 | tt | 0.60270 V | 1.00110 V | 0.071 mV | 0.117 mV |
