@@ -196,10 +196,12 @@ model` there gives the same figures at every corner.
 | fs_cold | 0.60311 V | 1.00178 V | 0.144 mV | 0.242 mV |
 | ss_cold_low_rc | 0.60304 V | 1.00166 V | 0.057 mV | 0.111 mV |
 
-The model's start-up time constant (5 µs), the supply level at which it
-starts (1.4 V), the switch resistance (20 kΩ) and the supply current (16.2 µA)
-are defaults read from the transistor figures above, not fitted, and no bench
-compares the model's transients with the circuit. It has no noise, no supply
+Four defaults of the model are set by hand and not fitted. They are the
+start-up time constant (5 µs, from the start-up rows at tt), the supply level
+at which it starts (1.4 V, since the mirror pfets need up to 1.4 V of
+source-gate voltage), the switch resistance (20 kΩ, an estimate) and the supply
+current (16.2 µA, the idd row). No bench compares the model's transients with
+the circuit. It has no noise, no supply
 rejection beyond the fitted supply terms, and no overshoot after a dip.
 
 ## Core layout
