@@ -25,6 +25,10 @@ set high_current 2.0e-6
 set current_fit [expr {sqrt($low_current * $high_current)}]
 set compare_temperatures {-40 -16.43 7.14 30.71 54.29 77.86 101.43 125}
 
+# The fit reads sub-millivolt differences, far below the default reltol of a 0.8 V node,
+# so every fit deck converges to 1 ppm. The OTA's offset moved by 0.36 mV with the default.
+set precise ".options reltol=1e-6 vntol=1e-9"
+
 proc fail {message} {
     puts stderr "model: $message"
     exit 1
@@ -85,13 +89,6 @@ proc quadratic {temperatures values} {
     return [list $v2 $slope $curvature]
 }
 
-proc line {temperatures values} {
-    lassign $temperatures t1 t2
-    lassign $values v1 v2
-    set slope [expr {($v2 - $v1) / ($t2 - $t1)}]
-    return [list [expr {$v1 + $slope * ($::temperature_fit - $t1)}] $slope]
-}
-
 file mkdir $run_dir
 set spiceinit [open [file join $run_dir .spiceinit] w]
 puts $spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
@@ -99,7 +96,7 @@ close $spiceinit
 cd $run_dir
 
 # pnp pair at two currents and three temperatures
-set body "xpnp ea eb 0 bgr_pnp\niea 0 ea dc $low_current\nieb 0 eb dc $low_current\n.control\nset num_threads=1"
+set body "$precise\nxpnp ea eb 0 bgr_pnp\niea 0 ea dc $low_current\nieb 0 eb dc $low_current\n.control\nset num_threads=1"
 set wanted {}
 foreach temperature $fit_temperatures index {0 1 2} {
     foreach current [list $low_current $high_current] level {low high} {
@@ -147,7 +144,7 @@ lassign [quadratic $fit_temperatures $excess] excess_fit excess_slope excess_cur
 lassign [quadratic $fit_temperatures $excess_current] excess_current_fit excess_current_slope excess_current_curvature
 
 # resistor cell at the core's node voltages
-set body "xres na nb eb top tap 0 bgr_res\nvna na 0 dc 0.7\nvnb nb 0 dc 0.7\nveb eb 0 dc 0.65\nvtop top 0 dc 1.0\n.control\nset num_threads=1"
+set body "$precise\nxres na nb eb top tap 0 bgr_res\nvna na 0 dc 0.7\nvnb nb 0 dc 0.7\nveb eb 0 dc 0.65\nvtop top 0 dc 1.0\n.control\nset num_threads=1"
 set wanted {}
 foreach temperature $fit_temperatures index {0 1 2} {
     set node [lindex $emitter $index]
@@ -155,11 +152,10 @@ foreach temperature $fit_temperatures index {0 1 2} {
     append body "\noption temp = $temperature\nalter vna dc = $node\nalter vnb dc = $node\nalter veb dc = $lower\nop"
     append body "\nlet res_${index}_r0 = (v(nb) - v(eb))/i(veb)"
     append body "\nlet res_${index}_r1a = -v(na)/i(vna)"
-    append body "\nlet res_${index}_r1b = -v(nb)/(i(vnb) + i(veb))"
     append body "\nlet res_${index}_r3 = -v(top)/i(vtop)"
     append body "\nlet res_${index}_tap = v(tap)/v(top)"
-    append body "\nprint res_${index}_r0 res_${index}_r1a res_${index}_r1b res_${index}_r3 res_${index}_tap\ndestroy"
-    lappend wanted res_${index}_r0 res_${index}_r1a res_${index}_r1b res_${index}_r3 res_${index}_tap
+    append body "\nprint res_${index}_r0 res_${index}_r1a res_${index}_r3 res_${index}_tap\ndestroy"
+    lappend wanted res_${index}_r0 res_${index}_r1a res_${index}_r3 res_${index}_tap
 }
 append body "\n.endc"
 set resistors [simulate resistors "bgr_res at three temperatures" $body $wanted]
@@ -177,17 +173,18 @@ set tap_ratio [dict get $resistors res_1_tap]
 # A servo on pg sets M1's current, and a servo on the input makes the OTA's output equal pg,
 # so the input difference is the OTA's systematic offset.
 proc gain_deck {name temperature vdd} {
-    set kelvin [expr {$temperature + $::zero_celsius}]
+    set index [lsearch -exact $::fit_temperatures $temperature]
+    if {$index < 0} {
+        fail "$name: $temperature C is not a fit temperature"
+    }
     set vt [thermal $temperature]
-    set ratio [expr {$kelvin / $::kelvin_fit}]
-    set node [expr {$::bandgap - ($::bandgap - $::emitter_fit) * $ratio - $::exponent * $vt * log($ratio)}]
-    set delta [expr {$::boltzmann_over_charge * $kelvin * log(8.0)}]
-    set resistance_now [expr {$::resistance * (1.0 + $::resistance_slope * ($temperature - $::temperature_fit) \
-        + $::resistance_curvature * pow($temperature - $::temperature_fit, 2))}]
-    set ptat [expr {$delta / $resistance_now}]
+    set node [lindex $::emitter $index]
+    set resistance_now [lindex $::r0 $index]
+    set ptat [expr {$vt * log(8.0) / $resistance_now}]
     set current [expr {$ptat + $node / ($::ratio_r1 * $resistance_now)}]
     set top [expr {$::ratio_r3 * $resistance_now * $current}]
     set body [join [list \
+        $::precise \
         "vsupply vdd 0 dc $vdd" \
         "xmirror vdd pg pc da db dout bgr_mirror" \
         "xbias pg pc nraw nbias 0 vdd 0 bias" \

@@ -255,3 +255,15 @@ figure was 60.6 dB at 8.93 kHz against about 59.9 dB at 10 kHz. The
 measurement now adds the gain at both ends of the band by interpolation on
 log scales, and a test holds a curve whose worst point falls between two
 sweep points.
+
+Model fit at the solver's default tolerance
+-------------------------------------------
+
+The gain decks of the model bench read the OTA's systematic offset, a fraction
+of a millivolt, from a DC solution of two servo loops at ngspice's default
+reltol of 1e-3. At ss, 125 C and 1.62 V the same deck gave -0.055 mV after
+gmin stepping and -0.417 mV by direct Newton, when only the last digit of its
+bias voltages changed. Every fit deck now converges with reltol 1e-6 and vntol
+1 nV, and both cases give -0.0548 mV. The fitted models moved by a few
+microvolts, and the worst difference at the five corners went from 0.242 to
+0.244 mV.
