@@ -52,7 +52,7 @@ injection fades while the loop follows.
 ## Results
 
 Every figure below comes from `signoff run signoff/impergap.toml` (run by
-`make check`) at commit f6c7cf6. The core (bgr_pnp, bgr_res, bgr_mirror and
+`make check`) at commit eba593a. The core (bgr_pnp, bgr_res, bgr_mirror and
 ota_in) is simulated from its drawn layout, extracted with capacitance only, and
 the other leaves from their xschem schematics with estimated wire loads. The
 model row compares the Verilog-A model with that circuit. The corners are those
@@ -80,7 +80,7 @@ max.
 | VREF within 1 % after the ramp, worst of 1 and 100 us | at most 50 us | 20.9 us | 31.4 us | 17.5 us | 34.4 us | 18.8 us |
 | Core current below half, after the ramp | at most 50 us | 7.5 us | 13.1 us | 5.6 us | 16.9 us | 9.2 us |
 | Supply current | at most 20 µA | 16.2 µA | | | | |
-| Model against transistors, worst range | at most 3 mV | 0.12 mV | 0.12 mV | 0.13 mV | 0.24 mV | 0.11 mV |
+| Model against transistors, worst range | at most 3 mV | 0.13 mV | 0.12 mV | 0.17 mV | 0.24 mV | 0.13 mV |
 | Start-up in mismatch, 100 us ramp, 30 samples | at most 50 us | | 19.0 us | | | |
 | nbias within 25 mV of final, after the ramp | at most 20 us | 8.3 us | 12.7 us | 7.3 us | 16.7 us | 9.0 us |
 | Core current when the start-up lets go | at least 70 % | 110 % | 115 % | 108 % | 116 % | 110 % |
@@ -115,16 +115,15 @@ leaves at two temperatures and two supplies), then runs the whole circuit and
 the model at eight temperatures from -40 to 125 °C and prints err_mv, the worst
 difference, and vref_model, the model's VREF at 27 °C. It exits non-zero when a
 simulation fails or a figure is missing. doc/datasheet.md lists the figures at
-each corner. Commit 9186f7a changed only the model's RANGE and start-up
-behaviour after the run of f6c7cf6, and the model bench gives the same figures
-there.
+each corner.
 
 The planted fault tests/faults/pnp_unit_open.patch leaves out the via of one
 corner emitter in layout/bgr_pnp.tcl, so Q2 is seven units. The model refits
 from the faulty leaf and follows it, so the fault is declared on the vref_typ
-and tc rows, and both fail. On a copy with the patch applied at commit
-f38350f, whose circuit and model bench are those of f6c7cf6, `signoff sim` at
-tt gave:
+and tc rows, and both fail. On copies with the patch applied, `signoff sim` at
+tt gave the column with the fault, its model rows at commit eba593a and its
+VREF and tc rows at commit f38350f, whose circuit is that of eba593a. The
+column without the fault is from the run of eba593a.
 
 | Figure | Without the fault | With the fault |
 |---|---|---|
@@ -132,14 +131,14 @@ tt gave:
 | vref_model, 1.0 V range | 1.00110 V | 0.97113 V |
 | VREF error, 0.6 V / 1.0 V range | +0.45 % / +0.11 % | -2.55 % / -2.88 % |
 | Temperature coefficient, box method | 28.4 ppm/°C | 91.3 ppm/°C |
-| err_mv, 1.0 V range | 0.117 mV | 0.119 mV |
+| err_mv, 1.0 V range | 0.132 mV | 0.119 mV |
 
 ## Core layout
 
 `make layout` draws the four leaves of the core with the Magic scripts in
 layout/ into build/layout. Each is clean in Magic's and the kit's KLayout DRC
 and matches its schematic in netgen LVS, as `signoff run signoff/core.toml`
-checks at commit f6c7cf6 (SIGNOFF PASS). doc/core_layout.png shows them, made by
+checks at commit eba593a (SIGNOFF PASS). doc/core_layout.png shows them, made by
 layout/picture.py.
 
 | Leaf | Matching | Area |
@@ -176,7 +175,7 @@ layout script, and LVS catches it.
 
 - `signoff`, the project's sign-off command. Only a run that ends in
   SIGNOFF PASS is signed off. Both configurations end in SIGNOFF PASS at
-  commit f6c7cf6.
+  commit eba593a.
 - ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout, OpenVAF, tclsh and the
   sky130A kit under `$PDK_ROOT`.
 - Python 3.11 with pytest, klayout and matplotlib (`.ci/run` installs them from

@@ -61,7 +61,7 @@ The DC load limit keeps the error below 0.1 % in the 0.6 V range.
 ## Electrical characteristics
 
 Min and max are taken over the five corners of the table below, typ is tt.
-Every figure is from `signoff run signoff/impergap.toml` at commit f6c7cf6,
+Every figure is from `signoff run signoff/impergap.toml` at commit eba593a,
 with the core (bgr_pnp, bgr_res, bgr_mirror, ota_in) extracted from its layout
 with capacitance only and the other leaves from their schematics (source
 "extracted" in the table). Model figures are marked "model".
@@ -92,7 +92,7 @@ with capacitance only and the other leaves from their schematics (source
 | Recovery from a supply dip, VREF within 1 % | 20 µs at 1.2 V, after the supply is back | 7.5 | 14.0 | 17.7 | µs | extracted |
 | Overshoot after a supply dip | highest VREF over its final value, worse range | 10.0 | 37.1 | 37.1 | % | extracted |
 | RANGE change, VREF within 1 % | after the edge, worse direction | 10.3 | 12.8 | 17.4 | µs | extracted |
-| Model against transistors | -40 to 125 °C, eight temperatures, worst range | 0.11 | 0.12 | 0.24 | mV | model and extracted |
+| Model against transistors | -40 to 125 °C, eight temperatures, worst range | 0.12 | 0.13 | 0.24 | mV | model and extracted |
 
 The error row is +0.45 % in the 0.6 V range and +0.11 % in the 1.0 V range at
 tt. The 25 ppm/°C aim for the temperature coefficient is missed by 3.8 ppm/°C
@@ -184,17 +184,13 @@ bias at -40 and 125 °C and 1.62 and 1.98 V. It writes the card to
 impergap_model.spice in its run folder, then runs the whole circuit and the
 model at eight temperatures from -40 to 125 °C and prints the worst difference.
 
-The table is from the run at commit f6c7cf6. Commit 9186f7a changed only the
-model's RANGE and start-up behaviour, and `signoff sim signoff/impergap.toml
-model` there gives the same figures at every corner.
-
 | Corner | Model VREF at 27 °C, 0.6 V | Model VREF at 27 °C, 1.0 V | Worst difference, 0.6 V | Worst difference, 1.0 V |
 |---|---|---|---|---|
-| tt | 0.60270 V | 1.00110 V | 0.071 mV | 0.117 mV |
-| ss_cold | 0.60318 V | 1.00189 V | 0.062 mV | 0.120 mV |
-| ff_hot | 0.60233 V | 1.00048 V | 0.077 mV | 0.128 mV |
-| fs_cold | 0.60311 V | 1.00178 V | 0.144 mV | 0.242 mV |
-| ss_cold_low_rc | 0.60304 V | 1.00166 V | 0.057 mV | 0.111 mV |
+| tt | 0.60270 V | 1.00110 V | 0.079 mV | 0.132 mV |
+| ss_cold | 0.60319 V | 1.00191 V | 0.064 mV | 0.122 mV |
+| ff_hot | 0.60233 V | 1.00049 V | 0.103 mV | 0.171 mV |
+| fs_cold | 0.60312 V | 1.00179 V | 0.146 mV | 0.244 mV |
+| ss_cold_low_rc | 0.60306 V | 1.00169 V | 0.066 mV | 0.125 mV |
 
 Four defaults of the model are set by hand and not fitted. They are the
 start-up time constant (5 µs, from the start-up rows at tt), the supply level
@@ -208,7 +204,7 @@ rejection beyond the fitted supply terms, and no overshoot after a dip.
 
 The four leaves of the core are drawn by Magic scripts in Tcl (`make layout`).
 Each is clean in Magic's and the kit's KLayout DRC and matches its schematic
-in netgen LVS (`signoff run signoff/core.toml` at commit f6c7cf6, SIGNOFF
+in netgen LVS (`signoff run signoff/core.toml` at commit eba593a, SIGNOFF
 PASS). The other four leaves are not drawn yet.
 
 | Leaf | Matching | Area |
@@ -242,6 +238,10 @@ PASS). The other four leaves are not drawn yet.
 
 | Figures | Command | Netlist |
 |---|---|---|
-| electrical characteristics, spread, start-up, rejection, loop, model rows | `signoff run signoff/impergap.toml` at commit f6c7cf6 | extracted core, other leaves schematic |
+| electrical characteristics, spread, start-up, rejection, loop, model rows | `signoff run signoff/impergap.toml` at commit eba593a | extracted core, other leaves schematic |
 | leaf spread shares | `signoff sim signoff/core.toml pnp_pair` and `res_ratio --corner tt --samples 30` at commit f6c7cf6, mirror_ratio and quad_offset from `signoff run signoff/core.toml` | extracted leaves |
 | plots | `make plots` at commit f6c7cf6, which runs `signoff sim` for tc, vref, psrr, loop and startup and draws with doc/plots.py | extracted core, other leaves schematic |
+
+The circuit, the layout and the benches other than the model's are the same at
+f6c7cf6 and eba593a, and the two sign-off runs give equal figures outside the
+model row.
