@@ -181,8 +181,9 @@ layout script, and LVS catches it.
 - Python 3.11 with pytest, klayout and matplotlib (`.ci/run` installs them from
   PyPI).
 
-signoff/pending lists what is still open. It holds one trap of the tools that
-belongs in notes outside this project.
+signoff/pending lists what is still open. It holds the missed stretch row of
+the temperature coefficient, with its best figure, and one trap of the tools
+that belongs in notes outside this project.
 
 ## Layout of the tree
 
