@@ -5,11 +5,11 @@ DRAWN := bgr_pnp bgr_res bgr_mirror ota_in
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all vref netlist layout model test signoff crossings plots pending check clean
+.PHONY: all vref netlist layout model cards spread100 test signoff crossings plots pending check clean
 
 all: vref
 
-vref: netlist
+vref: netlist layout
 	signoff sim signoff/impergap.toml vref --corner tt --samples 0
 
 netlist: $(NETLISTS)
@@ -35,6 +35,11 @@ build/model/impergap.osdi: model/impergap.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
+# the fitted card of every locked corner into model/cards, and the tt card as the model's defaults
+cards: netlist layout model
+	tclsh model/cards.tcl
+	openvaf model/impergap.va -o build/model/impergap.osdi
+
 test:
 	python3 -m pytest -q tests
 
@@ -56,9 +61,10 @@ plots: netlist layout
 	python3 -m doc.plots $(PLOTS_NAME)
 	python3 layout/picture.py
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlist layout model
-	signoff run signoff/core.toml
-	signoff run signoff/impergap.toml
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
 	@echo "signoff/pending:"

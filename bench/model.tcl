@@ -267,23 +267,114 @@ proc card {name parameters} {
     }
     return $text
 }
+# whole circuit with the benches' fixture, from a supply source and a RANGE source
+proc circuit_lines {source range_source} {
+    return [list \
+        ".include [file join $::root netlist/impergap.spice]" \
+        ".include [file join $::root bench/fixture.spice]" \
+        "vsupply supply 0 $source" "rsupply supply vdd 10" \
+        "vrange range_source 0 $range_source" "rrange range_source range 1k" \
+        "xdut vdd 0 range vref impergap" \
+        "xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1" \
+        "vcomparator comparator_supply 0 $::supply" \
+        "xcomparator vref comparator_supply 0 comparator_input"]
+}
+
+# model with the same load, from the same sources
+proc model_lines {source range_source} {
+    return [list \
+        ".control" "pre_osdi $::osdi" ".endc" \
+        ".include [file join $::root bench/fixture.spice]" \
+        "vsupply supply 0 $source" "rsupply supply vdd 10" \
+        "vrange range_source 0 $range_source" "rrange range_source range 1k" \
+        "nmodel vdd 0 range vref impergap_fitted" \
+        "xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1" \
+        "vcomparator comparator_supply 0 $::supply" \
+        "xcomparator vref comparator_supply 0 comparator_input"]
+}
+
+proc ramp_sources {ramp_us selected} {
+    set ramp_end [expr {$ramp_us * 1e-6}]
+    return [list "pwl(0 0 $ramp_end $::supply)" \
+        "pwl(0 0 $ramp_end 0 [expr {$ramp_end + 1e-9}] [expr {$selected * $::supply}])"]
+}
+
+# control lines that measure the settling of VREF into 1 % after the ramp
+proc settle_lines {name ramp_us} {
+    set ramp_end [expr {$ramp_us * 1e-6}]
+    set stop [expr {$ramp_end + 150e-6}]
+    return [list \
+        "tran 0.1u $stop" \
+        "meas tran ${name}_final avg v(vref) from=[expr {$stop - 10e-6}] to=$stop" \
+        "meas tran ${name}_supply avg i(vsupply) from=[expr {$stop - 20e-6}] to=$stop" \
+        "let ${name}_band = abs(v(vref) - ${name}_final) - 0.01*${name}_final" \
+        "meas tran ${name}_last when ${name}_band=0 cross=last" \
+        "let ${name}_us = (${name}_last - $ramp_end)*1e6" \
+        "if ${name}_us < 0" "let ${name}_us = 0" "end" \
+        "let ${name}_ua = -${name}_supply*1e6" \
+        "print ${name}_us ${name}_ua ${name}_final" \
+        "destroy"]
+}
+
+# start-up of the whole circuit after a 1 us ramp in each range, and its supply current
+set start [dict create]
+foreach name {high low} selected {1 0} {
+    set body [join [list {*}[circuit_lines {*}[ramp_sources 1 $selected]] ".control" "set num_threads=1" \
+        "save v(vref) i(vsupply)" {*}[settle_lines start_$name 1] ".endc"] "\n"]
+    set start [dict merge $start [simulate start_$name "the whole circuit after a 1 us ramp" $body \
+        [list start_${name}_us start_${name}_ua]]]
+}
+set supply_current [expr {[dict get $start start_high_ua] * 1e-6}]
+
+# VREF after a step of the top of R3 (time constant tau) through the tap's resistance into the load
+proc residue {tau output time} {
+    if {abs($tau - $output) < 1e-3 * $output} {
+        return [expr {(1.0 + $time / $output) * exp(-$time / $output)}]
+    }
+    return [expr {($tau * exp(-$time / $tau) - $output * exp(-$time / $output)) / ($tau - $output)}]
+}
+
+proc settle_time {tau output} {
+    set low 0.0
+    set high [expr {50.0 * ($tau + $output)}]
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[residue $tau $output $middle] > 0.01} {set low $middle} else {set high $middle}
+    }
+    return $high
+}
+
+# The model starts once VDD passes its threshold, so the circuit's settling time counts from there.
+set switch_resistance 20e3
+set supply_threshold 1.4
+set load_capacitance 10e-12
+set threshold_time [expr {1e-6 * $supply_threshold / $supply}]
+foreach name {high low} fraction [list 1.0 $tap_ratio] {
+    set output [expr {($fraction * $ratio_r3 * $resistance + $switch_resistance) * $load_capacitance}]
+    set target [expr {[dict get $start start_${name}_us] * 1e-6 + 1e-6 - $threshold_time}]
+    set low 1e-8
+    set high 1e-3
+    if {[settle_time $low $output] >= $target} {
+        set high $low
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[settle_time $middle $output] < $target} {set low $middle} else {set high $middle}
+    }
+    set settling($name) $high
+}
+dict set parameters settling_time $settling(high)
+dict set parameters settling_time_low $settling(low)
+dict set parameters supply_threshold $supply_threshold
+dict set parameters switch_resistance $switch_resistance
+dict set parameters supply_current $supply_current
 set file [open [file join $run_dir impergap_model.spice] w]
 puts $file [card impergap_fitted $parameters]
 close $file
 
 # whole circuit and model at eight temperatures
-set source "pwl(0 0 10u $supply)"
-set range_source "pwl(0 0 10u 0 10.001u [expr {$range_sel * $supply}])"
-set body [join [list \
-    ".include [file join $root netlist/impergap.spice]" \
-    ".include [file join $root bench/fixture.spice]" \
-    "vsupply supply 0 $source" "rsupply supply vdd 10" \
-    "vrange range_source 0 $range_source" "rrange range_source range 1k" \
-    "xdut vdd 0 range vref impergap" \
-    "xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1" \
-    "vcomparator comparator_supply 0 $supply" \
-    "xcomparator vref comparator_supply 0 comparator_input" \
-    ".control" "set num_threads=1" "save v(vref)"] "\n"]
+set body [join [list {*}[circuit_lines "pwl(0 0 10u $supply)" \
+    "pwl(0 0 10u 0 10.001u [expr {$range_sel * $supply}])"] ".control" "set num_threads=1" "save v(vref)"] "\n"]
 set wanted {}
 foreach temperature $compare_temperatures index {0 1 2 3 4 5 6 7} {
     append body "\noption temp = $temperature\ntran 0.2u 120u\nmeas tran circuit_$index avg v(vref) from=110u to=120u\nprint circuit_$index\ndestroy"
@@ -292,31 +383,68 @@ foreach temperature $compare_temperatures index {0 1 2 3 4 5 6 7} {
 append body "\n.endc"
 set circuit [simulate circuit "the whole circuit at eight temperatures" $body $wanted]
 
-set body [join [list \
-    ".control" "pre_osdi $osdi" ".endc" \
-    "vsupply vdd 0 dc $supply" "vrange range 0 dc [expr {$range_sel * $supply}]" \
-    "nmodel vdd 0 range vref impergap_fitted" \
-    [card impergap_fitted $parameters] \
-    ".control" "set num_threads=1"] "\n"]
-set wanted {}
-foreach temperature [concat $compare_temperatures 27] index {0 1 2 3 4 5 6 7 typical} {
-    append body "\noption temp = $temperature\nop\nlet model_$index = v(vref)\nprint model_$index\ndestroy"
-    lappend wanted model_$index
-}
-append body "\n.endc"
-set model [simulate model "the model at eight temperatures" $body $wanted]
-
-set worst 0.0
-foreach index {0 1 2 3 4 5 6 7} temperature $compare_temperatures {
-    set difference [expr {[dict get $model model_$index] - [dict get $circuit circuit_$index]}]
-    puts [format "# %7.2f C  circuit %.5f V  model %.5f V  difference %+.3f mV" $temperature \
-        [dict get $circuit circuit_$index] [dict get $model model_$index] [expr {$difference * 1e3}]]
-    if {abs($difference) > $worst} {
-        set worst [expr {abs($difference)}]
+# the model at the same temperatures, with a card of its parameters
+proc model_levels {name card_text} {
+    set body [join [list \
+        ".control" "pre_osdi $::osdi" ".endc" \
+        "vsupply vdd 0 dc $::supply" "vrange range 0 dc [expr {$::range_sel * $::supply}]" \
+        "nmodel vdd 0 range vref impergap_fitted" \
+        $card_text \
+        ".control" "set num_threads=1"] "\n"]
+    set wanted {}
+    foreach temperature [concat $::compare_temperatures 27] index {0 1 2 3 4 5 6 7 typical} {
+        append body "\noption temp = $temperature\nop\nlet model_$index = v(vref)\nprint model_$index\ndestroy"
+        lappend wanted model_$index
     }
+    append body "\n.endc"
+    return [simulate $name "the model at eight temperatures" $body $wanted]
 }
+
+proc worst_difference {model label} {
+    set worst 0.0
+    foreach index {0 1 2 3 4 5 6 7} temperature $::compare_temperatures {
+        set difference [expr {[dict get $model model_$index] - [dict get $::circuit circuit_$index]}]
+        puts [format "# %-9s %7.2f C  circuit %.5f V  model %.5f V  difference %+.3f mV" $label $temperature \
+            [dict get $::circuit circuit_$index] [dict get $model model_$index] [expr {$difference * 1e3}]]
+        set worst [expr {max($worst, abs($difference))}]
+    }
+    return $worst
+}
+
+set fitted_card [card impergap_fitted $parameters]
+set worst [worst_difference [set model [model_levels model $fitted_card]] fitted]
+
+# start-up of the model against the circuit in this range, after ramps of 1 and 100 us
+set body [join [list {*}[circuit_lines {*}[ramp_sources 100 $range_sel]] ".control" "set num_threads=1" \
+    "save v(vref) i(vsupply)" {*}[settle_lines slow 100] ".endc"] "\n"]
+set slow [simulate slow "the whole circuit after a 100 us ramp" $body {slow_us}]
+set circuit_start(1) [dict get $start [expr {$range_sel ? "start_high_us" : "start_low_us"}]]
+set circuit_start(100) [dict get $slow slow_us]
+set start_error 0.0
+foreach ramp_us {1 100} {
+    set body [join [list {*}[model_lines {*}[ramp_sources $ramp_us $range_sel]] $fitted_card \
+        ".control" "set num_threads=1" "save v(vref) i(vsupply)" {*}[settle_lines model_$ramp_us $ramp_us] ".endc"] "\n"]
+    set model_start [dict get [simulate model_start_$ramp_us "the model after a $ramp_us us ramp" $body \
+        [list model_${ramp_us}_us]] model_${ramp_us}_us]
+    puts [format "# start-up after a %3d us ramp  circuit %.2f us  model %.2f us" $ramp_us $circuit_start($ramp_us) $model_start]
+    set start_error [expr {max($start_error, abs($model_start - $circuit_start($ramp_us)))}]
+}
+
+# the card committed for this corner, as an integrator loads it
+set committed [file join $root model/cards/$env(SIGNOFF_CORNER).spice]
+if {![file exists $committed]} {
+    fail "$committed is missing, run make cards"
+}
+set file [open $committed]
+set committed_card [read $file]
+close $file
+regsub -all {\.model impergap_\S+} $committed_card {.model impergap_fitted} committed_card
+set card_worst [worst_difference [model_levels card $committed_card] committed]
+
 foreach key [lsort [array names gain_points]] {
     puts [format "# gain term %-9s mirror %.6f  offset %+.4f mV" $key $gain_points($key) [expr {$offset_points($key) * 1e3}]]
 }
 puts [format "vref_model = %.6f" [dict get $model model_typical]]
 puts [format "err_mv = %.4f" [expr {$worst * 1e3}]]
+puts [format "card_err_mv = %.4f" [expr {$card_worst * 1e3}]]
+puts [format "startup_error_us = %.3f" $start_error]

@@ -9,49 +9,52 @@ module impergap(vdd, vss, range, vref);
     electrical level;
 
     // Q1, the unit PNP, after Tsividis with its current term
-    parameter real temperature_fit = 27.0;
-    parameter real current_fit = 1.37e-6 from (0:inf);
-    parameter real emitter_voltage = 0.687;
-    parameter real bandgap_voltage = 1.16;
-    parameter real temperature_exponent = 4.0;
-    parameter real ideality = 1.0;
-    parameter real ideality_slope = 0.0;
-    parameter real ideality_curvature = 0.0;
+    parameter real temperature_fit = 27;
+    parameter real current_fit = 1.414213562e-06 from (0:inf);
+    parameter real emitter_voltage = 0.688656384;
+    parameter real bandgap_voltage = 1.109654368;
+    parameter real temperature_exponent = 5.622944885;
+    parameter real ideality = 1.013365655;
+    parameter real ideality_slope = 2.236311565e-05;
+    parameter real ideality_curvature = 2.722387473e-08;
 
     // excess of the pair's delta VEB over VT ln 8, and its current term
-    parameter real excess = 0.0;
-    parameter real excess_slope = 0.0;
-    parameter real excess_curvature = 0.0;
-    parameter real excess_current = 0.0;
-    parameter real excess_current_slope = 0.0;
-    parameter real excess_current_curvature = 0.0;
+    parameter real excess = 0.0006508734383;
+    parameter real excess_slope = 2.88731341e-06;
+    parameter real excess_curvature = 4.211138339e-09;
+    parameter real excess_current = 3.341324996e-05;
+    parameter real excess_current_slope = 6.056154586e-07;
+    parameter real excess_current_curvature = 9.91080198e-10;
 
     // R0 and the ratios of bgr_res
-    parameter real resistance = 38.5e3 from (0:inf);
-    parameter real resistance_slope = 0.0;
-    parameter real resistance_curvature = 0.0;
-    parameter real ratio_r1 = 10.0833 from (0:inf);
-    parameter real ratio_r3 = 8.1667 from (0:inf);
-    parameter real tap_ratio = 0.6020 from (0:1];
+    parameter real resistance = 39526.8636 from (0:inf);
+    parameter real resistance_slope = 0.0005015465464;
+    parameter real resistance_curvature = 1.207639509e-06;
+    parameter real ratio_r1 = 10.08333333 from (0:inf);
+    parameter real ratio_r3 = 8.166666667 from (0:inf);
+    parameter real tap_ratio = 0.6020408163 from (0:1];
 
     // gain term, output mirror ratio and OTA offset (A over B), each bilinear in T and VDD
     // The supply slope s belongs to both parts, because the OTA's offset moves with VDD far more when hot.
     parameter real supply_fit = 1.8;
-    parameter real mirror_ratio = 1.0 from (0:inf);
-    parameter real mirror_ratio_slope = 0.0;
-    parameter real mirror_ratio_supply = 0.0;
-    parameter real mirror_ratio_supply_slope = 0.0;
-    parameter real offset = 0.0;
-    parameter real offset_slope = 0.0;
-    parameter real offset_supply = 0.0;
-    parameter real offset_supply_slope = 0.0;
+    parameter real mirror_ratio = 0.9997203576 from (0:inf);
+    parameter real mirror_ratio_slope = -8.431531818e-07;
+    parameter real mirror_ratio_supply = 0.0002434533567;
+    parameter real mirror_ratio_supply_slope = 1.065390067e-06;
+    parameter real offset = 4.200005824e-05;
+    parameter real offset_slope = -8.97329401e-07;
+    parameter real offset_supply = -2.653738382e-05;
+    parameter real offset_supply_slope = 1.464231861e-07;
 
     // start-up, output and supply
-    parameter real settling_time = 5e-6 from (0:inf);
+    // The start-up time constants come from the circuit after a 1 us ramp, and the threshold and
+    // the switch resistance are estimates that bench/model.tcl does not fit.
+    parameter real settling_time = 2.911276884e-06 from (0:inf);
+    parameter real settling_time_low = 1.320666966e-06 from (0:inf);
     parameter real supply_threshold = 1.4;
     parameter real supply_width = 0.01 from (0:inf);
-    parameter real switch_resistance = 20e3 from [0:inf);
-    parameter real supply_current = 16.2e-6 from [0:inf);
+    parameter real switch_resistance = 20000 from [0:inf);
+    parameter real supply_current = 1.623133e-05 from [0:inf);
 
     real temperature, thermal_voltage, difference, supply_difference, kelvin_fit;
     real ideality_now, excess_now, excess_current_now;
@@ -108,7 +111,8 @@ module impergap(vdd, vss, range, vref);
         // top of R3, settling to first order once the supply is up
         supply_on = 0.5 * (1.0 + tanh((V(vdd, vss) - supply_threshold) / supply_width));
         I(level, vss) <+ V(level, vss) - supply_on * reference;
-        I(level, vss) <+ ddt(settling_time * V(level, vss));
+        // The time constant follows RANGE outside ddt, so a RANGE change does not kick the top of R3.
+        I(level, vss) <+ (settling_time_low + (settling_time - settling_time_low) * range_fraction) * ddt(V(level, vss));
 
         // The mirror feeds R3 as a current source, so VREF sees the part of R3 below it,
         // and a RANGE change settles with that resistance alone.
