@@ -16,3 +16,24 @@ vunit_meter meter 0 1
 .param r0_units = 4
 .csparam r1_units = {r1_units}
 .csparam r0_units = {r0_units}
+
+* read-back of the trim register, each output into a gate of the chip's logic
+.subckt trim_readback code2 code1 code0 locked vdd vss
+xcode2 code2 vss vss vdd vdd read_code2 sky130_fd_sc_hd__inv_1
+xcode1 code1 vss vss vdd vdd read_code1 sky130_fd_sc_hd__inv_1
+xcode0 code0 vss vss vdd vdd read_code0 sky130_fd_sc_hd__inv_1
+xlocked locked vss vss vdd vdd read_locked sky130_fd_sc_hd__inv_1
+.ends
+
+* trim inputs of a bench that writes no code, each through 1 kOhm
+* The power-on reset lets go at release, and the clock stays low after it, as a gated clock would.
+.subckt trim_idle clk reset_n write data2 data1 data0 lock vss release=12u
+vreset reset_source vss pwl(0 0 {release} 0 {release + 1n} {vdd})
+rreset reset_source reset_n 1k
+rclk clk vss 1k
+rwrite write vss 1k
+rdata2 data2 vss 1k
+rdata1 data1 vss 1k
+rdata0 data0 vss 1k
+rlock lock vss 1k
+.ends
