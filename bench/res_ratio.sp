@@ -1,5 +1,5 @@
 impergap resistor ratios: R1a, R1b and R0 of bgr_res from 1 uA test currents
-xdut na nb eb top tap 0 bgr_res
+xdut na nb eb top high0 high1 high2 high3 high4 high5 high6 low0 low1 low2 low3 low4 low5 low6 low7 0 bgr_res
 vsupply supply 0 {vdd}
 
 * R1a from na, R0 and then R1b from eb, R3 from top

@@ -1,20 +1,25 @@
-# One row of 129 res_high_po_2p85 units at one pitch, bodies on one guard ring.
+# One row of 149 res_high_po_2p85 slots at one pitch, bodies on one guard ring.
 # Slot letters, left to right.
 #   A, a  R1a series units and its three parallel fine units
 #   B, b  R1b series units and its three parallel fine units
 #   E     R0 units
-#   U     R3 upper units, top to tap
-#   L, F  R3 lower units, tap to r3_fine, and the three fine units
+#   U     R3 upper units, high0 to low7
+#   L, F  R3 lower units, low0 to r3_fine, and the seven parallel fine units
 #   D     dummies
+#   h, l  short segments of the high and low ladders of R3
+#   d     short dummies
 # Each resistor has its centroid on the centre slot, and R1b is the mirror image of R1a.
-set pattern "DDAUALBBAALUBBAEALBBALALBBAABBUBABBALALUBBALABBALAEUBBAUABBaFbFbUaFaLbAABUBAAUEBLBAABLBAAULBLBAABAUAABBAALBLBAALBEBAAULBBAALBUBDD"
+# The short segments fill the 17 slots about the centre, a hole cut in the array of long units.
+set pattern "DDBALABUBALFABBAaEULABBALABUBALABBLbALABUBALABBAEAUFBBAbFFABUBALABdhllhlhldhlhhhlldABLBAUABLFaBAALUBEBAABLBAUABLBaFAABLBAUABLBAABLUEbBAABFLBAUABLBADD"
 
 set unit_width 2.85
 set unit_length 85.5
+set short_length(h) 14.55
+set short_length(l) 8.27
+set short_length(d) 14.55
 set pitch [expr {$unit_width + 0.48}]
 
-# pad, ring and track heights above the array's centre line, for the 85.5 um unit
-set pad_inner 42.725
+# ring and track heights above the array's centre line, for the 85.5 um unit
 set ring_low 45.31
 set ring_high 45.48
 set track_first 46.4
@@ -44,7 +49,7 @@ foreach old [glob -nocomplain bgr_res.mag bgr_res.gds] {
 }
 
 set count [string length $pattern]
-if {$count != 129} {fail "pattern has $count slots, not 129"}
+if {$count != 149} {fail "pattern has $count slots, not 149"}
 set middle [expr {($count - 1) / 2}]
 
 # resistor array
@@ -54,24 +59,67 @@ units microns
 box 0um 0um 0um 0um
 magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 xres \
     w $unit_width l $unit_length nx $count m 1 guard 1
-set array_cell [instance list celldef xres]
 select cell xres
 lassign [box values] left bottom right top_edge
 set centre_x [expr {($left + $right) / 2.0}]
 set centre_y [expr {($bottom + $top_edge) / 2.0}]
 select clear
+# The array is flattened so that the hole and the short segments are one cell's paint.
+flatten -doinplace xres
 
 proc unit_x {slot} {
     global centre_x middle pitch
     return [expr {$centre_x + ($slot - $middle) * $pitch}]
 }
 
+proc is_short {slot} {
+    global pattern
+    return [expr {[string index $pattern $slot] in {h l d}}]
+}
+
+# inner edge of a slot's pad above the centre line
+proc pad_inner {slot} {
+    global pattern unit_length short_length
+    set letter [string index $pattern $slot]
+    set length [expr {[is_short $slot] ? $short_length($letter) : $unit_length}]
+    return [expr {($length - 0.16) / 2.0 + 0.055}]
+}
+
+# hole for the short segments, inside the guard ring
+set short_slots {}
+for {set slot 0} {$slot < $count} {incr slot} {
+    if {[is_short $slot]} {lappend short_slots $slot}
+}
+set hole_first [lindex $short_slots 0]
+set hole_last [lindex $short_slots end]
+if {$hole_last - $hole_first + 1 != [llength $short_slots]} {fail "short slots are not contiguous"}
+set hole_left [expr {[unit_x $hole_first] - $unit_width / 2.0 - 0.24}]
+set hole_right [expr {[unit_x $hole_last] + $unit_width / 2.0 + 0.24}]
+box values ${hole_left}um [expr {$centre_y - 45.0}]um ${hole_right}um [expr {$centre_y + 45.0}]um
+erase ppolyres,xpolycontact,viali,metal1
+
+# short segments, each centred in its slot and flattened
+foreach slot $short_slots {
+    set letter [string index $pattern $slot]
+    box values 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 xshort$slot \
+        w $unit_width l $short_length($letter) nx 1 m 1 guard 0
+    select cell xshort$slot
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {[unit_x $slot] - ($x1 + $x2) / 2.0}]
+    set dy [expr {$centre_y - ($y1 + $y2) / 2.0}]
+    move [expr {$dx < 0 ? "w" : "e"}] [expr {abs($dx)}]um
+    move [expr {$dy < 0 ? "s" : "n"}] [expr {abs($dy)}]um
+    select clear
+    flatten -doinplace xshort$slot
+}
+
 # slots of each letter, left to right
-foreach letter {A a B b E U L F D} {set slots($letter) {}}
+foreach letter {A a B b E U L F D h l d} {set slots($letter) {}}
 for {set slot 0} {$slot < $count} {incr slot} {
     lappend slots([string index $pattern $slot]) $slot
 }
-foreach {letter expected} {A 40 a 3 B 40 b 3 E 4 U 13 L 19 F 3 D 4} {
+foreach {letter expected} {A 40 a 3 B 40 b 3 E 4 U 12 L 19 F 7 D 4 h 7 l 7 d 3} {
     if {[llength $slots($letter)] != $expected} {
         fail "pattern has [llength $slots($letter)] units $letter, not $expected"
     }
@@ -81,6 +129,16 @@ foreach {letter expected} {A 40 a 3 B 40 b 3 E 4 U 13 L 19 F 3 D 4} {
 proc join_end {net slot side} {
     global nets
     dict lappend nets $net [list $slot $side]
+}
+
+# a ladder names every node, first to last, as a port
+proc ladder {slots nodes side} {
+    set other [expr {$side eq "top" ? "bottom" : "top"}]
+    foreach slot $slots previous [lrange $nodes 0 end-1] next [lrange $nodes 1 end] {
+        join_end $previous $slot $side
+        join_end $next $slot $other
+        lassign [list $side $other] other side
+    }
 }
 
 proc chain {name slots first last side} {
@@ -100,8 +158,10 @@ set nets [dict create]
 chain r1a $slots(A) na r1a_fine top
 chain r1b $slots(B) nb r1b_fine top
 chain r0 $slots(E) nb eb top
-chain r3_upper $slots(U) top tap top
-chain r3_lower $slots(L) tap r3_fine bottom
+ladder $slots(h) {top high6 high5 high4 high3 high2 high1 high0} top
+chain r3_upper $slots(U) high0 low7 bottom
+ladder $slots(l) {low7 low6 low5 low4 low3 low2 low1 low0} bottom
+chain r3_lower $slots(L) low0 r3_fine top
 foreach slot $slots(a) {
     join_end r1a_fine $slot top
     join_end vss $slot bottom
@@ -110,14 +170,11 @@ foreach slot $slots(b) {
     join_end r1b_fine $slot top
     join_end vss $slot bottom
 }
-lassign $slots(F) first second third
-join_end r3_fine $first top
-join_end r3_fine_middle $first bottom
-join_end r3_fine_middle $second bottom
-join_end vss $second top
-join_end r3_fine $third top
-join_end vss $third bottom
-foreach slot $slots(D) {
+foreach slot $slots(F) {
+    join_end r3_fine $slot bottom
+    join_end vss $slot top
+}
+foreach slot [concat $slots(D) $slots(d)] {
     join_end vss $slot top
     join_end vss $slot bottom
 }
@@ -188,7 +245,7 @@ dict for {net ends} $nets {
         set x [unit_x $slot]
         if {$net eq "vss"} {
             # The guard ring carries only local interconnect, so a vss end lands on it through mcon where its stub crosses.
-            set y1 [toward $side $pad_inner]
+            set y1 [toward $side [pad_inner $slot]]
             set y2 [toward $side [expr {$ring_high + 0.2}]]
             rect metal1 [expr {$x - $stub_half}] [expr {min($y1, $y2)}] [expr {$x + $stub_half}] [expr {max($y1, $y2)}]
             set r1 [toward $side $ring_low]
@@ -197,7 +254,7 @@ dict for {net ends} $nets {
         }
         if {$net eq "vss" && !($side eq "top" && [string index $pattern $slot] eq "D")} continue
         set y [track_y $side $track_of($side,$net)]
-        set y1 [toward $side $pad_inner]
+        set y1 [toward $side [pad_inner $slot]]
         set y2 [expr {$side eq "top" ? $y + $track_half + 0.1 : $y - $track_half - 0.1}]
         rect metal1 [expr {$x - $stub_half}] [expr {min($y1, $y2)}] [expr {$x + $stub_half}] [expr {max($y1, $y2)}]
         rect via1 [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}]
@@ -206,8 +263,9 @@ dict for {net ends} $nets {
 
 # ports on their metal2 tracks
 set index 0
-foreach {net side} {na top nb top eb top top top tap bottom vss top} {
+foreach net {na nb eb top high0 high1 high2 high3 high4 high5 high6 low0 low1 low2 low3 low4 low5 low6 low7 vss} {
     incr index
+    set side [expr {$net eq "vss" ? "top" : [lindex [dict get $nets $net] 0 1]}]
     lassign $span($side,$net) low high
     set x [expr {($low + $high) / 2.0}]
     set y [track_y $side $track_of($side,$net)]
@@ -219,7 +277,7 @@ foreach {net side} {na top nb top eb top top top tap bottom vss top} {
 # output
 # Write the GDS before the DRC check, because a check first leaves the resistor implant cut short in the GDS.
 select top cell
-writeall force bgr_res $array_cell
+writeall force bgr_res
 gds write bgr_res.gds
 
 # checks
