@@ -9,7 +9,8 @@ vcomparator comparator_supply 0 {vdd}
 * main loop: the mirror gates follow vprobe and the bias gate vbias, both injected at once
 rsupply supply vdd 10
 rrange range_source range 1k
-xdut vdd 0 range vref pg_amp pg pg_bias impergap_open
+* mid code, as the wrapper holds it
+xdut vdd 0 range vref pg_amp pg pg_bias 0 0 0 0 vdd 0 0 0 impergap_open
 vprobe pg pg_amp dc 0 ac 1
 vbias pg_bias pg_amp dc 0 ac 1
 iprobe 0 pg_amp dc 0 ac 0
