@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {every resistor is one unit, res_high_po_2p85 L=85.5 with its body on vss} 60 -560 0 0 0.3 0.3 {}
-T {one unit segment so every ratio cancels heads and tc} 60 -525 0 0 0.3 0.3 {}
+T {every resistor but the ladders is one unit, res_high_po_2p85 L=85.5 with its body on vss} 60 -560 0 0 0.3 0.3 {}
+T {one unit segment so every ratio cancels heads and tc; the ladder segments are short bodies of the same width, sized with their heads} 60 -525 0 0 0.3 0.3 {}
 T {2.85 um wide unit, the narrowest drawn width that keeps R0 at 975 um2 and the ratio resolves to 0.5 %} 60 -490 0 0 0.3 0.3 {}
 T {dummies} 60 -400 0 0 0.4 0.4 {}
 T {hold the etch at

@@ -9,8 +9,9 @@ T {minimum size, it drives only two gates
 pfet twice as wide to centre the trip point} 80 -200 0 0 0.25 0.25 {}
 T {range gates} 440 -560 0 0 0.4 0.4 {}
 T {lvt because a regular gate passing 1.0 V is off at ss, -40 C, 1.62 V
-W=4 L=0.5 keeps a ladder gate and a range gate in series
-under 10 kOhm there, against the 325 kOhm tap} 440 -160 0 0 0.25 0.25 {}
+W=2 L=0.5 keeps a ladder gate and a range gate in series under 20 kOhm there,
+against the 325 kOhm tap; W=4 couples enough supply through gate and well
+capacitance to cost 6 dB of rejection at 10 kHz} 440 -160 0 0 0.25 0.25 {}
 T {select inverters} 1000 -760 0 0 0.4 0.4 {}
 T {minimum size, each drives the pfets of two ladder gates
 pfet twice as wide to centre the trip point} 1000 -720 0 0 0.25 0.25 {}
@@ -18,8 +19,8 @@ T {high ladder gates} 1000 -460 0 0 0.4 0.4 {}
 T {low ladder gates} 1000 -160 0 0 0.4 0.4 {}
 T {a ladder's eight gates share one output, and only the range gates reach VREF,
 so one off gate holds the other range's tap away and the selects need no RANGE gating
-lvt W=4 L=0.5 like the range gates; the off gates leak under 0.001 % of VREF
-at 125 C, so on-resistance alone sets the size} 1000 60 0 0 0.25 0.25 {}
+lvt W=2 L=0.5 like the range gates; the off gates leak under 0.001 % of VREF
+at 125 C, so on-resistance and supply coupling set the size} 1000 60 0 0 0.25 0.25 {}
 C {devices/ipin.sym} 40 -1400 0 0 {name=p1 lab=range}
 C {devices/ipin.sym} 40 -1370 0 0 {name=p2 lab=select0}
 C {devices/ipin.sym} 40 -1340 0 0 {name=p3 lab=select1}
@@ -85,7 +86,7 @@ C {devices/lab_pin.sym} 180 -300 0 0 {name=l6 sig_type=std_logic lab=range}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -450 0 0 {name=HN
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -103,7 +104,7 @@ C {devices/lab_pin.sym} 480 -450 0 0 {name=l10 sig_type=std_logic lab=range}
 C {devices/lab_pin.sym} 520 -420 0 1 {name=l11 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 520 -450 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -450 0 0 {name=HP
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -121,7 +122,7 @@ C {devices/lab_pin.sym} 680 -450 0 0 {name=l14 sig_type=std_logic lab=range_b}
 C {devices/lab_pin.sym} 720 -480 0 1 {name=l15 sig_type=std_logic lab=high_out}
 C {devices/lab_pin.sym} 720 -450 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -250 0 0 {name=LN
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -139,7 +140,7 @@ C {devices/lab_pin.sym} 480 -250 0 0 {name=l18 sig_type=std_logic lab=range_b}
 C {devices/lab_pin.sym} 520 -220 0 1 {name=l19 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 520 -250 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -250 0 0 {name=LP
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -193,7 +194,7 @@ C {devices/lab_pin.sym} 1080 -550 0 0 {name=l30 sig_type=std_logic lab=select0}
 C {devices/lab_pin.sym} 1120 -520 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 -550 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -380 0 0 {name=HN0
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -211,7 +212,7 @@ C {devices/lab_pin.sym} 1080 -380 0 0 {name=l34 sig_type=std_logic lab=select0}
 C {devices/lab_pin.sym} 1120 -350 0 1 {name=l35 sig_type=std_logic lab=high_out}
 C {devices/lab_pin.sym} 1120 -380 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 -380 0 0 {name=HP0
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -229,7 +230,7 @@ C {devices/lab_pin.sym} 1200 -380 0 0 {name=l38 sig_type=std_logic lab=select0_b
 C {devices/lab_pin.sym} 1240 -410 0 1 {name=l39 sig_type=std_logic lab=high0}
 C {devices/lab_pin.sym} 1240 -380 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -80 0 0 {name=LN0
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -247,7 +248,7 @@ C {devices/lab_pin.sym} 1080 -80 0 0 {name=l42 sig_type=std_logic lab=select0}
 C {devices/lab_pin.sym} 1120 -50 0 1 {name=l43 sig_type=std_logic lab=low_out}
 C {devices/lab_pin.sym} 1120 -80 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 -80 0 0 {name=LP0
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -301,7 +302,7 @@ C {devices/lab_pin.sym} 1380 -550 0 0 {name=l54 sig_type=std_logic lab=select1}
 C {devices/lab_pin.sym} 1420 -520 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 -550 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -380 0 0 {name=HN1
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -319,7 +320,7 @@ C {devices/lab_pin.sym} 1380 -380 0 0 {name=l58 sig_type=std_logic lab=select1}
 C {devices/lab_pin.sym} 1420 -350 0 1 {name=l59 sig_type=std_logic lab=high_out}
 C {devices/lab_pin.sym} 1420 -380 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1520 -380 0 0 {name=HP1
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -337,7 +338,7 @@ C {devices/lab_pin.sym} 1500 -380 0 0 {name=l62 sig_type=std_logic lab=select1_b
 C {devices/lab_pin.sym} 1540 -410 0 1 {name=l63 sig_type=std_logic lab=high1}
 C {devices/lab_pin.sym} 1540 -380 0 1 {name=l64 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -80 0 0 {name=LN1
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -355,7 +356,7 @@ C {devices/lab_pin.sym} 1380 -80 0 0 {name=l66 sig_type=std_logic lab=select1}
 C {devices/lab_pin.sym} 1420 -50 0 1 {name=l67 sig_type=std_logic lab=low_out}
 C {devices/lab_pin.sym} 1420 -80 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1520 -80 0 0 {name=LP1
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -409,7 +410,7 @@ C {devices/lab_pin.sym} 1680 -550 0 0 {name=l78 sig_type=std_logic lab=select2}
 C {devices/lab_pin.sym} 1720 -520 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 -550 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -380 0 0 {name=HN2
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -427,7 +428,7 @@ C {devices/lab_pin.sym} 1680 -380 0 0 {name=l82 sig_type=std_logic lab=select2}
 C {devices/lab_pin.sym} 1720 -350 0 1 {name=l83 sig_type=std_logic lab=high_out}
 C {devices/lab_pin.sym} 1720 -380 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 -380 0 0 {name=HP2
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -445,7 +446,7 @@ C {devices/lab_pin.sym} 1800 -380 0 0 {name=l86 sig_type=std_logic lab=select2_b
 C {devices/lab_pin.sym} 1840 -410 0 1 {name=l87 sig_type=std_logic lab=high2}
 C {devices/lab_pin.sym} 1840 -380 0 1 {name=l88 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -80 0 0 {name=LN2
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -463,7 +464,7 @@ C {devices/lab_pin.sym} 1680 -80 0 0 {name=l90 sig_type=std_logic lab=select2}
 C {devices/lab_pin.sym} 1720 -50 0 1 {name=l91 sig_type=std_logic lab=low_out}
 C {devices/lab_pin.sym} 1720 -80 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 -80 0 0 {name=LP2
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -517,7 +518,7 @@ C {devices/lab_pin.sym} 1980 -550 0 0 {name=l102 sig_type=std_logic lab=select3}
 C {devices/lab_pin.sym} 2020 -520 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 -550 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -380 0 0 {name=HN3
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -535,7 +536,7 @@ C {devices/lab_pin.sym} 1980 -380 0 0 {name=l106 sig_type=std_logic lab=select3}
 C {devices/lab_pin.sym} 2020 -350 0 1 {name=l107 sig_type=std_logic lab=high_out}
 C {devices/lab_pin.sym} 2020 -380 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 -380 0 0 {name=HP3
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -553,7 +554,7 @@ C {devices/lab_pin.sym} 2100 -380 0 0 {name=l110 sig_type=std_logic lab=select3_
 C {devices/lab_pin.sym} 2140 -410 0 1 {name=l111 sig_type=std_logic lab=high3}
 C {devices/lab_pin.sym} 2140 -380 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -80 0 0 {name=LN3
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -571,7 +572,7 @@ C {devices/lab_pin.sym} 1980 -80 0 0 {name=l114 sig_type=std_logic lab=select3}
 C {devices/lab_pin.sym} 2020 -50 0 1 {name=l115 sig_type=std_logic lab=low_out}
 C {devices/lab_pin.sym} 2020 -80 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 -80 0 0 {name=LP3
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -625,7 +626,7 @@ C {devices/lab_pin.sym} 2280 -550 0 0 {name=l126 sig_type=std_logic lab=select4}
 C {devices/lab_pin.sym} 2320 -520 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2320 -550 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -380 0 0 {name=HN4
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -643,7 +644,7 @@ C {devices/lab_pin.sym} 2280 -380 0 0 {name=l130 sig_type=std_logic lab=select4}
 C {devices/lab_pin.sym} 2320 -350 0 1 {name=l131 sig_type=std_logic lab=high_out}
 C {devices/lab_pin.sym} 2320 -380 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2420 -380 0 0 {name=HP4
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -661,7 +662,7 @@ C {devices/lab_pin.sym} 2400 -380 0 0 {name=l134 sig_type=std_logic lab=select4_
 C {devices/lab_pin.sym} 2440 -410 0 1 {name=l135 sig_type=std_logic lab=high4}
 C {devices/lab_pin.sym} 2440 -380 0 1 {name=l136 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -80 0 0 {name=LN4
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -679,7 +680,7 @@ C {devices/lab_pin.sym} 2280 -80 0 0 {name=l138 sig_type=std_logic lab=select4}
 C {devices/lab_pin.sym} 2320 -50 0 1 {name=l139 sig_type=std_logic lab=low_out}
 C {devices/lab_pin.sym} 2320 -80 0 1 {name=l140 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2420 -80 0 0 {name=LP4
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -733,7 +734,7 @@ C {devices/lab_pin.sym} 2580 -550 0 0 {name=l150 sig_type=std_logic lab=select5}
 C {devices/lab_pin.sym} 2620 -520 0 1 {name=l151 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2620 -550 0 1 {name=l152 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 -380 0 0 {name=HN5
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -751,7 +752,7 @@ C {devices/lab_pin.sym} 2580 -380 0 0 {name=l154 sig_type=std_logic lab=select5}
 C {devices/lab_pin.sym} 2620 -350 0 1 {name=l155 sig_type=std_logic lab=high_out}
 C {devices/lab_pin.sym} 2620 -380 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2720 -380 0 0 {name=HP5
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -769,7 +770,7 @@ C {devices/lab_pin.sym} 2700 -380 0 0 {name=l158 sig_type=std_logic lab=select5_
 C {devices/lab_pin.sym} 2740 -410 0 1 {name=l159 sig_type=std_logic lab=high5}
 C {devices/lab_pin.sym} 2740 -380 0 1 {name=l160 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 -80 0 0 {name=LN5
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -787,7 +788,7 @@ C {devices/lab_pin.sym} 2580 -80 0 0 {name=l162 sig_type=std_logic lab=select5}
 C {devices/lab_pin.sym} 2620 -50 0 1 {name=l163 sig_type=std_logic lab=low_out}
 C {devices/lab_pin.sym} 2620 -80 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2720 -80 0 0 {name=LP5
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -841,7 +842,7 @@ C {devices/lab_pin.sym} 2880 -550 0 0 {name=l174 sig_type=std_logic lab=select6}
 C {devices/lab_pin.sym} 2920 -520 0 1 {name=l175 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2920 -550 0 1 {name=l176 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 -380 0 0 {name=HN6
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -859,7 +860,7 @@ C {devices/lab_pin.sym} 2880 -380 0 0 {name=l178 sig_type=std_logic lab=select6}
 C {devices/lab_pin.sym} 2920 -350 0 1 {name=l179 sig_type=std_logic lab=high_out}
 C {devices/lab_pin.sym} 2920 -380 0 1 {name=l180 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3020 -380 0 0 {name=HP6
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -877,7 +878,7 @@ C {devices/lab_pin.sym} 3000 -380 0 0 {name=l182 sig_type=std_logic lab=select6_
 C {devices/lab_pin.sym} 3040 -410 0 1 {name=l183 sig_type=std_logic lab=high6}
 C {devices/lab_pin.sym} 3040 -380 0 1 {name=l184 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 -80 0 0 {name=LN6
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -895,7 +896,7 @@ C {devices/lab_pin.sym} 2880 -80 0 0 {name=l186 sig_type=std_logic lab=select6}
 C {devices/lab_pin.sym} 2920 -50 0 1 {name=l187 sig_type=std_logic lab=low_out}
 C {devices/lab_pin.sym} 2920 -80 0 1 {name=l188 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3020 -80 0 0 {name=LP6
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -949,7 +950,7 @@ C {devices/lab_pin.sym} 3180 -550 0 0 {name=l198 sig_type=std_logic lab=select7}
 C {devices/lab_pin.sym} 3220 -520 0 1 {name=l199 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3220 -550 0 1 {name=l200 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 -380 0 0 {name=HN7
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -967,7 +968,7 @@ C {devices/lab_pin.sym} 3180 -380 0 0 {name=l202 sig_type=std_logic lab=select7}
 C {devices/lab_pin.sym} 3220 -350 0 1 {name=l203 sig_type=std_logic lab=high_out}
 C {devices/lab_pin.sym} 3220 -380 0 1 {name=l204 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3320 -380 0 0 {name=HP7
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -985,7 +986,7 @@ C {devices/lab_pin.sym} 3300 -380 0 0 {name=l206 sig_type=std_logic lab=select7_
 C {devices/lab_pin.sym} 3340 -410 0 1 {name=l207 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 3340 -380 0 1 {name=l208 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 -80 0 0 {name=LN7
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
@@ -1003,7 +1004,7 @@ C {devices/lab_pin.sym} 3180 -80 0 0 {name=l210 sig_type=std_logic lab=select7}
 C {devices/lab_pin.sym} 3220 -50 0 1 {name=l211 sig_type=std_logic lab=low_out}
 C {devices/lab_pin.sym} 3220 -80 0 1 {name=l212 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3320 -80 0 0 {name=LP7
-W=4
+W=2
 L=0.5
 nf=1
 mult=1
