@@ -1,4 +1,4 @@
-LEAVES := bgr_pnp bgr_res bgr_mirror ota_in ota_out bias startup range_sw
+LEAVES := bgr_pnp bgr_res bgr_mirror ota_in ota_out bias startup trim_sel
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 DRAWN := bgr_pnp bgr_res bgr_mirror ota_in

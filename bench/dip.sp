@@ -17,7 +17,9 @@ vrange range_source 0 pwl(0 0 10u 0 10.001u {range_sel*vdd} {dip_start} {range_s
 + {dip_start + dip_edge} {range_sel*dip_level} {dip_start + dip_edge + dip_width} {range_sel*dip_level}
 + {dip_start + 2*dip_edge + dip_width} {range_sel*vdd})
 rrange range_source range 1k
-xdut vdd 0 range vref impergap
+xdut vdd 0 range vref clk reset_n write data2 data1 data0 lock code2 code1 code0 locked impergap
+xtrim clk reset_n write data2 data1 data0 lock 0 trim_idle release=12u
+xreadback code2 code1 code0 locked vdd 0 trim_readback
 xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1
 vcomparator comparator_supply 0 {vdd}
 xcomparator vref comparator_supply 0 comparator_input

@@ -10,7 +10,10 @@ vcomparator comparator_supply 0 {vdd}
 rsupply supply vdd 10
 rrange range_source range 1k
 * mid code, as the wrapper holds it
-xdut vdd 0 range vref pg_amp pg pg_bias 0 0 0 0 vdd 0 0 0 impergap_open
+xdut vdd 0 range vref pg_amp pg pg_bias clk reset_n write data2 data1 data0 lock code2 code1 code0 locked impergap_open
+* The operating point holds the register in reset, which selects the mid code as after release.
+xtrim clk reset_n write data2 data1 data0 lock 0 trim_idle release=12u
+xreadback code2 code1 code0 locked vdd 0 trim_readback
 vprobe pg pg_amp dc 0 ac 1
 vbias pg_bias pg_amp dc 0 ac 1
 iprobe 0 pg_amp dc 0 ac 0

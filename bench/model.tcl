@@ -144,7 +144,7 @@ lassign [quadratic $fit_temperatures $excess] excess_fit excess_slope excess_cur
 lassign [quadratic $fit_temperatures $excess_current] excess_current_fit excess_current_slope excess_current_curvature
 
 # resistor cell at the core's node voltages
-set body "$precise\nxres na nb eb top tap 0 bgr_res\nvna na 0 dc 0.7\nvnb nb 0 dc 0.7\nveb eb 0 dc 0.65\nvtop top 0 dc 1.0\n.control\nset num_threads=1"
+set body "$precise\nxres na nb eb top high0 high1 high2 high3 high4 high5 high6 low0 low1 low2 low3 low4 low5 low6 low7 0 bgr_res\nvna na 0 dc 0.7\nvnb nb 0 dc 0.7\nveb eb 0 dc 0.65\nvtop top 0 dc 1.0\n.control\nset num_threads=1"
 set wanted {}
 foreach temperature $fit_temperatures index {0 1 2} {
     set node [lindex $emitter $index]
@@ -153,9 +153,15 @@ foreach temperature $fit_temperatures index {0 1 2} {
     append body "\nlet res_${index}_r0 = (v(nb) - v(eb))/i(veb)"
     append body "\nlet res_${index}_r1a = -v(na)/i(vna)"
     append body "\nlet res_${index}_r3 = -v(top)/i(vtop)"
-    append body "\nlet res_${index}_tap = v(tap)/v(top)"
-    append body "\nprint res_${index}_r0 res_${index}_r1a res_${index}_r3 res_${index}_tap\ndestroy"
-    lappend wanted res_${index}_r0 res_${index}_r1a res_${index}_r3 res_${index}_tap
+    append body "\nprint res_${index}_r0 res_${index}_r1a res_${index}_r3"
+    lappend wanted res_${index}_r0 res_${index}_r1a res_${index}_r3
+    if {$temperature == $temperature_fit} {
+        foreach tap {high0 high1 high2 high3 high4 high5 high6 low0 low1 low2 low3 low4 low5 low6 low7} {
+            append body "\nlet res_$tap = v($tap)/v(top)\nprint res_$tap"
+            lappend wanted res_$tap
+        }
+    }
+    append body "\ndestroy"
 }
 append body "\n.endc"
 set resistors [simulate resistors "bgr_res at three temperatures" $body $wanted]
@@ -167,7 +173,13 @@ set resistance_slope [expr {$resistance_slope / $resistance}]
 set resistance_curvature [expr {$resistance_curvature / $resistance}]
 set ratio_r1 [expr {[dict get $resistors res_1_r1a] / $resistance}]
 set ratio_r3 [expr {[dict get $resistors res_1_r3] / $resistance}]
-set tap_ratio [dict get $resistors res_1_tap]
+
+# each range's taps as shares of the top, at the mid code and per code, since the steps are near equal
+dict set resistors res_high7 1.0
+foreach range {high low} {
+    set fraction($range) [dict get $resistors res_${range}4]
+    set step($range) [expr {([dict get $resistors res_${range}7] - [dict get $resistors res_${range}0]) / (7.0 * $fraction($range))}]
+}
 
 # mirror and OTA at the core's current, with the bias leaf
 # A servo on pg sets M1's current, and a servo on the input makes the OTA's output equal pg,
@@ -256,7 +268,8 @@ set parameters [dict create \
     excess_current $excess_current_fit excess_current_slope $excess_current_slope \
     excess_current_curvature $excess_current_curvature \
     resistance $resistance resistance_slope $resistance_slope resistance_curvature $resistance_curvature \
-    ratio_r1 $ratio_r1 ratio_r3 $ratio_r3 tap_ratio $tap_ratio supply_fit $supply_fit \
+    ratio_r1 $ratio_r1 ratio_r3 $ratio_r3 high_fraction $fraction(high) low_fraction $fraction(low) \
+    trim_step_high $step(high) trim_step_low $step(low) supply_fit $supply_fit \
     mirror_ratio $mirror_ratio mirror_ratio_slope $mirror_ratio_slope \
     mirror_ratio_supply $mirror_ratio_supply mirror_ratio_supply_slope $mirror_ratio_supply_slope \
     offset $offset offset_slope $offset_slope offset_supply $offset_supply offset_supply_slope $offset_supply_slope]
@@ -349,8 +362,8 @@ set switch_resistance 20e3
 set supply_threshold 1.4
 set load_capacitance 10e-12
 set threshold_time [expr {1e-6 * $supply_threshold / $supply}]
-foreach name {high low} fraction [list 1.0 $tap_ratio] {
-    set output [expr {($fraction * $ratio_r3 * $resistance + $switch_resistance) * $load_capacitance}]
+foreach name {high low} {
+    set output [expr {($fraction($name) * $ratio_r3 * $resistance + $switch_resistance) * $load_capacitance}]
     set target [expr {[dict get $start start_${name}_us] * 1e-6 + 1e-6 - $threshold_time}]
     set low 1e-8
     set high 1e-3

@@ -1,70 +1,89 @@
-impergap trim_steps: VREF at each trim code in turn, after start-up at code 0
+impergap trim steps: codes 0 to 7 written in turn through the register, then 0 again, in one range
 .include netlist/impergap.spice
 .include bench/fixture.spice
 
-vsupply supply 0 pwl(0 0 10u {vdd})
-rsupply supply vdd 10
-vrange range_source 0 pwl(0 0 10u 0 10.001u {range_sel*vdd})
-rrange range_source range 1k
+.param ramp_end = 10u
+.param first_write = 80u
+.param period = 50u
 
-* Code k holds from 160 us + (k - 1) 40 us. Each select falls 100 ns before the next rises, as the register breaks before it makes.
-.param first = 160u
-.param hold = 40u
-.param edge = 1n
-.param gap = 100n
-vselect0 select_source0 0 pwl(0 0 10u {vdd} {first} {vdd} {first + edge} 0)
-vselect1 select_source1 0 pwl(0 0 {first + 0*hold + gap} 0 {first + 0*hold + gap + edge} {vdd} {first + 1*hold} {vdd} {first + 1*hold + edge} 0)
-vselect2 select_source2 0 pwl(0 0 {first + 1*hold + gap} 0 {first + 1*hold + gap + edge} {vdd} {first + 2*hold} {vdd} {first + 2*hold + edge} 0)
-vselect3 select_source3 0 pwl(0 0 {first + 2*hold + gap} 0 {first + 2*hold + gap + edge} {vdd} {first + 3*hold} {vdd} {first + 3*hold + edge} 0)
-vselect4 select_source4 0 pwl(0 0 {first + 3*hold + gap} 0 {first + 3*hold + gap + edge} {vdd} {first + 4*hold} {vdd} {first + 4*hold + edge} 0)
-vselect5 select_source5 0 pwl(0 0 {first + 4*hold + gap} 0 {first + 4*hold + gap + edge} {vdd} {first + 5*hold} {vdd} {first + 5*hold + edge} 0)
-vselect6 select_source6 0 pwl(0 0 {first + 5*hold + gap} 0 {first + 5*hold + gap + edge} {vdd} {first + 6*hold} {vdd} {first + 6*hold + edge} 0)
-vselect7 select_source7 0 pwl(0 0 {first + 6*hold + gap} 0 {first + 6*hold + gap + edge} {vdd})
-rselect0 select_source0 select0 1k
-rselect1 select_source1 select1 1k
-rselect2 select_source2 select2 1k
-rselect3 select_source3 select3 1k
-rselect4 select_source4 select4 1k
-rselect5 select_source5 select5 1k
-rselect6 select_source6 select6 1k
-rselect7 select_source7 select7 1k
-xdut vdd 0 range vref pg pg pg select0 select1 select2 select3 select4 select5 select6 select7 impergap_open
+vsupply supply 0 pwl(0 0 {ramp_end} {vdd})
+rsupply supply vdd 10
+vrange range_source 0 pwl(0 0 {ramp_end} 0 {ramp_end + 1n} {range_sel*vdd})
+rrange range_source range 1k
+xdut vdd 0 range vref clk reset_n write data2 data1 data0 lock code2 code1 code0 locked impergap
 xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1
 vcomparator comparator_supply 0 {vdd}
 xcomparator vref comparator_supply 0 comparator_input
+xreadback code2 code1 code0 locked vdd 0 trim_readback
+
+* power-on reset, then a write every period
+* Each write is clocked by three edges 1 us apart, so the new tap closes one period after the old one opens.
+vreset reset_source 0 pwl(0 0 {ramp_end + 2u} 0 {ramp_end + 2u + 1n} {vdd})
+rreset reset_source reset_n 1k
+vclock clock_source 0 pwl(0 0 1n {vdd} 0.5u {vdd} 0.501u 0 1u 0 1.001u {vdd} 1.5u {vdd} 1.501u 0
++ 2u 0 2.001u {vdd} 2.5u {vdd} 2.501u 0 {period} 0 r=0 td={first_write})
+rclock clock_source clk 1k
+vwrite write_source 0 pulse(0 {vdd} {first_write - 1u} 1n 1n 1.5u {period})
+rwrite write_source write 1k
+
+* the code counts up from 0 at each write, and 0 follows 7
+vdata0 data0_source 0 pulse(0 {vdd} {first_write + 0.5*period} 1n 1n {period} {2*period})
+rdata0 data0_source data0 1k
+vdata1 data1_source 0 pulse(0 {vdd} {first_write + 1.5*period} 1n 1n {2*period} {4*period})
+rdata1 data1_source data1 1k
+vdata2 data2_source 0 pulse(0 {vdd} {first_write + 3.5*period} 1n 1n {4*period} {8*period})
+rdata2 data2_source data2 1k
+rlock lock 0 1k
+
+.csparam first_write = {first_write}
+.csparam period = {period}
 .csparam range_sel = {range_sel}
-.csparam first = {first}
-.csparam hold = {hold}
 
 .control
 set num_threads=1
 save v(vref)
-let stop = first + 7*hold
+let stop = first_write + 9*period
 tran 0.1u $&stop
 
-* VREF over the last 5 us of each code
-let level = vector(8)
-let code = 0
-while code < 8
-  let window_end = first + code*hold
-  let window_start = window_end - 5u
-  let code_level = 0
-  meas tran code_level avg v(vref) from=$&window_start to=$&window_end
-  let level[code] = code_level
-  let code = code + 1
+* level at the end of each period, and the last time outside 0.1 % of it
+let step_min = 1e9
+let step_max = -1e9
+let write_settle_us = 0
+let previous = 0
+foreach k 0 1 2 3 4 5 6 7 8
+  let written = first_write + $k*period
+  let start = written + period - 6u
+  let end = written + period - 1u
+  meas tran level_$k avg v(vref) from=$&start to=$&end
+  let band = abs(v(vref) - level_$k) - 0.001*level_$k
+  meas tran last_$k when band=0 cross=last from=$&written to=$&end
+  let settle = (last_$k - written)*1e6
+  if settle > write_settle_us
+    let write_settle_us = settle
+  end
+  if $k > 0
+    if $k < 8
+      let step = (level_$k/previous - 1)*100
+      if step < step_min
+        let step_min = step
+      end
+      if step > step_max
+        let step_max = step
+      end
+    end
+  end
+  let previous = level_$k
 end
-let step_pct = vector(7)
-let code = 0
-while code < 7
-  let step_pct[code] = (level[code + 1] - level[code])/level[code]*100
-  let code = code + 1
+
+let nominal = 0.6 + 0.4*range_sel
+let step_min_pct = step_min
+let step_max_pct = step_max
+let monotonic = step_min > 0
+print level_0 level_7
+if abs(level_4 - nominal) > 0.03*nominal
+  echo "vref at code 4 lies outside 3 % of nominal: no trim figure"
+else
+  print step_min_pct step_max_pct monotonic write_settle_us
 end
-let step_min_pct = vecmin(step_pct)
-let step_max_pct = vecmax(step_pct)
-let monotonic = 0
-if step_min_pct > 0
-  let monotonic = 1
-end
-print step_min_pct step_max_pct monotonic
 .endc
 .end

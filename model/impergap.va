@@ -32,7 +32,13 @@ module impergap(vdd, vss, range, vref);
     parameter real resistance_curvature = 1.207639509e-06;
     parameter real ratio_r1 = 10.08333333 from (0:inf);
     parameter real ratio_r3 = 8.166666667 from (0:inf);
-    parameter real tap_ratio = 0.6020408163 from (0:1];
+    parameter real high_fraction = 0.98 from (0:1];
+    parameter real low_fraction = 0.59 from (0:1];
+
+    // trim, the code as written and each range's step per code as a share of its mid tap
+    parameter integer code = 4 from [0:7];
+    parameter real trim_step_high = 0.0055;
+    parameter real trim_step_low = 0.0055;
 
     // gain term, output mirror ratio and OTA offset (A over B), each bilinear in T and VDD
     // The supply slope s belongs to both parts, because the OTA's offset moves with VDD far more when hot.
@@ -106,7 +112,8 @@ module impergap(vdd, vss, range, vref);
         // VREF = k(RANGE) g(T, VDD) R3(T) I
         reference = gain_now * ratio_r3 * resistance_now * current;
         range_fraction = 0.5 * (1.0 + tanh((V(range, vss) - 0.5 * V(vdd, vss)) / 0.05));
-        ratio_now = tap_ratio + (1.0 - tap_ratio) * range_fraction;
+        ratio_now = low_fraction * (1.0 + trim_step_low * (code - 4))
+            + (high_fraction * (1.0 + trim_step_high * (code - 4)) - low_fraction * (1.0 + trim_step_low * (code - 4))) * range_fraction;
 
         // top of R3, settling to first order once the supply is up
         supply_on = 0.5 * (1.0 + tanh((V(vdd, vss) - supply_threshold) / supply_width));

@@ -1,6 +1,7 @@
 * impergap top level, hand-written over the xschem leaves
 
-.subckt impergap_open vdd vss range vref pg_amp pg pg_bias select0 select1 select2 select3 select4 select5 select6 select7
+.subckt impergap_open vdd vss range vref pg_amp pg pg_bias clk reset_n trim_write trim_data[2] trim_data[1] trim_data[0]
++ trim_lock trim_code[2] trim_code[1] trim_code[0] trim_locked
 xpnp na eb vss bgr_pnp
 xres na nb eb top high0 high1 high2 high3 high4 high5 high6 low0 low1 low2 low3 low4 low5 low6 low7 vss bgr_res
 xmirror vdd pg pc na nb top bgr_mirror
@@ -9,6 +10,8 @@ xoutput x tail nbias pg_amp vdd vss ota_out
 xbias pg_bias pc nraw nbias bypass vdd vss bias
 xstartup na nb eb pg nraw tail bypass vdd vss startup
 xselector range select0 select1 select2 select3 select4 select5 select6 select7 top high0 high1 high2 high3 high4 high5 high6 low0 low1 low2 low3 low4 low5 low6 low7 vref vdd vss trim_sel
+xregister clk reset_n select0 select1 select2 select3 select4 select5 select6 select7 trim_code[0] trim_code[1] trim_code[2]
++ trim_data[0] trim_data[1] trim_data[2] trim_lock trim_locked trim_write vdd vss trim_reg
 
 * wire loads, estimated for the leaves not drawn yet; the drawn core brings its own extracted capacitance
 * ota_out
@@ -53,7 +56,8 @@ xw_selector_select6 select6 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 xw_selector_select7 select7 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 .ends
 
-* The trim register will drive the selects. Until then the wrapper holds the mid code.
-.subckt impergap vdd vss range vref
-xcore vdd vss range vref pg pg pg vss vss vss vss vdd vss vss vss impergap_open
+.subckt impergap vdd vss range vref clk reset_n trim_write trim_data[2] trim_data[1] trim_data[0]
++ trim_lock trim_code[2] trim_code[1] trim_code[0] trim_locked
+xcore vdd vss range vref pg pg pg clk reset_n trim_write trim_data[2] trim_data[1] trim_data[0]
++ trim_lock trim_code[2] trim_code[1] trim_code[0] trim_locked impergap_open
 .ends
