@@ -5,14 +5,14 @@ DRAWN := bgr_pnp bgr_res bgr_mirror ota_in
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all vref netlist layout model cards spread100 test signoff crossings plots pending check clean
+.PHONY: all vref netlist register deliver layout model cards spread100 test signoff crossings plots pending check clean
 
 all: vref
 
 vref: netlist layout
 	signoff sim signoff/impergap.toml vref --corner tt --samples 0
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/trim_reg.spice
 
 # xschem needs $(HOME)/.xschem, and parallel runs need the undo buffer in memory
 build/netlist/%.spice: design/%.sch
@@ -20,6 +20,23 @@ build/netlist/%.spice: design/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
 	@test -s $@
+
+# the trim register, synthesised to the kit's cells and written as their transistors
+register: build/netlist/trim_reg.spice
+
+build/netlist/trim_reg.v: rtl/trim_reg.sv rtl/synth.tcl
+	@mkdir -p build/netlist
+	yosys -q -c rtl/synth.tcl
+
+build/netlist/trim_reg.spice: build/netlist/trim_reg.v rtl/netlist.tcl
+	openroad -no_init -exit rtl/netlist.tcl
+	@test -s $@
+
+# one includable netlist of the whole IP, for the chip's simulations
+deliver: build/deliver/impergap.spice
+
+build/deliver/impergap.spice: $(NETLISTS) build/netlist/trim_reg.spice netlist/impergap.spice netlist/deliver.tcl
+	tclsh netlist/deliver.tcl $@ build/netlist/trim_reg.spice $(LEAVES)
 
 layout: $(LAYOUTS)
 
@@ -70,7 +87,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: netlist test signoff pending
+check: netlist deliver test signoff pending
 
 clean:
 	rm -rf build
