@@ -8,17 +8,22 @@ rsupply supply vdd 10
 vrange range_source 0 pwl(0 0 10u {vdd})
 rrange range_source range 1k
 
-* code 7 puts the top of R3 on VREF
-vselect_high select_high 0 pwl(0 0 10u {vdd})
-rselect7 select_high select7 1k
-rselect0 select0 0 1k
-rselect1 select1 0 1k
-rselect2 select2 0 1k
-rselect3 select3 0 1k
-rselect4 select4 0 1k
-rselect5 select5 0 1k
-rselect6 select6 0 1k
-xdut vdd 0 range vref pg pg pg select0 select1 select2 select3 select4 select5 select6 select7 impergap_open
+xdut vdd 0 range vref clk reset_n write data2 data1 data0 lock code2 code1 code0 locked impergap
+xreadback code2 code1 code0 locked vdd 0 trim_readback
+
+* power-on reset, then code 7, which puts the top of R3 on VREF, written at 100 us
+vreset reset_source 0 pwl(0 0 12u 0 12.001u {vdd})
+rreset reset_source reset_n 1k
+vclock clock_source 0 pwl(0 0 100u 0 100.001u {vdd} 100.5u {vdd} 100.501u 0 101u 0 101.001u {vdd} 101.5u {vdd} 101.501u 0
++ 102u 0 102.001u {vdd} 102.5u {vdd} 102.501u 0)
+rclock clock_source clk 1k
+vwrite write_source 0 pwl(0 0 99u 0 99.001u {vdd} 100.5u {vdd} 100.501u 0)
+rwrite write_source write 1k
+vdata data_source 0 pwl(0 0 10u {vdd})
+rdata2 data_source data2 1k
+rdata1 data_source data1 1k
+rdata0 data_source data0 1k
+rlock lock 0 1k
 xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1
 vcomparator comparator_supply 0 {vdd}
 xcomparator vref comparator_supply 0 comparator_input
@@ -26,7 +31,7 @@ xcomparator vref comparator_supply 0 comparator_input
 * A negative conductance of share/R3 across R3 scales its load by 1/(1 - share), as a part whose output mirror runs high.
 .param share = 0
 .param r3_measured = 330k
-gpart 0 xdut.top xdut.top 0 {share/r3_measured}
+gpart 0 xdut.xcore.top xdut.xcore.top 0 {share/r3_measured}
 
 * a copy of bgr_res fed 1 uA at its top reads R3 at the corner
 xmeter 0 0 0 meter_top meter_high0 meter_high1 meter_high2 meter_high3 meter_high4 meter_high5 meter_high6

@@ -76,22 +76,34 @@ option temp = 27
 tran 0.1u 290u
 meas tran high_room avg v(vref) from=180u to=190u
 meas tran low_room avg v(vref) from=280u to=290u
-let read = (v(code2)[length(v(code2)) - 1] > half)*4 + (v(code1)[length(v(code1)) - 1] > half)*2 + (v(code0)[length(v(code0)) - 1] > half)
-let readback_errors = readback_errors + (read ne code) + (v(locked)[length(v(locked)) - 1] < half)
+meas tran code2_room find v(code2) at=289u
+meas tran code1_room find v(code1) at=289u
+meas tran code0_room find v(code0) at=289u
+meas tran locked_room find v(locked) at=289u
+let read = (code2_room gt half)*4 + (code1_room gt half)*2 + (code0_room gt half)
+let readback_errors = readback_errors + (read ne code) + (locked_room lt half)
 
 option temp = -40
 tran 0.1u 290u
 meas tran high_cold avg v(vref) from=180u to=190u
 meas tran low_cold avg v(vref) from=280u to=290u
-let read = (v(code2)[length(v(code2)) - 1] > half)*4 + (v(code1)[length(v(code1)) - 1] > half)*2 + (v(code0)[length(v(code0)) - 1] > half)
-let readback_errors = readback_errors + (read ne code) + (v(locked)[length(v(locked)) - 1] < half)
+meas tran code2_cold find v(code2) at=289u
+meas tran code1_cold find v(code1) at=289u
+meas tran code0_cold find v(code0) at=289u
+meas tran locked_cold find v(locked) at=289u
+let read = (code2_cold gt half)*4 + (code1_cold gt half)*2 + (code0_cold gt half)
+let readback_errors = readback_errors + (read ne code) + (locked_cold lt half)
 
 option temp = 125
 tran 0.1u 290u
 meas tran high_hot avg v(vref) from=180u to=190u
 meas tran low_hot avg v(vref) from=280u to=290u
-let read = (v(code2)[length(v(code2)) - 1] > half)*4 + (v(code1)[length(v(code1)) - 1] > half)*2 + (v(code0)[length(v(code0)) - 1] > half)
-let readback_errors = readback_errors + (read ne code) + (v(locked)[length(v(locked)) - 1] < half)
+meas tran code2_hot find v(code2) at=289u
+meas tran code1_hot find v(code1) at=289u
+meas tran code0_hot find v(code0) at=289u
+meas tran locked_hot find v(locked) at=289u
+let read = (code2_hot gt half)*4 + (code1_hot gt half)*2 + (code0_hot gt half)
+let readback_errors = readback_errors + (read ne code) + (locked_hot lt half)
 
 print untrimmed code readback_errors
 if readback_errors > 0

@@ -78,7 +78,10 @@ end
 let nominal = 0.6 + 0.4*range_sel
 let step_min_pct = step_min
 let step_max_pct = step_max
-let monotonic = step_min > 0
+let monotonic = 0
+if step_min > 0
+  let monotonic = 1
+end
 print level_0 level_7
 if abs(level_4 - nominal) > 0.03*nominal
   echo "vref at code 4 lies outside 3 % of nominal: no trim figure"
