@@ -53,6 +53,11 @@ xload_code2 code2 0 0 vdd vdd code2_b sky130_fd_sc_hd__inv_1
 xload_locked locked 0 0 vdd vdd locked_b sky130_fd_sc_hd__inv_1
 .csparam supply = {vdd}
 
+* Tighter step control resolves the flops and the select edges. With the default steps,
+* ngspice let the new tap close on the edge that opened the old one at ff_hot, and read
+* the select edges 35 % slow.
+.options trtol=0.3 reltol=1e-4
+
 .control
 set num_threads=1
 save v(select0) v(select1) v(select2) v(select3) v(select4) v(select5) v(select6) v(select7)
