@@ -11,8 +11,9 @@ rreset reset_source reset_n 1k
 vclock clock_source 0 pulse(0 {vdd} 10u 1n 1n 49n 100n)
 rclock clock_source clk 1k
 
-* The write at 10.3 us lands while the reset is held and must be ignored. The writes at
-* 12.5 us and 12.7 us repeat the code and then lock it, and the two after the lock must be ignored.
+* The write at 10.3 us lands while the reset is held and must be ignored. The write at
+* 12.4 us repeats the code, so no tap opens. The write at 12.6 us changes the code and locks
+* it, and the writes at 12.8 us and 13.0 us must be ignored.
 vwrite write_source 0 pwl(0 0 10.25u 0 10.251u {vdd} 10.35u {vdd} 10.351u 0
 + 10.75u 0 10.751u {vdd} 10.85u {vdd} 10.851u 0 10.95u 0 10.951u {vdd} 11.05u {vdd} 11.051u 0
 + 11.15u 0 11.151u {vdd} 11.25u {vdd} 11.251u 0 11.35u 0 11.351u {vdd} 11.45u {vdd} 11.451u 0
@@ -64,7 +65,7 @@ save v(select0) v(select1) v(select2) v(select3) v(select4) v(select5) v(select6
 + v(code0) v(code1) v(code2) v(locked)
 tran 1n 13.35u 0 5n
 
-* transitions between 10 % and 90 %, each select rising and falling once after the reset
+* transitions between 10 % and 90 %, the first rise and fall of each select after the reset
 let low = 0.1*supply
 let high = 0.9*supply
 let worst = 0
@@ -88,6 +89,8 @@ let select_transition_ps = $transition
 let low = 0.1*supply
 let high = 0.9*supply
 let half = 0.5*supply
+
+* never two taps closed together
 let taps = (v(select0) gt half) + (v(select1) gt half) + (v(select2) gt half) + (v(select3) gt half)
 + + (v(select4) gt half) + (v(select5) gt half) + (v(select6) gt half) + (v(select7) gt half)
 let errors = 0
