@@ -26,10 +26,11 @@ register: build/netlist/trim_reg.spice
 
 build/netlist/trim_reg.v: rtl/trim_reg.sv rtl/synth.tcl
 	@mkdir -p build/netlist
-	yosys -q -c rtl/synth.tcl
+	yosys -q -c rtl/synth.tcl -l build/netlist/trim_reg.synth.log
+	@test -s $@
 
 build/netlist/trim_reg.spice: build/netlist/trim_reg.v rtl/netlist.tcl
-	openroad -no_init -exit rtl/netlist.tcl
+	openroad -exit -no_init -log build/netlist/trim_reg.netlist.log rtl/netlist.tcl > /dev/null
 	@test -s $@
 
 # one includable netlist of the whole IP, for the chip's simulations

@@ -80,8 +80,22 @@ meas tran code2_room find v(code2) at=289u
 meas tran code1_room find v(code1) at=289u
 meas tran code0_room find v(code0) at=289u
 meas tran locked_room find v(locked) at=289u
-let read = (code2_room gt half)*4 + (code1_room gt half)*2 + (code0_room gt half)
-let readback_errors = readback_errors + (read ne code) + (locked_room lt half)
+let read = 0
+if code2_room > half
+  let read = read + 4
+end
+if code1_room > half
+  let read = read + 2
+end
+if code0_room > half
+  let read = read + 1
+end
+if abs(read - code) > 0.5
+  let readback_errors = readback_errors + 1
+end
+if locked_room < half
+  let readback_errors = readback_errors + 1
+end
 
 option temp = -40
 tran 0.1u 290u
@@ -91,8 +105,22 @@ meas tran code2_cold find v(code2) at=289u
 meas tran code1_cold find v(code1) at=289u
 meas tran code0_cold find v(code0) at=289u
 meas tran locked_cold find v(locked) at=289u
-let read = (code2_cold gt half)*4 + (code1_cold gt half)*2 + (code0_cold gt half)
-let readback_errors = readback_errors + (read ne code) + (locked_cold lt half)
+let read = 0
+if code2_cold > half
+  let read = read + 4
+end
+if code1_cold > half
+  let read = read + 2
+end
+if code0_cold > half
+  let read = read + 1
+end
+if abs(read - code) > 0.5
+  let readback_errors = readback_errors + 1
+end
+if locked_cold < half
+  let readback_errors = readback_errors + 1
+end
 
 option temp = 125
 tran 0.1u 290u
@@ -102,8 +130,22 @@ meas tran code2_hot find v(code2) at=289u
 meas tran code1_hot find v(code1) at=289u
 meas tran code0_hot find v(code0) at=289u
 meas tran locked_hot find v(locked) at=289u
-let read = (code2_hot gt half)*4 + (code1_hot gt half)*2 + (code0_hot gt half)
-let readback_errors = readback_errors + (read ne code) + (locked_hot lt half)
+let read = 0
+if code2_hot > half
+  let read = read + 4
+end
+if code1_hot > half
+  let read = read + 2
+end
+if code0_hot > half
+  let read = read + 1
+end
+if abs(read - code) > 0.5
+  let readback_errors = readback_errors + 1
+end
+if locked_hot < half
+  let readback_errors = readback_errors + 1
+end
 
 print untrimmed code readback_errors
 if readback_errors > 0
