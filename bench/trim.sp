@@ -62,18 +62,21 @@ end
 let bit2 = floor(code/4)
 let bit1 = floor((code - 4*bit2)/2)
 let bit0 = code - 4*bit2 - 2*bit1
+set untrimmed_value = "$&untrimmed"
+set code_value = "$&code"
 
+* Each run is a plot of its own, so the figures cross from one run to the next as variables.
 * the boot code writes the stored code with the lock after every power-on reset
 alterparam write_level = 1
 alterparam data2 = $&bit2
 alterparam data1 = $&bit1
 alterparam data0 = $&bit0
 reset
-let half = supply_level/2
-let readback_errors = 0
 
 option temp = 27
 tran 0.1u 290u
+let code = $code_value
+let half = supply_level/2
 meas tran high_room avg v(vref) from=180u to=190u
 meas tran low_room avg v(vref) from=280u to=290u
 meas tran code2_room find v(code2) at=289u
@@ -90,15 +93,21 @@ end
 if code0_room > half
   let read = read + 1
 end
+let errors = 0
 if abs(read - code) > 0.5
-  let readback_errors = readback_errors + 1
+  let errors = errors + 1
 end
 if locked_room < half
-  let readback_errors = readback_errors + 1
+  let errors = errors + 1
 end
+set high_room_value = "$&high_room"
+set low_room_value = "$&low_room"
+set errors_room_value = "$&errors"
 
 option temp = -40
 tran 0.1u 290u
+let code = $code_value
+let half = supply_level/2
 meas tran high_cold avg v(vref) from=180u to=190u
 meas tran low_cold avg v(vref) from=280u to=290u
 meas tran code2_cold find v(code2) at=289u
@@ -115,15 +124,21 @@ end
 if code0_cold > half
   let read = read + 1
 end
+let errors = 0
 if abs(read - code) > 0.5
-  let readback_errors = readback_errors + 1
+  let errors = errors + 1
 end
 if locked_cold < half
-  let readback_errors = readback_errors + 1
+  let errors = errors + 1
 end
+set high_cold_value = "$&high_cold"
+set low_cold_value = "$&low_cold"
+set errors_cold_value = "$&errors"
 
 option temp = 125
 tran 0.1u 290u
+let code = $code_value
+let half = supply_level/2
 meas tran high_hot avg v(vref) from=180u to=190u
 meas tran low_hot avg v(vref) from=280u to=290u
 meas tran code2_hot find v(code2) at=289u
@@ -140,23 +155,30 @@ end
 if code0_hot > half
   let read = read + 1
 end
+let errors = 0
 if abs(read - code) > 0.5
-  let readback_errors = readback_errors + 1
+  let errors = errors + 1
 end
 if locked_hot < half
-  let readback_errors = readback_errors + 1
+  let errors = errors + 1
 end
+set high_hot_value = "$&high_hot"
+set low_hot_value = "$&low_hot"
+set errors_hot_value = "$&errors"
 
-print untrimmed code readback_errors
+let untrimmed = $untrimmed_value
+let trim_code = $code_value
+let readback_errors = $errors_room_value + $errors_cold_value + $errors_hot_value
+print untrimmed trim_code readback_errors
 if readback_errors > 0
   echo "the register does not read back the written code and lock: no trim figure"
 else
-  let vref_low = low_room
-  let vref_high = high_room
-  let vref_cold_low = low_cold
-  let vref_cold_high = high_cold
-  let vref_hot_low = low_hot
-  let vref_hot_high = high_hot
+  let vref_low = $low_room_value
+  let vref_high = $high_room_value
+  let vref_cold_low = $low_cold_value
+  let vref_cold_high = $high_cold_value
+  let vref_hot_low = $low_hot_value
+  let vref_hot_high = $high_hot_value
   print vref_low vref_high vref_cold_low vref_cold_high vref_hot_low vref_hot_high
 end
 .endc
