@@ -178,7 +178,7 @@ set ratio_r3 [expr {[dict get $resistors res_1_r3] / $resistance}]
 dict set resistors res_high7 1.0
 foreach range {high low} {
     set fraction($range) [dict get $resistors res_${range}4]
-    set step($range) [expr {([dict get $resistors res_${range}7] - [dict get $resistors res_${range}0]) / (7.0 * $fraction($range))}]
+    set trim_step($range) [expr {([dict get $resistors res_${range}7] - [dict get $resistors res_${range}0]) / (7.0 * $fraction($range))}]
 }
 
 # mirror and OTA at the core's current, with the bias leaf
@@ -269,7 +269,7 @@ set parameters [dict create \
     excess_current_curvature $excess_current_curvature \
     resistance $resistance resistance_slope $resistance_slope resistance_curvature $resistance_curvature \
     ratio_r1 $ratio_r1 ratio_r3 $ratio_r3 high_fraction $fraction(high) low_fraction $fraction(low) \
-    trim_step_high $step(high) trim_step_low $step(low) supply_fit $supply_fit \
+    trim_step_high $trim_step(high) trim_step_low $trim_step(low) supply_fit $supply_fit \
     mirror_ratio $mirror_ratio mirror_ratio_slope $mirror_ratio_slope \
     mirror_ratio_supply $mirror_ratio_supply mirror_ratio_supply_slope $mirror_ratio_supply_slope \
     offset $offset offset_slope $offset_slope offset_supply $offset_supply offset_supply_slope $offset_supply_slope]
@@ -281,13 +281,15 @@ proc card {name parameters} {
     return $text
 }
 # whole circuit with the benches' fixture, from a supply source and a RANGE source
-proc circuit_lines {source range_source} {
+proc circuit_lines {source range_source release} {
     return [list \
         ".include [file join $::root netlist/impergap.spice]" \
         ".include [file join $::root bench/fixture.spice]" \
         "vsupply supply 0 $source" "rsupply supply vdd 10" \
         "vrange range_source 0 $range_source" "rrange range_source range 1k" \
-        "xdut vdd 0 range vref impergap" \
+        "xdut vdd 0 range vref clk reset_n write data2 data1 data0 lock code2 code1 code0 locked impergap" \
+        "xtrim clk reset_n write data2 data1 data0 lock 0 trim_idle release=$release" \
+        "xreadback code2 code1 code0 locked vdd 0 trim_readback" \
         "xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1" \
         "vcomparator comparator_supply 0 $::supply" \
         "xcomparator vref comparator_supply 0 comparator_input"]
@@ -309,7 +311,8 @@ proc model_lines {source range_source} {
 proc ramp_sources {ramp_us selected} {
     set ramp_end [expr {$ramp_us * 1e-6}]
     return [list "pwl(0 0 $ramp_end $::supply)" \
-        "pwl(0 0 $ramp_end 0 [expr {$ramp_end + 1e-9}] [expr {$selected * $::supply}])"]
+        "pwl(0 0 $ramp_end 0 [expr {$ramp_end + 1e-9}] [expr {$selected * $::supply}])" \
+        [expr {$ramp_end + 2e-6}]]
 }
 
 # control lines that measure the settling of VREF into 1 % after the ramp
@@ -387,7 +390,7 @@ close $file
 
 # whole circuit and model at eight temperatures
 set body [join [list {*}[circuit_lines "pwl(0 0 10u $supply)" \
-    "pwl(0 0 10u 0 10.001u [expr {$range_sel * $supply}])"] ".control" "set num_threads=1" "save v(vref)"] "\n"]
+    "pwl(0 0 10u 0 10.001u [expr {$range_sel * $supply}])" 12u] ".control" "set num_threads=1" "save v(vref)"] "\n"]
 set wanted {}
 foreach temperature $compare_temperatures index {0 1 2 3 4 5 6 7} {
     append body "\noption temp = $temperature\ntran 0.2u 120u\nmeas tran circuit_$index avg v(vref) from=110u to=120u\nprint circuit_$index\ndestroy"
@@ -435,7 +438,7 @@ set circuit_start(1) [dict get $start [expr {$range_sel ? "start_high_us" : "sta
 set circuit_start(100) [dict get $slow slow_us]
 set start_error 0.0
 foreach ramp_us {1 100} {
-    set body [join [list {*}[model_lines {*}[ramp_sources $ramp_us $range_sel]] $fitted_card \
+    set body [join [list {*}[model_lines {*}[lrange [ramp_sources $ramp_us $range_sel] 0 1]] $fitted_card \
         ".control" "set num_threads=1" "save v(vref) i(vsupply)" {*}[settle_lines model_$ramp_us $ramp_us] ".endc"] "\n"]
     set model_start [dict get [simulate model_start_$ramp_us "the model after a $ramp_us us ramp" $body \
         [list model_${ramp_us}_us]] model_${ramp_us}_us]
