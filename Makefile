@@ -58,6 +58,10 @@ cards: netlist layout model
 	tclsh model/cards.tcl
 	openvaf model/impergap.va -o build/model/impergap.osdi
 
+# the untrimmed spread of the vref bench on seeds 1 to 100 at tt, into doc/spread100.md (not run by CI)
+spread100: netlist layout
+	tclsh doc/spread100.tcl
+
 test:
 	python3 -m pytest -q tests
 
