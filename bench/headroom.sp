@@ -11,6 +11,10 @@ rrange range_source range 1k
 xdut vdd 0 range vref clk reset_n write data2 data1 data0 lock code2 code1 code0 locked impergap
 xreadback code2 code1 code0 locked vdd 0 trim_readback
 
+* At ff_hot the default truncation-error control lets the register's flops take a write wrongly,
+* so every deck that writes a code runs with a tighter trtol and reltol.
+.options trtol=0.3 reltol=1e-4
+
 * power-on reset, then code 7, which puts the top of R3 on VREF, written at 100 us
 vreset reset_source 0 pwl(0 0 12u 0 12.001u {vdd})
 rreset reset_source reset_n 1k

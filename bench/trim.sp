@@ -2,6 +2,9 @@ impergap trim: production trim of one sample at 27 C, then VREF in both ranges a
 .include netlist/impergap.spice
 .include bench/fixture.spice
 
+* At ff_hot the default truncation-error control lets the register's flops take a write wrongly,
+* so every deck that writes a code runs with a tighter trtol and reltol.
+.options trtol=0.3 reltol=1e-4
 .param ramp_end = 10u
 .param write_time = 100u
 .param range_time = 200u

@@ -2,6 +2,9 @@ impergap trim steps: codes 0 to 7 written in turn through the register, then 0 a
 .include netlist/impergap.spice
 .include bench/fixture.spice
 
+* At ff_hot the default truncation-error control lets the register's flops take a write wrongly,
+* so every deck that writes a code runs with a tighter trtol and reltol.
+.options trtol=0.3 reltol=1e-4
 .param ramp_end = 10u
 .param first_write = 80u
 .param period = 50u
