@@ -267,3 +267,62 @@ bias voltages changed. Every fit deck now converges with reltol 1e-6 and vntol
 1 nV, and both cases give -0.0548 mV. The fitted models moved by a few
 microvolts, and the worst difference at the five corners went from 0.242 to
 0.244 mV.
+
+Input offset read at half its size
+----------------------------------
+
+The quad_offset bench drove +v on inp and -v on inn and printed v, so a pair
+that saw 2v of input difference was read as v. It gave 0.296 mV where the quad
+has 0.593 mV (30 samples at tt, extracted), and the row of 0.45 mV passed. The
+bench now reads v(inp) - v(inn) where the imbalance crosses zero, and a second
+sweep with 1 mV in series with inp must read back as 1 mV within 2 % at every
+corner (row quad_scale of signoff/core.toml). It reads 1.000 mV at all five.
+
+Load degeneration against the second stage's drift
+---------------------------------------------------
+
+Raising the load's degeneration drop from 57 mV to 0.2 V cut the quad's offset
+to 0.37 mV, but the second-stage pfet, narrowed to keep zero systematic offset
+at 27 C, then left +0.32 mV of systematic offset at -40 C and -0.25 mV at
+125 C, and the temperature coefficient rose from 28.4 to 46 ppm/C. Tripling the
+pair instead, to 1800 um2 a side, loaded nodes A and B and left 57.7 degrees of
+phase margin at ss_cold_low_rc. These two runs set the bounds of the quad's
+resize.
+
+Supply coupling through the selector
+------------------------------------
+
+With lvt gates of W=4 L=0.5 in the trim selector, the supply rejection at
+ss_cold fell to 58.4 dB at 10 kHz, against 66.0 dB with the range switch it
+replaced, through the gate and well capacitance of the sixteen gates. At
+W=2 L=0.5 it is 64.7 dB at ss_cold and 66.9 dB at tt, with 18.6 kOhm through
+the two gates in series at ss_cold.
+
+Register writes at ff_hot
+-------------------------
+
+The first runs of the register deck at ff_hot took two writes without the
+open period (select 5 closed on the same edge that opened select 4), and the
+trim_steps bench at ff_hot read codes out of order, with steps from -1.5 % to
++1.4 %. The netlist was right: the same decks pass with trtol=0.3 and
+reltol=1e-4, and also with trtol=0.1 and reltol=1e-5, and the Liberty of the
+flops gives a negative hold time. ngspice's default truncation-error control
+took steps too long at the clock edges. Every deck that writes a code (register,
+trim, trim_steps and headroom) now sets trtol=0.3 and reltol=1e-4, and
+trim_steps at ff_hot gives steps of 0.551 % to 0.572 %.
+
+Reset test that saw only unknowns
+---------------------------------
+
+The first reset test in Icarus read every output as unknown. Icarus returns 1
+from $isunknown on a concatenation of known signals, so the outputs are now
+gathered on a wire, and $isunknown is applied to the wire.
+
+Model start-up kicked by RANGE
+------------------------------
+
+The model's top-of-R3 node settles with one time constant per range, and the
+first form took the time constant inside ddt. A RANGE change then moved the
+product, so the node dipped and VREF took 18.7 us to settle after a RANGE
+change, against 12.8 us in the circuit. The time constant now multiplies
+ddt of the node, and the model settles in 12.7 us.
