@@ -11,10 +11,16 @@ load $cell
 select top cell
 
 # common-centroid array
+# The outer ring of the 5x5 holds dummies, so every Q2 unit sees a unit on each side as Q1 does.
 set outer 0
-for {set row 0} {$row < 3} {incr row} {
-    for {set column 0} {$column < 3} {incr column} {
-        if {$row == 1 && $column == 1} {
+set dummy 0
+for {set row 0} {$row < 5} {incr row} {
+    for {set column 0} {$column < 5} {incr column} {
+        set inner [expr {$row >= 1 && $row <= 3 && $column >= 1 && $column <= 3}]
+        if {!$inner} {
+            set name QD_$dummy
+            incr dummy
+        } elseif {$row == 2 && $column == 2} {
             set name Q1
         } else {
             set name Q2_$outer
@@ -37,9 +43,19 @@ for {set row 0} {$row < 3} {incr row} {
         } {
             paint_box li [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
         }
+
+        # dummy emitter tied to base
+        if {!$inner} {
+            foreach {x1 y1 x2 y2} {
+                1.2 3.0 1.7 3.7
+                5.0 3.0 5.5 3.7
+            } {
+                paint_box li [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+            }
+        }
     }
 }
-set array_size [expr {2 * $pitch + 6.7}]
+set array_size [expr {4 * $pitch + 6.7}]
 
 # guard ring
 # The li band reaches over the outer collector rings, which carry no metal of their own.
@@ -53,8 +69,8 @@ ring {psc mcon} [expr {$ring_outer + 0.3}] [expr {$ring_outer + 0.3}] [expr {$fa
 set wire 1.2
 set half [expr {$wire / 2.0}]
 set via_half 0.4
-for {set row 0} {$row < 3} {incr row} {
-    for {set column 0} {$column < 3} {incr column} {
+for {set row 1} {$row <= 3} {incr row} {
+    for {set column 1} {$column <= 3} {incr column} {
         set x [expr {$column * $pitch + $emitter_offset}]
         set y [expr {$row * $pitch + $emitter_offset}]
         paint_box metal2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -63,15 +79,15 @@ for {set row 0} {$row < 3} {incr row} {
 }
 
 # eb loop through the outer emitters
-set low $emitter_offset
-set high [expr {2 * $pitch + $emitter_offset}]
+set low [expr {$pitch + $emitter_offset}]
+set high [expr {3 * $pitch + $emitter_offset}]
 paint_box metal2 [expr {$low - $half}] [expr {$low - $half}] [expr {$high + $half}] [expr {$low + $half}]
 paint_box metal2 [expr {$low - $half}] [expr {$high - $half}] [expr {$high + $half}] [expr {$high + $half}]
 paint_box metal2 [expr {$low - $half}] [expr {$low - $half}] [expr {$low + $half}] [expr {$high + $half}]
 paint_box metal2 [expr {$high - $half}] [expr {$low - $half}] [expr {$high + $half}] [expr {$high + $half}]
 
 # eb out at the bottom
-set middle [expr {$pitch + $emitter_offset}]
+set middle [expr {2 * $pitch + $emitter_offset}]
 paint_box metal2 [expr {$middle - $half}] $ring_outer [expr {$middle + $half}] [expr {$low + $half}]
 
 # ea out at the top
