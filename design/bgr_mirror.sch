@@ -9,6 +9,8 @@ T {800 um2 each, since 0.2 % current matching
 at gm/id near 9 needs at least 700 um2} 880 -430 0 0 0.3 0.3 {}
 T {cascodes} 100 -320 0 0 0.4 0.4 {}
 T {lvt so the output branch fits 1.62 V cold} 880 -265 0 0 0.3 0.3 {}
+T {two fingers each, common centroid between dummies} 880 -235 0 0 0.3 0.3 {}
+T {cascode dummies, one at each end of the row} 100 -120 0 0 0.4 0.4 {}
 N 220 -370 220 -280 {lab=sa}
 N 470 -370 470 -280 {lab=sb}
 N 720 -370 720 -280 {lab=so}
@@ -75,7 +77,7 @@ C {devices/lab_pin.sym} 720 -370 0 1 {name=l12 sig_type=std_logic lab=so}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -250 0 0 {name=MC1
 W=10
 L=1
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -92,7 +94,7 @@ C {devices/lab_pin.sym} 220 -220 0 1 {name=l15 sig_type=std_logic lab=da}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -250 0 0 {name=MC2
 W=10
 L=1
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -109,7 +111,7 @@ C {devices/lab_pin.sym} 470 -220 0 1 {name=l18 sig_type=std_logic lab=db}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -250 0 0 {name=MC3
 W=10
 L=1
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -123,3 +125,39 @@ spiceprefix=X
 C {devices/lab_pin.sym} 680 -250 0 0 {name=l19 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 720 -250 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 -220 0 1 {name=l21 sig_type=std_logic lab=dout}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -60 0 0 {name=MCD1
+W=5
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 -60 0 0 {name=l22 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 -90 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 -60 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -60 0 0 {name=MCD2
+W=5
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 430 -60 0 0 {name=l26 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 470 -90 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 470 -60 0 1 {name=l28 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 470 -30 0 1 {name=l29 sig_type=std_logic lab=vdd}

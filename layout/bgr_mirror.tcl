@@ -39,7 +39,7 @@ if {[catch {
     set upper_finger [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
         w 10 l 20 nf 1 guard 0 topc 0 botc 1]
     set cascode [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
-        w 10 l 1 nf 1 guard 0 topc 0 botc 1]
+        w 5 l 1 nf 1 guard 0 topc 0 botc 1]
 
     cellname create bgr_mirror
     load bgr_mirror
@@ -90,16 +90,54 @@ if {[catch {
     via1 22.0 5.8
     rect m2 -1.4 5.5 22.3 6.1
 
-    # cascodes
-    set cascode_x {176.5 180.5 184.5}
-    foreach x $cascode_x index {1 2 3} net {sa sb so} {
-        place $cascode XMC$index $x [lindex $row_y 1]
-        via1 [expr {$x + $cascode_strip}] [dict get [lindex $track_y 1] $net]
-        via1 [expr {$x - $cascode_strip}] 16.3
+    # cascode fingers
+    # The cascodes sit on row 1's source tracks, two fingers each in a common-centroid
+    # row with a dummy at each end.
+    set cascode_y -0.4
+    set cascode_pitch 2.5
+    set cascode_pattern {D A B C C B A D}
+    set drain_bar_y {A 3.2 B 4.4 C 5.6}
+    set right 195.0
+    set count {A 0 B 0 C 0 D 0}
+    set cascode_end {}
+    set drain_start {}
+    for {set i 0} {$i < 8} {incr i} {
+        set device [lindex $cascode_pattern $i]
+        set x [expr {175.5 + $cascode_pitch * $i}]
+        dict incr count $device
+        if {$device eq "D"} {
+            place $cascode XDC_[dict get $count D] $x $cascode_y
+            rect m1 [expr {$x - 0.76}] -4.4 [expr {$x + 0.76}] [expr {$cascode_y - 2.26}]
+            via1 $x -4.2
+            continue
+        }
+        place $cascode XMC[dict get $device_name $device]_[dict get $count $device] $x $cascode_y
+        set net [dict get $device_net $device]
+        set source_x [expr {$x + $cascode_strip}]
+        set drain_x [expr {$x - $cascode_strip}]
+        via1 $source_x [dict get [lindex $track_y 0] $net]
+        dict set cascode_end $net [expr {$source_x + 0.3}]
+        set bar_y [dict get $drain_bar_y $device]
+        rect m1 [expr {$drain_x - 0.115}] [expr {$cascode_y + 2.6}] [expr {$drain_x + 0.115}] [expr {$bar_y + 0.2}]
+        via1 $drain_x $bar_y
+        if {![dict exists $drain_start $device]} {
+            dict set drain_start $device [expr {$drain_x - 0.3}]
+        }
     }
-    rect m1 176.02 6.0 184.98 6.575
-    via1 184.5 6.29
-    rect m2 184.2 5.99 186.9 6.59
+
+    # cascode gate band
+    set gate_y [expr {$cascode_y - 2.64}]
+    set gate_via_x [expr {175.5 + $cascode_pitch * 6 + 1.25}]
+    rect m1 [expr {175.5 + $cascode_pitch - 0.48}] [expr {$cascode_y - 2.755}] \
+        [expr {$gate_via_x + 0.16}] [expr {$cascode_y - 2.525}]
+    via1 $gate_via_x $gate_y
+    rect m2 [expr {$gate_via_x - 0.2}] [expr {$gate_y - 0.25}] [expr {$right + 0.4}] [expr {$gate_y + 0.25}]
+
+    # drain bars
+    foreach device {A B C} {
+        set y [dict get $drain_bar_y $device]
+        rect m2 [dict get $drain_start $device] [expr {$y - 0.3}] [expr {$right + 0.4}] [expr {$y + 0.3}]
+    }
 
     # tracks and straps
     foreach tracks $track_y {
@@ -108,46 +146,41 @@ if {[catch {
             rect m2 20.0 [expr {$y - 0.4}] 168.0 [expr {$y + 0.4}]
         }
     }
-    rect m2 -1.4 -4.8 186.9 -3.6
-    rect m2 -1.4 7.2 186.9 8.4
-    foreach net {sa sb so} x {170.0 171.5 173.0} cascode_end {177.5 181.5 185.5} {
+    rect m2 -1.4 -4.8 [expr {$right + 0.4}] -3.6
+    rect m2 -1.4 7.2 [expr {$right + 0.4}] 8.4
+    foreach net {sa sb so} x {170.0 171.5 173.0} {
         set low [dict get [lindex $track_y 0] $net]
         set high [dict get [lindex $track_y 1] $net]
-        rect m2 168.0 [expr {$low - 0.4}] [expr {$x + 0.5}] [expr {$low + 0.4}]
-        rect m2 168.0 [expr {$high - 0.4}] $cascode_end [expr {$high + 0.4}]
+        rect m2 168.0 [expr {$low - 0.4}] [dict get $cascode_end $net] [expr {$low + 0.4}]
+        rect m2 168.0 [expr {$high - 0.4}] [expr {$x + 0.5}] [expr {$high + 0.4}]
         rect m3 [expr {$x - 0.3}] [expr {$low - 0.45}] [expr {$x + 0.3}] [expr {$high + 0.45}]
         via2 $x $low
         via2 $x $high
     }
 
-    # drain outputs
-    foreach x $cascode_x {
-        set drain_x [expr {$x - $cascode_strip}]
-        rect m2 [expr {$drain_x - 0.3}] 16.0 [expr {$drain_x + 0.3}] 18.4
-    }
-
     # well and tap ring
-    box values [um 92.75] [um 5.75] [um 92.75] [um 5.75]
-    sky130::guard_ring 187.5 24.5 [dict merge $sky130::ruleset {
+    set ring_centre [expr {($right - 1.0) / 2}]
+    box values [um $ring_centre] [um 5.75] [um $ring_centre] [um 5.75]
+    sky130::guard_ring [expr {$right + 1.0}] 24.5 [dict merge $sky130::ruleset {
         plus_diff_type nsd plus_contact_type nsc sub_type nwell
         viagl 95 viagr 95 viagb 95 viagt 95}]
-    rect m1 -1.115 -6.615 186.615 -6.385
-    rect m1 -1.115 17.885 186.615 18.115
+    rect m1 -1.115 -6.615 [expr {$right + 0.115}] -6.385
+    rect m1 -1.115 17.885 [expr {$right + 0.115}] 18.115
     rect m1 -1.115 -6.615 -0.885 18.115
-    rect m1 186.385 -6.615 186.615 18.115
-    rect nwell -1.4 -6.9 186.9 18.4
+    rect m1 [expr {$right - 0.115}] -6.615 [expr {$right + 0.115}] 18.115
+    rect nwell -1.4 -6.9 [expr {$right + 0.4}] 18.4
     foreach y {-4.2 7.8} {
         via1 -1.0 $y
-        via1 186.5 $y
+        via1 $right $y
     }
 
     # ports
     pin vdd m1 -1.115 -2.0 -0.885 2.0
     pin pg m2 -1.4 5.5 -0.6 6.1
-    pin pc m2 186.1 5.99 186.9 6.59
-    foreach name {da db dout} x $cascode_x {
-        set drain_x [expr {$x - $cascode_strip}]
-        pin $name m2 [expr {$drain_x - 0.3}] 17.6 [expr {$drain_x + 0.3}] 18.4
+    pin pc m2 [expr {$right - 0.4}] [expr {$gate_y - 0.25}] [expr {$right + 0.4}] [expr {$gate_y + 0.25}]
+    foreach name {da db dout} device {A B C} {
+        set y [dict get $drain_bar_y $device]
+        pin $name m2 [expr {$right - 0.4}] [expr {$y - 0.3}] [expr {$right + 0.4}] [expr {$y + 0.3}]
     }
 } message]} {
     puts stderr "bgr_mirror: $message"
