@@ -107,6 +107,7 @@ if {[catch {
         dict incr count $device
         if {$device eq "D"} {
             place $cascode XDC_[dict get $count D] $x $cascode_y
+            # dummy gate and strips to the vdd strap
             rect m1 [expr {$x - 0.76}] -4.4 [expr {$x + 0.76}] [expr {$cascode_y - 2.26}]
             via1 $x -4.2
             continue
