@@ -33,13 +33,16 @@ if {[catch {
     # device cells
     set pitch 21.0
     set half_strip 10.145
-    set cascode_strip 0.645
     set lower_finger [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
         w 10 l 20 nf 1 guard 0 topc 1 botc 0]
     set upper_finger [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
         w 10 l 20 nf 1 guard 0 topc 0 botc 1]
+    # Keep each cascode finger at W/L of 5, so that its source-gate voltage holds, and at
+    # 80 um2, since its threshold mismatch moves the mirror drains and so the mirror ratio.
+    set cascode_width 20
+    set cascode_length 4
     set cascode [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
-        w 5 l 1 nf 1 guard 0 topc 0 botc 1]
+        w $cascode_width l $cascode_length nf 1 guard 0 topc 0 botc 1]
 
     cellname create bgr_mirror
     load bgr_mirror
@@ -92,23 +95,30 @@ if {[catch {
 
     # cascode fingers
     # The cascodes sit on row 1's source tracks, two fingers each in a common-centroid
-    # row with a dummy at each end.
-    set cascode_y -0.4
-    set cascode_pitch 2.5
+    # row with a dummy at each end. Hold the diffusion's bottom at -4.92 for any width,
+    # so that the cascode gate route passes below the vdd strap.
+    set cascode_pitch [expr {$cascode_length + 1.5}]
+    set cascode_strip [expr {$cascode_length / 2.0 + 0.145}]
+    set cascode_top [expr {$cascode_width / 2.0 + 0.18}]
+    set cascode_y [expr {$cascode_width / 2.0 - 5.1}]
+    set cascode_x [expr {175.0 + $cascode_length / 2.0}]
+    set gate_y [expr {$cascode_y - $cascode_width / 2.0 - 0.14}]
+    set gate_half [expr {$cascode_length / 2.0 - 0.02}]
     set cascode_pattern {D A B C C B A D}
     set drain_bar_y {A 3.2 B 4.4 C 5.6}
-    set right 195.0
+    set right [expr {$cascode_x + 7 * $cascode_pitch + $cascode_length / 2.0 + 1.5}]
     set count {A 0 B 0 C 0 D 0}
     set cascode_end {}
     set drain_start {}
     for {set i 0} {$i < 8} {incr i} {
         set device [lindex $cascode_pattern $i]
-        set x [expr {175.5 + $cascode_pitch * $i}]
+        set x [expr {$cascode_x + $cascode_pitch * $i}]
         dict incr count $device
         if {$device eq "D"} {
             place $cascode XDC_[dict get $count D] $x $cascode_y
             # dummy gate and strips to the vdd strap
-            rect m1 [expr {$x - 0.76}] -4.4 [expr {$x + 0.76}] [expr {$cascode_y - 2.26}]
+            rect m1 [expr {$x - $cascode_strip - 0.115}] [expr {$gate_y - 0.115}] \
+                [expr {$x + $cascode_strip + 0.115}] -4.0
             via1 $x -4.2
             continue
         }
@@ -119,7 +129,10 @@ if {[catch {
         via1 $source_x [dict get [lindex $track_y 0] $net]
         dict set cascode_end $net [expr {$source_x + 0.3}]
         set bar_y [dict get $drain_bar_y $device]
-        rect m1 [expr {$drain_x - 0.115}] [expr {$cascode_y + 2.6}] [expr {$drain_x + 0.115}] [expr {$bar_y + 0.2}]
+        if {$bar_y + 0.2 > $cascode_y + $cascode_top} {
+            rect m1 [expr {$drain_x - 0.115}] [expr {$cascode_y + $cascode_top - 0.1}] \
+                [expr {$drain_x + 0.115}] [expr {$bar_y + 0.2}]
+        }
         via1 $drain_x $bar_y
         if {![dict exists $drain_start $device]} {
             dict set drain_start $device [expr {$drain_x - 0.3}]
@@ -127,10 +140,9 @@ if {[catch {
     }
 
     # cascode gate band
-    set gate_y [expr {$cascode_y - 2.64}]
-    set gate_via_x [expr {175.5 + $cascode_pitch * 6 + 1.25}]
-    rect m1 [expr {175.5 + $cascode_pitch - 0.48}] [expr {$cascode_y - 2.755}] \
-        [expr {$gate_via_x + 0.16}] [expr {$cascode_y - 2.525}]
+    set gate_via_x [expr {$cascode_x + $cascode_pitch * 6.5}]
+    rect m1 [expr {$cascode_x + $cascode_pitch - $gate_half}] [expr {$gate_y - 0.115}] \
+        [expr {$gate_via_x + 0.16}] [expr {$gate_y + 0.115}]
     via1 $gate_via_x $gate_y
     rect m2 [expr {$gate_via_x - 0.2}] [expr {$gate_y - 0.25}] [expr {$right + 0.4}] [expr {$gate_y + 0.25}]
 
