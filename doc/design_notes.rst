@@ -326,3 +326,26 @@ first form took the time constant inside ddt. A RANGE change then moved the
 product, so the node dipped and VREF took 18.7 us to settle after a RANGE
 change, against 12.8 us in the circuit. The time constant now multiplies
 ddt of the node, and the model settles in 12.7 us.
+
+False operating point of the mirror bench
+-----------------------------------------
+
+The mirror_ratio bench feeds 3 uA from an ideal source into the diode node da
+and starts from zero, and ngspice can settle with da near -2.7 kV, where the
+mobility of the mirror devices collapses. It did so in 6 of 30 samples with
+single-finger cascodes and in all 30 once they were split, and the row then read
+0.568 %, a figure with no meaning. The bench now starts da at 0.55 V with a
+nodeset and prints no figure unless da lies between 0 and VDD.
+
+Cascode threshold mismatch in the mirror ratio
+----------------------------------------------
+
+With valid operating points the cascodes of 10 um2 (two fingers of W=5 L=1)
+left the mirror ratio at 0.312 % on seeds 1 to 30, against the 0.28 % row,
+since their threshold mismatch of about 3.4 mV moves the mirror drains. Two
+fingers of W=10 L=2 gave 0.294 %, and two of W=20 L=4 (160 um2, the same W/L)
+give 0.251 %. Cascodes edited in the extracted netlist alone to 64 and 400
+times the area read 0.238 and 0.237 % on 120 seeds, so M1 to M3 set a floor
+near 0.237 %. Adding or reordering instances changes which draw each device
+gets, and the same size read 0.286 or 0.276 % on seeds 1 to 30 by finger count
+and order alone, so the sizes were also judged on 120 seeds.
