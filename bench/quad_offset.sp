@@ -1,7 +1,8 @@
 impergap input quad offset: differential input that balances ota_in with both drains at the load's level
 xdut gate inn x tail vdd 0 ota_in
 vsupply vdd 0 {vdd}
-itail tail 0 0.5u
+* The tail carries 0.707 uA, the drain current of ota_out's tail device in the whole circuit at tt, since the degeneration acts in proportion to the current.
+itail tail 0 0.707u
 vcommon common 0 0.7
 vplus inp common dc 0
 eminus inn common common inp 1

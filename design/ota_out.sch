@@ -7,9 +7,9 @@ E {}
 T {tail} -20 -90 0 0 0.4 0.4 {}
 T {same W=4 L=8 as the nbias diode} -20 60 0 0 0.3 0.3 {}
 T {second stage} 260 -360 0 0 0.4 0.4 {}
-T {W=32 L=2 at six sink currents so its source-gate voltage equals the load's
-plus the degeneration drop, which leaves no systematic offset
-keeps about 30 uS for the pg pole} 420 -310 0 0 0.3 0.3 {}
+T {W=18 L=2 at six sink currents so its source-gate voltage equals the load's
+plus the 0.12 V degeneration drop, which leaves no systematic offset
+W=22 left 0.09 mV and W=24 left 0.13 mV at tt} 420 -310 0 0 0.3 0.3 {}
 T {sink} 280 -90 0 0 0.4 0.4 {}
 T {six copies of the tail device so the tail and sink currents track,
 enough sink to slew the mirror gates down at start-up in a few us} 280 260 0 0 0.3 0.3 {}
@@ -44,8 +44,8 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -220 0 0 {name=P
 L=2
-W=32
-nf=4
+W=18
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
