@@ -41,18 +41,18 @@ proc vertical {layer x y1 y2} {
 }
 
 # floorplan
-# The 160 um resistors set the width, so they lie along the bottom under the transistors.
-set resistor_x 84.0
+# The 240 um resistors set the width, so they lie along the bottom under the transistors.
+set resistor_x 124.0
 set resistor_y 3.5
 set quad_x 100.0
-set quad_y 22.5
-set load_x 153.5
-set load_y [expr {$quad_y + 10.45}]
-set top [expr {$quad_y + 20.5}]
+set quad_y 32.5
+set load_x 216.0
+set load_y [expr {$quad_y + 12.0}]
+set top [expr {$quad_y + 30.5}]
 
 set input_pitch 16.5
-set row_offset 6.0
-set load_pitch 7.0
+set row_offset 11.0
+set load_pitch 10.0
 
 drc off
 cellname create $cell
@@ -64,21 +64,25 @@ set upper [expr {$quad_y + $row_offset}]
 set lower [expr {$quad_y - $row_offset}]
 set left [expr {$quad_x - $input_pitch}]
 set right [expr {$quad_x + $input_pitch}]
-set input {w 10 l 10 nf 3 guard 0}
+set input {w 20 l 10 nf 3 guard 0}
 place sky130_fd_pr__nfet_01v8_lvt XA1 $left $upper 0 {*}$input
 place sky130_fd_pr__nfet_01v8_lvt XB1 $right $upper 0 {*}$input
 place sky130_fd_pr__nfet_01v8_lvt XB2 $left $lower 0 {*}$input
 place sky130_fd_pr__nfet_01v8_lvt XA2 $right $lower 0 {*}$input
 
-# load pair
-set load_left [expr {$load_x - $load_pitch}]
-set load_right [expr {$load_x + $load_pitch}]
-set load {w 12 l 6 nf 2 guard 0}
-place sky130_fd_pr__pfet_01v8_lvt XL1 $load_left $load_y 0 {*}$load
-place sky130_fd_pr__pfet_01v8_lvt XL2 $load_right $load_y 0 {*}$load
+# load row, dummies at both ends and the halves in ABBA order
+set load {w 16 l 8 nf 1 guard 0}
+set load_names {XLD1 XL1A XL2A XL2B XL1B XLD2}
+set load_slots {}
+foreach name $load_names index {-2.5 -1.5 -0.5 0.5 1.5 2.5} {
+    set centre [expr {$load_x + $index * $load_pitch}]
+    lappend load_slots $centre
+    place sky130_fd_pr__pfet_01v8_lvt $name $centre $load_y 0 {*}$load
+}
+lassign $load_slots dummy_left l1a l2a l2b l1b dummy_right
 
 # degeneration resistors
-place sky130_fd_pr__res_high_po_0p35 XRL $resistor_x $resistor_y 90 l 160 nx 2
+place sky130_fd_pr__res_high_po_0p35 XRL $resistor_x $resistor_y 90 l 240 nx 2
 
 # input rows
 # Strip and gate pad offsets are where the generator draws them for these sizes.
@@ -98,15 +102,15 @@ foreach {centre row drain} [list $left $upper 0 $right $upper -2.5 $left $lower 
 
 # input gates, upper row up and lower row down
 foreach centre [list $left $right] {
-    paint_box metal1 [expr {$centre - 15.27}] [expr {$upper + 5.16}] [expr {$centre + 15.27}] [expr {$upper + 5.9}]
-    paint_box metal1 [expr {$centre - 15.27}] [expr {$lower - 5.9}] [expr {$centre + 15.27}] [expr {$lower - 5.16}]
+    paint_box metal1 [expr {$centre - 15.27}] [expr {$upper + 10.16}] [expr {$centre + 15.27}] [expr {$upper + 10.9}]
+    paint_box metal1 [expr {$centre - 15.27}] [expr {$lower - 10.9}] [expr {$centre + 15.27}] [expr {$lower - 10.16}]
 }
-set near 6.7
-set far 7.9
-vertical metal1 $left [expr {$upper + 5.16}] [expr {$upper + $near + $half}]
-vertical metal1 $right [expr {$upper + 5.16}] [expr {$upper + $far + $half}]
-vertical metal1 $left [expr {$lower - $far - $half}] [expr {$lower - 5.16}]
-vertical metal1 $right [expr {$lower - $near - $half}] [expr {$lower - 5.16}]
+set near 11.7
+set far 12.9
+vertical metal1 $left [expr {$upper + 10.16}] [expr {$upper + $near + $half}]
+vertical metal1 $right [expr {$upper + 10.16}] [expr {$upper + $far + $half}]
+vertical metal1 $left [expr {$lower - $far - $half}] [expr {$lower - 10.16}]
+vertical metal1 $right [expr {$lower - $near - $half}] [expr {$lower - 10.16}]
 via via1 $left [expr {$upper + $near}]
 via via1 $right [expr {$upper + $far}]
 via via1 $left [expr {$lower - $far}]
@@ -122,31 +126,43 @@ horizontal metal2 [expr {$inn_x - $half}] [expr {$right + $half}] [expr {$upper 
 horizontal metal2 [expr {$inp_x - $half}] [expr {$right + $half}] [expr {$lower - $near}]
 horizontal metal2 [expr {$left - $half}] [expr {$inn_x + $half}] [expr {$lower - $far}]
 
-# load sources and drains
-horizontal metal2 [expr {$load_x - 13.6}] [expr {$load_x + 13.6}] [expr {$load_y + 3.0}]
-horizontal metal2 [expr {$load_x - 13.6}] [expr {$load_x + 13.6}] [expr {$load_y - 3.0}]
-foreach strip {-6.29 6.29} {
-    via via1 [expr {$load_left + $strip}] [expr {$load_y + 3.0}]
-    via via1 [expr {$load_right + $strip}] [expr {$load_y - 3.0}]
+# load bars
+# Each load strip drops a via on its own bar: d on top, then s1, s2 and x.
+set load_strip 4.145
+set d_y [expr {$load_y + 4.5}]
+set s1_y [expr {$load_y + 1.5}]
+set s2_y [expr {$load_y - 1.5}]
+set x_y [expr {$load_y - 4.5}]
+foreach {centre source drain} [list $l1a $s1_y $d_y $l2a $s2_y $x_y $l2b $s2_y $x_y $l1b $s1_y $d_y] {
+    via via1 [expr {$centre - $load_strip}] $source
+    via via1 [expr {$centre + $load_strip}] $drain
 }
 
-# load gates tied to the d drain
-paint_box metal1 [expr {$load_x - 13.125}] [expr {$load_y + 6.205}] [expr {$load_x + 13.125}] [expr {$load_y + 6.9}]
-paint_box metal1 [expr {$load_left - 0.115}] [expr {$load_y + 5.9}] [expr {$load_left + 0.115}] [expr {$load_y + 6.3}]
+# load gates tied to d
+set gate_bottom [expr {$load_y + 8.205}]
+set gate_top [expr {$load_y + 8.9}]
+paint_box metal1 [expr {$l1a - 3.98}] $gate_bottom [expr {$l1b + 3.98}] $gate_top
+set gate_via [expr {$load_y + 8.6}]
+via via1 $load_x $gate_via
+vertical metal2 $load_x [expr {$d_y - $half}] [expr {$gate_via + $half}]
 
-# d and x to the load
-set d_y [expr {$load_y + 6.55}]
-set x_y [expr {$load_y + 9.0}]
-set d_via [expr {$load_x - 12.7}]
-via via1 $d_via $d_y
-horizontal metal2 [expr {$d_x - $half}] [expr {$d_via + $half}] $d_y
-via stack $load_right $load_y
-vertical metal3 $load_right [expr {$load_y - $half}] [expr {$x_y + $half}]
-via via2 $load_right $x_y
-horizontal metal2 [expr {$x_x - $half}] [expr {$load_right + $half}] $x_y
+# dummies tied to their strips and to the well ring
+foreach centre [list $dummy_left $dummy_right] {
+    paint_box metal1 [expr {$centre - 4.26}] [expr {$load_y + 7.94}] [expr {$centre + 4.26}] [expr {$load_y + 8.435}]
+}
+
+# d and x to the quad
+set x_route [expr {$load_y + 6.5}]
+set x_turn 160.0
+horizontal metal2 [expr {$d_x - $half}] [expr {$l1b + $load_strip + $half}] $d_y
+horizontal metal2 [expr {$x_x - $half}] [expr {$x_turn + $half}] $x_route
+via via2 $x_turn $x_route
+vertical metal3 $x_turn [expr {$x_y - $half}] [expr {$x_route + $half}]
+via via2 $x_turn $x_y
+horizontal metal2 [expr {$x_turn - $half}] [expr {$l2b + $load_strip + $half}] $x_y
 
 # trunks
-vertical metal3 $inp_x [expr {$lower - $near - $half}] $top
+vertical metal3 $inp_x [expr {$lower - $far - $half}] $top
 vertical metal3 $x_x [expr {$lower - $half}] $top
 vertical metal3 $tail_x [expr {$lower + 2.5 - $half}] $top
 vertical metal3 $d_x [expr {$lower - 2.5 - $half}] [expr {$d_y + $half}]
@@ -160,50 +176,59 @@ via via2 $inp_x [expr {$upper + $near}]
 via via2 $inp_x [expr {$lower - $near}]
 via via2 $inn_x [expr {$upper + $far}]
 via via2 $inn_x [expr {$lower - $far}]
-via via2 $x_x $x_y
+via via2 $x_x $x_route
 via via2 $d_x $d_y
 
 # resistor ends
 # Each end pad is widened away from its neighbour so that it holds a via.
-set resistor_end [expr {$resistor_x + 79.945}]
-set resistor_far [expr {$resistor_x + 82.05}]
+set resistor_end [expr {$resistor_x + 119.945}]
+set resistor_far [expr {$resistor_x + 122.05}]
 paint_box metal1 $resistor_end [expr {$resistor_y + 0.29}] $resistor_far [expr {$resistor_y + 0.95}]
 paint_box metal1 $resistor_end [expr {$resistor_y - 0.95}] $resistor_far [expr {$resistor_y - 0.29}]
-set s1_x [expr {$resistor_x + 80.4}]
-set s2_x [expr {$resistor_x + 81.6}]
+set s1_x [expr {$resistor_x + 120.4}]
+set s2_x [expr {$resistor_x + 121.6}]
 via stack $s1_x [expr {$resistor_y + 0.6}]
 via stack $s2_x [expr {$resistor_y - 0.6}]
-vertical metal3 $s1_x [expr {$resistor_y + 0.3}] [expr {$load_y + 3.0 + $half}]
-vertical metal3 $s2_x [expr {$resistor_y - 0.9}] [expr {$load_y - 3.0 + $half}]
-via via2 $s1_x [expr {$load_y + 3.0}]
-via via2 $s2_x [expr {$load_y - 3.0}]
+vertical metal3 $s1_x [expr {$resistor_y + 0.3}] [expr {$s1_y + $half}]
+vertical metal3 $s2_x [expr {$resistor_y - 0.9}] [expr {$s2_y + $half}]
+via via2 $s1_x $s1_y
+via via2 $s2_x $s2_y
+horizontal metal2 [expr {$l1a - $load_strip - $half}] [expr {$s1_x + $half}] $s1_y
+horizontal metal2 [expr {$l2a - $load_strip - $half}] [expr {$s2_x + $half}] $s2_y
+
+# n-well ring
+set well_left [expr {$load_x - 32.0}]
+set well_right [expr {$load_x + 32.0}]
+set well_bottom [expr {$load_y - 10.5}]
+set well_top [expr {$load_y + 11.0}]
+paint_box nwell [expr {$well_left - 0.2}] [expr {$well_bottom - 0.2}] [expr {$well_right + 0.2}] [expr {$well_top + 0.2}]
+ring {nsubdiff li metal1} $well_left $well_bottom $well_right $well_top 1.0
+ring {nsc mcon} [expr {$well_left + 0.3}] [expr {$well_bottom + 0.3}] [expr {$well_right - 0.3}] [expr {$well_top - 0.3}] 0.4
+paint_box metal1 [expr {$well_left + 0.5}] [expr {$load_y + 7.94}] [expr {$dummy_left + 4.26}] [expr {$load_y + 8.435}]
+paint_box metal1 [expr {$dummy_right - 4.26}] [expr {$load_y + 7.94}] [expr {$well_right - 0.5}] [expr {$load_y + 8.435}]
 
 # vdd rail
-set rail_left [expr {$resistor_x - 82.855}]
-set rail_right [expr {$load_x + 15.2}]
+set rail_left [expr {$resistor_x - 122.855}]
+set rail_right $well_right
 paint_box metal1 $rail_left 0 $rail_right 1.5
-paint_box metal1 [expr {$resistor_x - 81.6}] 0 [expr {$resistor_x - 80.4}] [expr {$resistor_y + 0.54}]
-paint_box metal1 [expr {$load_x + 14.2}] 0 $rail_right [expr {$load_y - 7.0}]
+paint_box metal1 [expr {$resistor_x - 121.6}] 0 [expr {$resistor_x - 120.4}] [expr {$resistor_y + 0.54}]
+paint_box metal1 [expr {$well_right - 1.0}] 0 $rail_right [expr {$well_bottom + 0.5}]
 
 # substrate ring
 set quad_left [expr {$quad_x - 33.7}]
 set quad_right [expr {$quad_x + 33.7}]
-set quad_bottom [expr {$quad_y - 16.0}]
-set quad_top [expr {$quad_y + 16.0}]
+set quad_bottom [expr {$quad_y - 26.0}]
+set quad_top [expr {$quad_y + 26.0}]
 ring {psubdiff li metal1} $quad_left $quad_bottom $quad_right $quad_top 1.0
 ring {psc mcon} [expr {$quad_left + 0.3}] [expr {$quad_bottom + 0.3}] [expr {$quad_right - 0.3}] [expr {$quad_top - 0.3}] 0.4
 
+# The 20 um fingers put the inner strips more than 15 um from the ring, so a tap runs up the middle against latch-up.
+paint_box psubdiff [expr {$quad_x - 0.5}] $quad_bottom [expr {$quad_x + 0.5}] $quad_top
+paint_box li [expr {$quad_x - 0.5}] $quad_bottom [expr {$quad_x + 0.5}] $quad_top
+paint_box psc [expr {$quad_x - 0.2}] [expr {$quad_bottom + 0.3}] [expr {$quad_x + 0.2}] [expr {$quad_top - 0.3}]
+
 # resistor guard ring joined on li
 paint_box li [expr {$quad_x - 0.5}] [expr {$resistor_y + 1.1}] [expr {$quad_x + 0.5}] [expr {$quad_bottom + 0.5}]
-
-# n-well ring
-set well_left [expr {$load_x - 15.2}]
-set well_right [expr {$load_x + 15.2}]
-set well_bottom [expr {$load_y - 8.0}]
-set well_top [expr {$load_y + 8.4}]
-paint_box nwell [expr {$well_left - 0.2}] [expr {$well_bottom - 0.2}] [expr {$well_right + 0.2}] [expr {$well_top + 0.2}]
-ring {nsubdiff li metal1} $well_left $well_bottom $well_right $well_top 1.0
-ring {nsc mcon} [expr {$well_left + 0.3}] [expr {$well_bottom + 0.3}] [expr {$well_right - 0.3}] [expr {$well_top - 0.3}] 0.4
 
 # ports
 set port_bottom [expr {$top - 1.2}]
