@@ -31,36 +31,36 @@ module impergap(vdd, vss, range, vref);
     parameter real resistance_slope = 0.0005015465464;
     parameter real resistance_curvature = 1.207639509e-06;
     parameter real ratio_r1 = 10.08333333 from (0:inf);
-    parameter real ratio_r3 = 8.166666667 from (0:inf);
-    parameter real high_fraction = 0.98 from (0:1];
-    parameter real low_fraction = 0.59 from (0:1];
+    parameter real ratio_r3 = 8.296749737 from (0:inf);
+    parameter real high_fraction = 0.9835294256 from (0:1];
+    parameter real low_fraction = 0.5900541442 from (0:1];
 
     // trim, the code as written and each range's step per code as a share of its mid tap
     parameter integer code = 4 from [0:7];
-    parameter real trim_step_high = 0.0055;
-    parameter real trim_step_low = 0.0055;
+    parameter real trim_step_high = 0.005582132384;
+    parameter real trim_step_low = 0.005608036548;
 
     // gain term, output mirror ratio and OTA offset (A over B), each bilinear in T and VDD
     // The supply slope s belongs to both parts, because the OTA's offset moves with VDD far more when hot.
     parameter real supply_fit = 1.8;
-    parameter real mirror_ratio = 0.9997203576 from (0:inf);
-    parameter real mirror_ratio_slope = -8.431531818e-07;
-    parameter real mirror_ratio_supply = 0.0002434533567;
-    parameter real mirror_ratio_supply_slope = 1.065390067e-06;
-    parameter real offset = 4.200005824e-05;
-    parameter real offset_slope = -8.97329401e-07;
-    parameter real offset_supply = -2.653738382e-05;
-    parameter real offset_supply_slope = 1.464231861e-07;
+    parameter real mirror_ratio = 0.999909523 from (0:inf);
+    parameter real mirror_ratio_slope = -2.686219697e-07;
+    parameter real mirror_ratio_supply = 0.0001184216677;
+    parameter real mirror_ratio_supply_slope = 6.961621211e-07;
+    parameter real offset = 1.281249317e-05;
+    parameter real offset_slope = -1.34703792e-06;
+    parameter real offset_supply = -2.679052404e-05;
+    parameter real offset_supply_slope = 2.2551148e-07;
 
     // start-up, output and supply
     // The start-up time constants come from the circuit after a 1 us ramp, and the threshold and
     // the switch resistance are estimates that bench/model.tcl does not fit.
-    parameter real settling_time = 2.911276884e-06 from (0:inf);
-    parameter real settling_time_low = 1.320666966e-06 from (0:inf);
+    parameter real settling_time = 2.862527443e-06 from (0:inf);
+    parameter real settling_time_low = 2.311890113e-06 from (0:inf);
     parameter real supply_threshold = 1.4;
     parameter real supply_width = 0.01 from (0:inf);
     parameter real switch_resistance = 20000 from [0:inf);
-    parameter real supply_current = 1.623133e-05 from [0:inf);
+    parameter real supply_current = 1.624365e-05 from [0:inf);
 
     real temperature, thermal_voltage, difference, supply_difference, kelvin_fit;
     real ideality_now, excess_now, excess_current_now;
