@@ -8,6 +8,8 @@ module impergap(vdd, vss, range, vref);
     electrical vdd, vss, range, vref;
     electrical level;
 
+    // The fitted defaults are the card of the tt corner, written here by make cards (model/cards.tcl).
+
     // Q1, the unit PNP, after Tsividis with its current term
     parameter real temperature_fit = 27;
     parameter real current_fit = 1.414213562e-06 from (0:inf);
