@@ -12,7 +12,7 @@ lvt keeps headroom at 0.85 V cold
 cross-coupled ABBA quad for common centroid} -20 60 0 0 0.3 0.3 {}
 T {degenerated load} 180 -500 0 0 0.4 0.4 {}
 T {256 um2 a device in two interleaved halves with a dummy at each end
-240 um of res_high_po drops 0.12 V, gm Rs near 3
+240 um of res_high_po drops 85 mV, gm Rs near 2.3
 a longer resistor pulls x down, so the second stage narrows
 and its drift against the load raises the temperature coefficient} 260 -460 0 0 0.3 0.3 {}
 N 220 -330 220 -280 {lab=s1}

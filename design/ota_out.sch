@@ -8,7 +8,7 @@ T {tail} -20 -90 0 0 0.4 0.4 {}
 T {same W=4 L=8 as the nbias diode} -20 60 0 0 0.3 0.3 {}
 T {second stage} 260 -360 0 0 0.4 0.4 {}
 T {W=18 L=2 at six sink currents so its source-gate voltage equals the load's
-plus the 0.12 V degeneration drop, which leaves no systematic offset
+plus the 85 mV degeneration drop, which leaves no systematic offset
 W=22 left 0.09 mV and W=24 left 0.13 mV at tt} 420 -310 0 0 0.3 0.3 {}
 T {sink} 280 -90 0 0 0.4 0.4 {}
 T {six copies of the tail device so the tail and sink currents track,

@@ -127,7 +127,7 @@ horizontal metal2 [expr {$inp_x - $half}] [expr {$right + $half}] [expr {$lower 
 horizontal metal2 [expr {$left - $half}] [expr {$inn_x + $half}] [expr {$lower - $far}]
 
 # load bars
-# Each load strip drops a via on its own bar: d on top, then s1, s2 and x.
+# Each load strip drops a via on its own bar, with d on top, then s1, s2 and x.
 set load_strip 4.145
 set d_y [expr {$load_y + 4.5}]
 set s1_y [expr {$load_y + 1.5}]
