@@ -349,3 +349,18 @@ times the area read 0.238 and 0.237 % on 120 seeds, so M1 to M3 set a floor
 near 0.237 %. Adding or reordering instances changes which draw each device
 gets, and the same size read 0.286 or 0.276 % on seeds 1 to 30 by finger count
 and order alone, so the sizes were also judged on 120 seeds.
+
+Resize of the input quad
+------------------------
+
+The quad's offset was cut from 0.593 to 0.349 mV by a pair of twice the area
+(W=60 L=10 a side) and a load of 256 um2 a side in two interleaved halves,
+with 240 um of degeneration, an 85 mV drop. Deeper degeneration was tried and
+dropped: 0.2 V across the resistors with the second stage narrowed to W=5 put
+x near 0.77 V at ss_cold, the loop left regulation and VREF read 0.659 V, and
+a lighter version still swung the systematic offset by about 0.35 mV over the
+corners, for a temperature coefficient near 45 ppm/C. A pair of W=90 read
+0.359 mV but loaded nodes A and B and left 51.9 degrees at ss_cold_low_rc. The
+second stage is W=18, which nulls the systematic offset at tt (+0.011 mV). The
+wider fingers put the quad's inner strips 15.5 um from the substrate ring, past
+the latch-up rule LU.2, so a p-tap now runs up the middle of the quad.

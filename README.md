@@ -9,8 +9,12 @@ The core is a Banba cell. Three matched, cascoded PMOS mirror devices feed node 
 (the unit PNP Q1 and R1a to ground), node B (R0 in series with the eight-fold
 PNP Q2, and R1b to ground) and the output. A two-stage Miller OTA with an lvt
 input pair forces A and B equal, so each branch carries VEB1/R1 + VT ln(8)/R0.
-The output mirror drives the tapped resistor R3, and a transmission gate on RANGE
-puts its top (1.0 V) or its tap (0.6 V) on VREF. Every resistor is built from one
+The output mirror drives the tapped resistor R3. R3 carries two fine ladders of
+eight taps, one about its 0.6 V tap and one below its top, and the selector
+puts the tap of the active range and of the trim code on VREF through lvt
+transmission gates that carry no DC current. A 3-bit register, synthesised to
+the kit's standard cells, holds the code from reset (code 4, the nominal tap)
+until the boot code writes the factory value and locks it. Every resistor is built from one
 res_high_po unit, 2.85 um wide and 85.5 um long, so sheet resistance, head
 resistance and their temperature coefficients cancel in every ratio.
 
@@ -34,9 +38,9 @@ injection fades while the loop follows.
  bgr_pnp Q1  bgr_res R0   bgr_res R3       pg ◄── pull-down  │
  bgr_res R1a bgr_pnp Q2    ├── tap          │         startup ◄── R0 drop (B, eB)
              bgr_res R1b   │                │          │  │
-   │           │        range_sw ── VREF    │          │  └──► tail boost
-   │           │           ▲                │          └──► injection into A
-   └─ inn      └─ inp      RANGE            │
+   │           │        trim_sel ── VREF    │          │  └──► tail boost
+   │           │         ▲    ▲             │          └──► injection into A
+   └─ inn      └─ inp  RANGE  trim_reg ◄── CLK, RESET_N, TRIM_*
         ota_in ──── x ──── ota_out ── pg_amp ═ pg (mirror and bias gates)
 ```
 
@@ -47,7 +51,13 @@ injection fades while the loop follows.
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | substrate and PNP collectors |
 | RANGE | input | 0 selects 0.6 V, 1 selects 1.0 V (CMOS levels of VDD) |
-| VREF | output | unbuffered tap, for 10 pF and comparator gates, no DC load |
+| VREF | output | unbuffered tap, for an external 10 pF and comparator gates, no DC load |
+| CLK | input | trim register clock, up to 50 MHz |
+| RESET_N | input | asynchronous reset of the trim to code 4, from the power-on reset |
+| TRIM_WRITE | input | loads TRIM_DATA and TRIM_LOCK at a rising CLK edge, unless locked |
+| TRIM_DATA[2:0] | input | trim code |
+| TRIM_LOCK | input | written with TRIM_WRITE, ignores every later write until reset |
+| TRIM_CODE[2:0], TRIM_LOCKED | output | read-back of the code and the lock |
 
 ## Results
 
@@ -164,44 +174,46 @@ layout script, and LVS catches it.
 
 ## Use
 
-    make            # netlists the leaves and runs the vref bench at tt in both ranges
+    make            # netlists the leaves and the register, draws the core, and runs the vref bench at tt in both ranges
     make layout     # draws the core into build/layout
     make model      # compiles the Verilog-A model into build/model
-    make check      # the test command: netlists, draws, compiles, runs pytest, runs signoff run on both configurations, prints signoff/pending
+    make deliver    # writes build/deliver/impergap.spice, the netlist of the whole IP for the chip's decks
+    make check      # the test command: netlists, delivers, runs pytest, runs signoff run on every configuration in signoff/, prints signoff/pending
+    make cards      # refits the model card of every locked corner into model/cards and the model's defaults (not run by CI)
+    make spread100  # the untrimmed spread on 100 samples at tt, into doc/spread100.md (not run by CI)
     make plots      # remakes the PNGs of doc/ from signoff sim runs (not run by CI)
     make crossings  # the start-up, vref and loop benches at the 40 crossings, into doc/crossings.md (not run by CI)
 
-`make check` is what CI runs, from `.ci/run`. It needs:
+`.ci/run` runs `make` on the clean checkout and then `make check`. They need:
 
 - `signoff`, the project's sign-off command. Only a run that ends in
-  SIGNOFF PASS is signed off. Both configurations end in SIGNOFF PASS at
-  commit eba593a.
-- ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout, OpenVAF, tclsh and the
-  sky130A kit under `$PDK_ROOT`.
+  SIGNOFF PASS is signed off. ⟨verdicts⟩
+- ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout, OpenVAF, Icarus Verilog,
+  Yosys, OpenROAD, tclsh and the sky130A kit under `$PDK_ROOT`.
 - Python 3.11 with pytest, klayout and matplotlib (`.ci/run` installs them from
   PyPI).
 
-signoff/pending lists what is still open. It holds the missed stretch row of
-the temperature coefficient, with its best figure, and one trap of the tools
-that belongs in notes outside this project.
+signoff/pending lists what is still open. ⟨pending⟩
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
-| design/ | the xschem leaves: bgr_pnp, bgr_res, bgr_mirror, ota_in, ota_out, bias, startup, range_sw |
+| design/ | the xschem leaves: bgr_pnp, bgr_res, bgr_mirror, ota_in, ota_out, bias, startup, trim_sel |
+| rtl/ | the trim register in SystemVerilog, and the Yosys and OpenROAD scripts that write it as the kit's cells |
 | layout/ | the Magic scripts that draw the core's four leaves, and the script of its picture |
-| netlist/impergap.spice | the hand-written top: impergap_open and the impergap wrapper, with estimated wire loads for the leaves not drawn |
-| bench/ | the ngspice benches: vref, tc, psrr, loop, startup, idd, dip, toggle, their fixture, the model's command bench model.tcl, and the benches of the drawn leaves (pnp_pair, res_ratio, mirror_ratio, quad_offset) |
-| model/ | the Verilog-A model |
+| netlist/ | the hand-written top (impergap_open and the impergap wrapper, with estimated wire loads for the leaves not drawn) and the script that writes the delivered netlist |
+| bench/ | the ngspice benches: vref, tc, psrr, loop, startup, idd, dip, toggle, trim, trim_steps, headroom, selector, register, their fixture, the command benches model.tcl and logic.tcl with the register's Icarus benches, and the benches of the drawn leaves (pnp_pair, res_ratio, mirror_ratio, quad_offset) |
+| model/ | the Verilog-A model, the fitted card of every locked corner in model/cards, and cards.tcl that writes them |
 | crossings/ | the configuration and the Tcl script of `make crossings` |
 | measure/ | the box-method temperature coefficient and the worst supply rejection, read from the tc and psrr decks |
 | signoff/ | the locked limits, the configuration of the whole reference, the configuration of the drawn core, and the pending list |
-| tests/ | pytest tests of the measurements and the plots, their cases, and the planted faults |
-| doc/ | the datasheet, the design review table, the design notes, the crossings, the plot script and its PNGs, and the picture of the core |
+| tests/ | pytest tests of the measurements, the plots, the model cards and the delivered netlist, their cases, and the planted faults |
+| doc/ | the datasheet, the design review table, the design notes, the crossings, the 100-sample spread and its script, the plot script and its PNGs, and the picture of the core |
 
-The leaf netlists are built into build/netlist by `make netlist` and the layouts
-into build/layout by `make layout`, and neither is committed. `impergap_open`
+The leaf netlists and the register's are built into build/netlist by
+`make netlist` and the layouts into build/layout by `make layout`, and neither
+is committed. `impergap_open`
 brings out the OTA output (pg_amp), the mirror gates (pg) and the bias gate
 (pg_bias) as separate ports, so the loop bench breaks the main loop and the
 nbias local loop without a copy of the top.
