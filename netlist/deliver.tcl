@@ -32,6 +32,8 @@ foreach leaf $argv {
             }
             set inside 1
             lappend body [string range $line 2 end]
+        } elseif {$inside && [string match {\*+ *} $line]} {
+            lappend body [string range $line 1 end]
         } elseif {$line eq "**.ends"} {
             lappend body .ends
             set inside 0
