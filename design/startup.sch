@@ -9,7 +9,9 @@ T {an lvt pfet pair compares the R0 drop (nb - eb, the core's own
 PTAT voltage) with the offset of unequal widths, 18 to 10 while
 kicking (about 33 mV) and 12 to 10 once released (about 13 mV).
 A pfet pair conducts with both inputs at zero, so a dead core
-always kicks and the zero-current state is not an operating point} -20 -490 0 0 0.3 0.3 {}
+always kicks and the zero-current state is not an operating point.
+The nfet load is W=4 L=8, since at W=2 L=4 its mismatch ate the
+13 mV of the released pair and a part stayed dead at -40 C} -20 -490 0 0 0.3 0.3 {}
 T {three long pfets with their gates on VSS set a tail of
 0.2 to 0.8 uA that no start-up node moves. Long pfets are
 1.5 um wide because the kit's 1 um bin at ss has a negative
@@ -178,8 +180,8 @@ C {devices/lab_pin.sym} 530 -100 0 0 {name=l26 lab=eb}
 C {devices/lab_pin.sym} 570 -130 0 1 {name=l27 lab=ctail}
 C {devices/lab_pin.sym} 570 -100 0 1 {name=l28 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 550 -300 0 0 {name=CL1
-L=4
-W=2
+L=8
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -196,8 +198,8 @@ C {devices/lab_pin.sym} 530 -300 0 0 {name=l30 lab=dref}
 C {devices/lab_pin.sym} 570 -270 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 570 -300 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 250 -300 0 0 {name=CL2
-L=4
-W=2
+L=8
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
