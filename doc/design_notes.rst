@@ -364,3 +364,16 @@ corners, for a temperature coefficient near 45 ppm/C. A pair of W=90 read
 second stage is W=18, which nulls the systematic offset at tt (+0.011 mV). The
 wider fingers put the quad's inner strips 15.5 um from the substrate ring, past
 the latch-up rule LU.2, so a p-tap now runs up the middle of the quad.
+
+Dead part in the mismatch tail after the resizes
+------------------------------------------------
+
+After the quad and the cascodes were resized, the device order changed the
+mismatch draws, and sample 16 of the startup_mismatch row (ss_cold, 100 us
+ramp, 1.0 V range) ended with the core at 1e-11 A and the start-up released.
+The same sample read VREF near 0 V at -40 C in the trim bench. With the core
+dead both detector inputs sit at 0 V, and the released detector then rests on
+the 12 to 10 width ratio of its pair, about 13 mV, which the mismatch of its
+W=2 L=4 nfet load (8 um2) overturned. The load is now W=4 L=8, four times the
+area at the same W/L, and samples 1 to 16 at ss_cold settle within 16.5 to
+17.6 us (``signoff sim signoff/impergap.toml startup --corner ss_cold --samples 16``).
