@@ -62,12 +62,13 @@ injection fades while the loop follows.
 ## Results
 
 Every figure below comes from `signoff run signoff/impergap.toml` (run by
-`make check`) at commit eba593a. The core (bgr_pnp, bgr_res, bgr_mirror and
-ota_in) is simulated from its drawn layout, extracted with capacitance only, and
-the other leaves from their xschem schematics with estimated wire loads. The
-model row compares the Verilog-A model with that circuit. The corners are those
-of the locked limits. doc/datasheet.md gives the same figures as min, typ and
-max.
+`make check`) at commit COMMIT. The core (bgr_pnp, bgr_res, bgr_mirror and
+ota_in) is simulated from its drawn layout, extracted with capacitance only,
+the other leaves from their xschem schematics with estimated wire loads, and
+the trim register as the kit's cell transistors. VREF is at code 4, the reset
+code, except in the trim rows. The model rows compare the Verilog-A model with
+that circuit. The corners are those of the locked limits. doc/datasheet.md
+gives the same figures as min, typ and max.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -79,85 +80,99 @@ max.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | ss_cold_low_rc |
 |---|---|---|---|---|---|---|
-| VREF error, 0.6 V range | ±0.5 % at tt, ±3 % at corners | +0.45 % | +0.09 % | +0.15 % | +0.09 % | +0.07 % |
-| VREF error, 1.0 V range | ±0.5 % at tt, ±3 % at corners | +0.11 % | -0.24 % | -0.19 % | -0.25 % | -0.27 % |
-| VREF sigma over mean, untrimmed, 30 samples (0.6 V / 1.0 V) | 1 % (stretch 0.6 %) | 0.558 % / 0.557 % | | | | |
-| Temperature coefficient, box method, worst range | 50 ppm/°C (stretch 25) | 28.4 | 28.1 | 28.8 | 27.4 | 28.3 |
-| Supply rejection, DC to 10 kHz, 0.6 V range | at least 40 dB | 59.9 dB | 66.0 dB | 62.5 dB | 63.7 dB | 63.0 dB |
-| OTA loop phase margin | at least 55° | 82.9° | 86.4° | 80.5° | 85.7° | 78.3° |
-| Loop crossover | | 132 kHz | 165 kHz | 99.5 kHz | 191 kHz | 200 kHz |
-| nbias local loop at the crossover | | 0.010 | 0.015 | 0.023 | 0.010 | 0.013 |
-| VREF within 1 % after the ramp, worst of 1 and 100 us | at most 50 us | 20.9 us | 31.4 us | 17.5 us | 34.4 us | 18.8 us |
-| Core current below half, after the ramp | at most 50 us | 7.5 us | 13.1 us | 5.6 us | 16.9 us | 9.2 us |
+| VREF error, 0.6 V range | ±0.5 % at tt, ±3 % at corners | +0.08 % | -0.32 % | -0.20 % | -0.34 % | -0.31 % |
+| VREF error, 1.0 V range | ±0.5 % at tt, ±3 % at corners | +0.09 % | -0.31 % | -0.19 % | -0.32 % | -0.29 % |
+| VREF sigma over mean, untrimmed, 30 samples (0.6 V / 1.0 V) | 1 % (stretch 0.6 %, target 0.5 %) | 0.439 % / 0.440 % | | | | |
+| Temperature coefficient, box method, worst range | 50 ppm/°C (stretch 25) | 31.3 | 31.1 | 31.6 | 30.6 | 31.2 |
+| Supply rejection, DC to 10 kHz, 0.6 V range | at least 40 dB | 61.8 dB | 66.3 dB | 64.9 dB | 66.9 dB | 61.2 dB |
+| OTA loop phase margin | at least 55° | 65.8° | 66.6° | 66.3° | 64.5° | 58.1° |
+| Loop crossover | | 131 kHz | 159 kHz | 101 kHz | 176 kHz | 196 kHz |
+| VREF within 1 % after the ramp, worst of 1 and 100 us | at most 50 us | 20.8 us | 30.5 us | 18.7 us | 33.9 us | 16.7 us |
+| Core current below half, after the ramp | at most 50 us | 8.1 us | 14.0 us | 6.5 us | 17.6 us | 10.0 us |
 | Supply current | at most 20 µA | 16.2 µA | | | | |
-| Model against transistors, worst range | at most 3 mV | 0.13 mV | 0.12 mV | 0.17 mV | 0.24 mV | 0.13 mV |
-| Start-up in mismatch, 100 us ramp, 30 samples | at most 50 us | | 19.0 us | | | |
-| nbias within 25 mV of final, after the ramp | at most 20 us | 8.3 us | 12.7 us | 7.3 us | 16.7 us | 9.0 us |
-| Core current when the start-up lets go | at least 70 % | 110 % | 115 % | 108 % | 116 % | 110 % |
-| VREF within 1 % after a 20 us dip to 1.2 V, worst range | at most 50 us | 14.0 us | 17.7 us | 7.5 us | 13.2 us | 11.5 us |
-| VREF within 1 % after a RANGE change, worse direction | at most 25 us | 12.8 us | 17.4 us | 10.3 us | 16.4 us | 10.8 us |
+| Model against transistors, worst range | at most 3 mV | 0.35 mV | 0.43 mV | 0.29 mV | 0.49 mV | 0.23 mV |
+| Committed model card against transistors | at most 3 mV | 0.35 mV | 0.43 mV | 0.29 mV | 0.49 mV | 0.23 mV |
+| Model start-up against the circuit's | at most 5 us | 0.26 us | 0.92 us | 0.64 us | 1.69 us | 1.69 us |
+| Start-up in mismatch, 100 us ramp, 30 samples | at most 50 us | | MISMATCH | | | |
+| nbias within 25 mV of final, after the ramp | at most 20 us | 9.2 us | 15.0 us | 8.2 us | 17.2 us | 11.4 us |
+| Core current when the start-up lets go | at least 70 % | 117 % | 101 % | 126 % | 114 % | 100 % |
+| VREF within 1 % after a 20 us dip to 1.2 V, worst range | at most 50 us | 14.0 us | 18.3 us | 7.0 us | 16.2 us | 12.1 us |
+| VREF within 1 % after a RANGE change, worse direction | at most 25 us | 12.9 us | 16.6 us | 10.4 us | 16.2 us | 10.1 us |
+| VREF at code 4 against nominal (0.6 V / 1.0 V) | ±0.1 % at tt | +0.079 % / +0.090 % | | | | |
+| Smallest and largest trim step, both ranges | 0.4 to 0.7 % | 0.552 to 0.573 % | 0.553 to 0.574 % | 0.551 to 0.572 % | 0.553 to 0.574 % | 0.554 to 0.577 % |
+| VREF within 0.1 % after a code write, worse range | at most 25 us | 13.7 us | 17.5 us | 11.2 us | 16.9 us | 11.1 us |
+| Trimmed sigma over mean, 27 °C, 30 samples (0.6 V / 1.0 V) | 0.25 % | TRIMROOM | | | | |
+| Trimmed sigma over mean at -40 and 125 °C (0.6 V / 1.0 V) | 0.6 % | TRIMENDS | | | | |
+| Selector leakage, share of VREF, worst range | ±0.05 % | 0.000002 % | -0.000003 % | -0.00008 % | 0.000006 % | 0.000003 % |
+| Output branch at the highest code in a part 2 % high | ±0.1 % | -0.0007 % | -0.0013 % | -0.0003 % | -0.0010 % | -0.0014 % |
+| Register as cell transistors, errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| Register bench and reset test in Icarus, failures and unknowns | 0 | 0 and 0 | | | | |
 
-The last five rows are the project's own, kept in signoff/impergap.toml with
-their reasons. The dip and RANGE rows serve the ADC and brown-out users. A dip
-stops the core and its recovery is held to the start-up time, and firmware
-waits a fixed time after writing RANGE. The stretch row for the temperature
-coefficient (28.8 ppm/°C at ff_hot) is missed and gates nothing. Both
-configurations end in SIGNOFF PASS.
+Rows that the locked limits do not hold are the project's own, kept in
+signoff/impergap.toml with their reasons: the spread target, the committed
+card and the model's start-up, the start-up in mismatch, its bias and its
+release, the dip, the RANGE change, and the trim, selector, headroom and
+register rows. The dip and RANGE rows serve the ADC
+and brown-out users. A dip stops the core and its recovery is held to the
+start-up time, and firmware waits a fixed time after writing RANGE or a code.
+The stretch row for the temperature coefficient (31.6 ppm/°C at ff_hot) is
+missed and gates nothing. The loop's design aim of 60° is missed at
+ss_cold_low_rc (58.1°, limit 55°). VERDICTS
 
-The start-up, vref and loop benches were also run once at each of the 40
-crossings of process, supply, temperature and passives by `make crossings`,
-with the extracted core. doc/crossings.md holds the table and the commit that
-made it.
+The start-up, vref and loop benches were run at each of the 40 crossings of
+process, supply, temperature and passives by `make crossings` at commit
+7e6e0cd, before the trim, the resized quad and the cascodes. doc/crossings.md
+holds that table. It has not been run on this circuit.
 
 ## Verilog-A model
 
-model/impergap.va gives VREF as a function of temperature, supply and RANGE,
-with start-up as first-order settling on an internal node. It solves the
-core's equations for the PTAT current, with VEB after Tsividis, the pair's
-ΔVEB as fitted, R0(T), the resistor ratios, and the output mirror ratio and
-OTA offset bilinear in temperature and supply. `make model` compiles it with
-OpenVAF into build/model/impergap.osdi.
+model/impergap.va gives VREF as a function of temperature, supply, RANGE and
+the trim code (a parameter), with start-up as first-order settling on an
+internal node. It solves the core's equations for the PTAT current, with VEB
+after Tsividis, the pair's ΔVEB as fitted, R0(T), the resistor ratios and taps,
+and the output mirror ratio and OTA offset bilinear in temperature and supply.
+`make model` compiles it with OpenVAF into build/model/impergap.osdi.
 
 bench/model.tcl is the command bench `model`. At each corner it fits the
 model's parameters from the leaves alone (bgr_pnp at two currents and three
 temperatures, bgr_res at three temperatures, and the mirror, OTA and bias
-leaves at two temperatures and two supplies), then runs the whole circuit and
-the model at eight temperatures from -40 to 125 °C and prints err_mv, the worst
-difference, and vref_model, the model's VREF at 27 °C. It exits non-zero when a
-simulation fails or a figure is missing. doc/datasheet.md lists the figures at
-each corner.
+leaves at two temperatures and two supplies), and the start-up time constants
+and supply current from the whole circuit after a 1 us ramp. It then runs the
+whole circuit and the model at eight temperatures from -40 to 125 °C and prints
+err_mv, the worst difference, card_err_mv, the same for the card committed in
+model/cards for that corner, and startup_error_us, the model's start-up against
+the circuit's after 1 and 100 us ramps. It exits non-zero when a simulation
+fails, a figure is missing or the committed card is missing. `make cards`
+writes the card of every locked corner and the tt card as the model's
+defaults, and tests/test_model_cards.py checks that the defaults are the tt
+card.
 
 The planted fault tests/faults/pnp_unit_open.patch leaves out the via of one
-corner emitter in layout/bgr_pnp.tcl, so Q2 is seven units. The model refits
-from the faulty leaf and follows it, so the fault is declared on the vref_typ
-and tc rows, and both fail. On copies with the patch applied, `signoff sim` at
-tt gave the column with the fault, its model rows at commit eba593a and its
-VREF and tc rows at commit f38350f, whose circuit is that of eba593a. The
-column without the fault is from the run of eba593a.
+Q2 unit in layout/bgr_pnp.tcl, so Q2 is seven units. The model refits from the
+faulty leaf and follows it, so the fault is declared on the vref_typ and tc
+rows. On a copy with the patch applied at commit 9ba3510, before the quad and
+the cascodes were resized, vref at tt gave -2.97 % and -2.96 % and tc at tt
+94.1 ppm/°C. The faults check of each `signoff run` plants it again.
 
-| Figure | Without the fault | With the fault |
-|---|---|---|
-| vref_model, 0.6 V range | 0.60270 V | 0.58466 V |
-| vref_model, 1.0 V range | 1.00110 V | 0.97113 V |
-| VREF error, 0.6 V / 1.0 V range | +0.45 % / +0.11 % | -2.55 % / -2.88 % |
-| Temperature coefficient, box method | 28.4 ppm/°C | 91.3 ppm/°C |
-| err_mv, 1.0 V range | 0.132 mV | 0.119 mV |
+A planted logic fault, tests/faults/select_reset_code.patch, resets the selects
+to the mid code's binary value instead of its one-hot, so select 2 closes at
+reset. The register's Icarus bench counts 150 failures on it (logic_bench).
 
 ## Core layout
 
 `make layout` draws the four leaves of the core with the Magic scripts in
 layout/ into build/layout. Each is clean in Magic's and the kit's KLayout DRC
 and matches its schematic in netgen LVS, as `signoff run signoff/core.toml`
-checks at commit eba593a (SIGNOFF PASS). doc/core_layout.png shows them, made by
+checks at commit 1f6745a (SIGNOFF PASS). doc/core_layout.png shows them, made by
 layout/picture.py.
 
 | Leaf | Matching | Area |
 |---|---|---|
-| bgr_pnp | 3x3 array, Q1 in the centre, one guard ring | 530 µm² |
-| bgr_res | 129 units in one row, R1a, R1b, R0 and R3 interdigitated about the centre slot, two dummies at each end | 46,509 µm² |
-| bgr_mirror | twelve fingers of M1 to M3 in two mirrored rows about one centroid, dummies at both ends, cascodes beside | 4,764 µm² |
-| ota_in | input pair as an ABBA quad, loads side by side, the two degeneration resistors side by side | 7,214 µm² |
-| core | | 59,017 µm² |
+| bgr_pnp | 5x5 array, Q1 in the centre, the eight Q2 units around it, a ring of 16 dummy units | 1,290 µm² |
+| bgr_res | 149 slots in one row, R1a, R1b, R0, R3 and both trim ladders interdigitated about the centre slot, dummies at both ends | 54,895 µm² |
+| bgr_mirror | twelve fingers of M1 to M3 in two mirrored rows about one centroid, dummies at both ends, the cascodes in two fingers each in one common-centroid row between dummies | 5,586 µm² |
+| ota_in | input pair as a cross-coupled quad, the load halves in one row between dummies, the two degeneration resistors side by side | 15,564 µm² |
+| core | | 77,335 µm² |
 
 signoff/core.toml judges each drawn leaf alone at the five corners, on its
 extracted netlist.
@@ -166,8 +181,9 @@ extracted netlist.
 |---|---|---|
 | ΔVEB of the pair above VT ln 8, 1.37 µA each | 0.5 to 2 % | 1.10 % to 1.32 % |
 | R1/R0 against 121/12 | ±0.5 % | below 1e-9 % |
-| M2 against M1, sigma of 30 samples at tt | 0.28 % | 0.274 % |
-| Input offset of the quad and load, sigma of 30 samples at tt | 0.45 mV | 0.296 mV |
+| M2 against M1, sigma of 30 samples at tt | 0.28 % | 0.251 % |
+| Input offset of the quad and load, sigma of 30 samples at tt | 0.45 mV | 0.349 mV |
+| A planted 1 mV input read by the quad bench | 0.98 to 1.02 mV | 1.000 mV |
 
 A planted layout fault (tests/faults/r1b_on_na.patch) wires R1b to node A in the
 layout script, and LVS catches it.
@@ -193,7 +209,9 @@ layout script, and LVS catches it.
 - Python 3.11 with pytest, klayout and matplotlib (`.ci/run` installs them from
   PyPI).
 
-signoff/pending lists what is still open. ⟨pending⟩
+signoff/pending lists what is still open. It holds the three rows of the
+register's flow through OpenROAD, which is the next work, and the missed
+stretch row of the temperature coefficient, with its worst figure.
 
 ## Layout of the tree
 

@@ -3,17 +3,21 @@
 Impergap is a current-mode bandgap reference for a SKY130 microcontroller. It
 gives 0.6 V or 1.0 V on VREF, chosen by RANGE, from a 1.62 to 1.98 V supply over
 -40 to 125 °C, for the chip's ADC and brown-out comparators. It is shipped
-untrimmed.
+untrimmed, and a 3-bit trim of its level, held by a register from the chip's
+calibration memory, is provided for the products that use it.
 
 The core is a Banba cell. Three matched, cascoded PMOS mirror devices feed node
 A (the unit PNP Q1 and R1a to ground), node B (R0 in series with the eight-fold
 PNP Q2, and R1b to ground) and the output. A two-stage Miller OTA with an lvt
 input pair forces A and B equal, so each branch carries VEB1/R1 + ΔVEB/R0, about
-3.1 µA at 27 °C. The output mirror drives the tapped resistor R3, and a
-transmission gate on RANGE puts its top (1.0 V) or its tap (0.6 V) on VREF. All
-resistors are built from one res_high_po unit, 2.85 µm by 85.5 µm, so their
-sheet and temperature coefficients cancel in every ratio. A start-up watches the
-drop across R0 and lets go once the core runs near its final current.
+3.1 µA at 27 °C. The output mirror drives the tapped resistor R3. Two fine
+ladders in R3 give eight taps about 0.6 V and eight about 1.0 V, and the
+selector puts the tap of the active range and of the trim code on VREF through
+lvt transmission gates that carry no DC current. All resistors are built from
+one res_high_po unit, 2.85 µm by 85.5 µm, and ladder segments of the same
+width, so their sheet and temperature coefficients cancel in every ratio. A
+start-up watches the drop across R0 and lets go once the core runs near its
+final current.
 
 ## Block diagram
 
@@ -25,11 +29,11 @@ drop across R0 and lets go once the core runs near its final current.
    │ A         │ B         │ top            │  └── nraw ◄─ follower
    │           │           │                │                ▲
  bgr_pnp Q1  bgr_res R0   bgr_res R3       pg ◄── pull-down  │
- bgr_res R1a bgr_pnp Q2    ├── tap          │         startup ◄── R0 drop (B, eB)
-             bgr_res R1b   │                │          │  │
-   │           │        range_sw ── VREF    │          │  └──► tail boost
-   │           │           ▲                │          └──► injection into A
-   └─ inn      └─ inp      RANGE            │
+ bgr_res R1a bgr_pnp Q2    ├── high0..6     │         startup ◄── R0 drop (B, eB)
+             bgr_res R1b   ├── low0..7      │          │  │
+   │           │        trim_sel ── VREF    │          │  └──► tail boost
+   │           │         ▲    ▲ select0..7  │          └──► injection into A
+   └─ inn      └─ inp  RANGE  trim_reg ◄── CLK, RESET_N, TRIM_WRITE, TRIM_DATA, TRIM_LOCK
         ota_in ──── x ──── ota_out ── pg_amp ═ pg (mirror and bias gates)
 ```
 
@@ -37,10 +41,17 @@ drop across R0 and lets go once the core runs near its final current.
 
 | Pin | Direction | Function |
 |---|---|---|
-| VDD | supply | 1.62 to 1.98 V |
+| VDD | supply | 1.62 to 1.98 V, also the trim register's supply |
 | VSS | ground | substrate and PNP collectors |
 | RANGE | input | 0 selects 0.6 V, 1 selects 1.0 V, CMOS levels of VDD |
-| VREF | output | unbuffered resistor tap, for 10 pF and comparator gates, no DC load |
+| VREF | output | unbuffered resistor tap, for the external 10 pF and comparator gates, no DC load |
+| CLK | input | trim register clock, up to 50 MHz, may stay low between writes |
+| RESET_N | input | asynchronous reset of the trim to code 4 with the lock cleared, from the power-on reset |
+| TRIM_WRITE | input | loads TRIM_DATA and TRIM_LOCK at a rising CLK edge, unless locked |
+| TRIM_DATA[2:0] | input | trim code |
+| TRIM_LOCK | input | written with TRIM_WRITE; once set, every later write is ignored until reset |
+| TRIM_CODE[2:0] | output | code held |
+| TRIM_LOCKED | output | lock held |
 
 ## Operating conditions
 
@@ -48,23 +59,29 @@ drop across R0 and lets go once the core runs near its final current.
 |---|---|---|---|---|
 | Supply VDD | 1.62 | 1.8 | 1.98 | V |
 | Junction temperature | -40 | 27 | 125 | °C |
-| Load on VREF, capacitive | | 10 | | pF |
+| Load on VREF, capacitive, external | | 10 | | pF |
 | Load on VREF, DC | | | 3 | nA |
 | Supply ramp, 0 to VDD | 1 | | 100 | µs |
+| CLK frequency | | | 50 | MHz |
 
-The figures below hold for the load that every bench uses: 10 pF of
-cap_mim_m3_1 and the nfet gate of a comparator input. The mirror feeds R3
-(322.8 kΩ at tt in the res_ratio bench) as a current source, so VREF sees the
-part of R3 below it, 194 kΩ in the 0.6 V range and 323 kΩ in the 1.0 V range.
-The DC load limit keeps the error below 0.1 % in the 0.6 V range.
+The 10 pF on VREF is not part of the IP. The integrator places it (cap_mim_m3_1,
+70.6 µm square, in every bench) next to the comparators. The figures below hold
+for that load and the nfet gate of a comparator input. The mirror feeds R3
+(327.9 kΩ at tt in the res_ratio bench, ladders included) as a current source,
+so VREF sees the part of R3 below its tap, near 194 kΩ in the 0.6 V range and
+323 kΩ in the 1.0 V range, plus 18.6 kΩ of the selector at ss_cold. The DC
+load limit keeps the error below 0.1 % in the 0.6 V range.
 
 ## Electrical characteristics
 
-Min and max are taken over the five corners of the table below, typ is tt.
-Every figure is from `signoff run signoff/impergap.toml` at commit eba593a,
-with the core (bgr_pnp, bgr_res, bgr_mirror, ota_in) extracted from its layout
-with capacitance only and the other leaves from their schematics (source
-"extracted" in the table). Model figures are marked "model".
+Typ is tt at code 4, the reset code. Min and max are taken over the five locked
+corners of the table below. Where the 40 crossings of doc/crossings.md reach
+further, their figure is given in the last column, marked (x). Every figure of
+the locked corners is from `signoff run signoff/impergap.toml` at commit
+b1d03b7, with the core (bgr_pnp, bgr_res, bgr_mirror, ota_in) extracted from
+its layout with capacitance only and the other leaves from their schematics, and
+with the register as the kit's cell transistors (source "extracted"). Model
+figures are marked "model".
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -74,73 +91,155 @@ with capacitance only and the other leaves from their schematics (source
 | fs_cold | fs | 1.62 V | -40 °C | high |
 | ss_cold_low_rc | ss | 1.62 V | -40 °C | low |
 
-| Parameter | Conditions | Min | Typ | Max | Unit | Source |
-|---|---|---|---|---|---|---|
-| VREF, 0.6 V range | each corner, after 150 µs | 0.60041 | 0.60270 | 0.60270 | V | extracted |
-| VREF, 1.0 V range | each corner, after 150 µs | 0.99729 | 1.00110 | 1.00110 | V | extracted |
-| VREF error from nominal | both ranges, each corner | -0.27 | +0.45 / +0.11 | +0.45 | % | extracted |
-| VREF from -40 to 125 °C, 0.6 V range | corner's process, supply and passives | 0.59962 | 0.60006 to 0.60287 | 0.60336 | V | extracted |
-| VREF from -40 to 125 °C, 1.0 V range | corner's process, supply and passives | 0.99597 | 0.99670 to 1.00138 | 1.00218 | V | extracted |
-| Temperature coefficient, box method | -40 to 125 °C, worst range | 27.4 | 28.4 | 28.8 | ppm/°C | extracted |
-| Supply rejection | 0.6 V range, worst from DC to 10 kHz | 59.9 | 59.9 | 66.0 | dB | extracted |
-| Supply current | tt, 1.8 V, 27 °C | | 16.2 | | µA | extracted |
-| OTA loop phase margin | broken loop | 78.3 | 82.9 | 86.4 | ° | extracted |
-| Loop crossover | | 99.5 | 132 | 200 | kHz | extracted |
-| Loop gain at DC | | 79.7 | 82.9 | 83.1 | dB | extracted |
-| Start-up, VREF within 1 % | after the ramp's end, worst of 1 and 100 µs ramps and both ranges | 17.5 | 20.9 | 34.4 | µs | extracted |
-| Start-up, core current below half | after the ramp's end | 5.6 | 7.5 | 16.9 | µs | extracted |
-| Recovery from a supply dip, VREF within 1 % | 20 µs at 1.2 V, after the supply is back | 7.5 | 14.0 | 17.7 | µs | extracted |
-| Overshoot after a supply dip | highest VREF over its final value, worse range | 10.0 | 37.1 | 37.1 | % | extracted |
-| RANGE change, VREF within 1 % | after the edge, worse direction | 10.3 | 12.8 | 17.4 | µs | extracted |
-| Model against transistors | -40 to 125 °C, eight temperatures, worst range | 0.12 | 0.13 | 0.24 | mV | model and extracted |
+| Parameter | Conditions | Min | Typ | Max | Crossings (x) | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| VREF, 0.6 V range, code 4 | each corner, after 150 µs | 0.59799 | 0.60047 | 0.60047 | not run | V | extracted |
+| VREF, 1.0 V range, code 4 | each corner, after 150 µs | 0.99677 | 1.00090 | 1.00090 | | V | extracted |
+| VREF error from nominal, code 4 | both ranges, each corner | -0.34 | +0.08 / +0.09 | +0.09 | | % | extracted |
+| Temperature coefficient, box method | -40 to 125 °C, worst range | 30.6 | 31.3 | 31.6 | | ppm/°C | extracted |
+| Supply rejection | 0.6 V range, worst from DC to 10 kHz | 61.2 | 61.8 | 66.9 | | dB | extracted |
+| Supply current | tt, 1.8 V, 27 °C | | 16.2 | | | µA | extracted |
+| OTA loop phase margin | broken loop | 58.1 | 65.8 | 66.6 | | ° | extracted |
+| Loop crossover | | 100.5 | 130.7 | 196 | | kHz | extracted |
+| Loop gain at DC | | 80.5 | 83.2 | 83.2 | | dB | extracted |
+| Start-up, VREF within 1 % | after the ramp's end, worst of 1 and 100 µs ramps and both ranges | 16.7 | 20.8 | 33.9 | | µs | extracted |
+| Start-up, core current below half | after the ramp's end | 6.5 | 8.1 | 17.6 | | µs | extracted |
+| Recovery from a supply dip, VREF within 1 % | 20 µs at 1.2 V, after the supply is back | 7.0 | 14.0 | 18.3 | | µs | extracted |
+| RANGE change, VREF within 1 % | after the edge, worse direction | 10.1 | 12.9 | 16.6 | | µs | extracted |
+| Trim step between adjacent codes | every code, both ranges | 0.551 | 0.552 to 0.573 | 0.577 | | % | extracted |
+| Trim write, VREF within 0.1 % | after the write's clock edge, worst write, worse range | 11.1 | 13.7 | 17.5 | | µs | extracted |
+| Selector leakage into VREF | off gates, share of VREF | -0.00008 | 0.000002 | 0.000006 | | % | extracted |
+| Model against transistors | -40 to 125 °C, eight temperatures, worst range | 0.23 | 0.35 | 0.49 | | mV | model and extracted |
 
-The error row is +0.45 % in the 0.6 V range and +0.11 % in the 1.0 V range at
-tt. The 25 ppm/°C aim for the temperature coefficient is missed by 3.8 ppm/°C
-at ff_hot. Every VREF curve peaks near 50 °C, not at the middle of the range,
-which leaves the residue of VEB's curvature tilted.
+The crossings in doc/crossings.md were run at commit 7e6e0cd, before the trim,
+the quad and the cascodes were changed, with the range switch that the trim
+selector replaced, so they are not repeated here beyond the one figure that
+the review quoted (sf at -40 °C and 1.62 V with passives low, VREF -0.55 %
+in the 0.6 V range at that commit). `make crossings` has not been run on this
+circuit.
 
 ![VREF against temperature](vref_temperature.png)
 
 ## Untrimmed spread
 
 The spread is judged at tt, 1.8 V and 27 °C on 30 fixed-seed mismatch samples
-of the whole circuit with the extracted core.
+of the whole circuit with the extracted core, at code 4. doc/spread100.md
+records seeds 1 to 100 (`make spread100`).
 
-| Range | Mean | σ | σ over mean | 3σ over mean | Lowest and highest sample |
-|---|---|---|---|---|---|
-| 0.6 V | 0.60191 V | 3.36 mV | 0.558 % | 1.67 % | 0.59421 to 0.61071 V |
-| 1.0 V | 0.99980 V | 5.57 mV | 0.557 % | 1.67 % | 0.98719 to 1.01454 V |
+| Range | Samples | σ over mean | 3σ over mean | Run |
+|---|---|---|---|---|
+| 0.6 V | 30, seeds 1 to 30 | 0.439 % | 1.32 % | spread row, `signoff run` at commit b1d03b7 |
+| 1.0 V | 30, seeds 1 to 30 | 0.440 % | 1.32 % | spread row, `signoff run` at commit b1d03b7 |
+| 0.6 V | 100, seeds 1 to 100 | ⟨s100lo⟩ | | doc/spread100.md |
+| 1.0 V | 100, seeds 1 to 100 | ⟨s100hi⟩ | | doc/spread100.md |
 
 ![VREF histogram](vref_histogram.png)
 
 Each source's share is read from the drawn leaf alone, on 30 fixed-seed samples
-at tt (`signoff sim signoff/core.toml BENCH --corner tt --samples 30` at commit
-f6c7cf6, extracted), and referred to VREF through the core's sensitivities. An
-OTA offset moves VREF by 1.02 % per mV, and the mirror errors reach it as
-ε3 - 1.55 ε2 + 0.55 ε1, both by hand analysis of the core. The PNP and
-resistor shares are weighted by the PTAT share of the branch current, 0.443 in
-the model's fit at tt.
+at tt (`signoff run signoff/core.toml` for mirror_ratio and quad_offset, and
+`signoff sim signoff/core.toml pnp_pair` and `res_ratio --corner tt --samples 30`,
+at commit 1f6745a, whose core is that of b1d03b7, extracted), and referred to VREF through the core's
+sensitivities. An OTA offset moves VREF by 1.02 % per mV, and the mirror errors
+reach it as ε3 - 1.55 ε2 + 0.55 ε1, both by hand analysis of the core, with ε
+of each device taken as the ratio's σ over √2. The PNP and R0 shares are
+weighted by the PTAT share of the branch current, 0.443, and R1 by the rest.
 
 | Source | Budget | Leaf figure | Share of VREF σ |
 |---|---|---|---|
-| OTA offset, input quad and load | 0.45 % | 0.296 mV | 0.30 % |
-| mirrors M1, M2, M3 | 0.38 % | M2 against M1, 0.274 % | 0.37 % |
-| resistor ratios | 0.13 % | R1/R0 0.065 %, R3 0.027 %, R1a 0.019 % | 0.046 % |
-| PNP pair | 0.06 % | ΔVEB 0.080 mV | 0.065 % |
-| root sum of squares | 0.60 % | | 0.49 % |
+| OTA offset, input quad and load | 0.45 % | 0.349 mV | 0.356 % |
+| mirrors M1, M2, M3 with their cascodes | 0.38 % | M2 against M1, 0.251 % | 0.342 % |
+| resistor ratios | 0.13 % | R1/R0 0.079 %, R1a 0.064 %, R3 0.022 % | 0.055 % |
+| PNP pair | 0.06 % | ΔVEB 0.077 mV | 0.064 % |
+| root sum of squares | 0.60 % | | 0.50 % |
 
-The whole circuit gives 0.558 %. The difference from the root sum, about
-0.27 %, comes from parts that no leaf bench reads, chiefly the cascodes MC1 to
-MC3 and the OTA's second stage. A 30-sample σ itself scatters by about 13 %.
+The root sum of the leaf shares, 0.50 %, lies above the whole circuit's
+0.44 %. The hand sensitivities are first-order, and each 30-sample σ
+scatters by about 13 %, so the table ranks the sources rather than adding up
+to the whole.
+
+## Trim
+
+R3 carries two fine ladders of seven segments each, one about the 0.6 V tap
+and one below the top of R3 for 1.0 V, so each range has eight taps. The
+selector (trim_sel) puts the tap of the written code onto VREF through two lvt
+transmission gates in series, an eight-to-one tree for each ladder followed by
+the range gates, and none of them carries DC current. A tap scales the PTAT and
+CTAT currents together, so the temperature coefficient does not change with
+the code. One code step is near 0.55 % of VREF in both ranges, so one code
+serves both. The top of R3 is itself the highest tap of the 1.0 V range.
+
+| Code | TRIM_DATA | Tap of the 0.6 V range | Tap of the 1.0 V range | VREF against code 4 |
+|---|---|---|---|---|
+| 0 | 000 | low0 | high0 | about -2.2 % |
+| 1 to 3 | 001 to 011 | low1 to low3 | high1 to high3 | about -1.65 to -0.55 % |
+| 4 | 100, the reset code | low4 | high4 | nominal |
+| 5 to 7 | 101 to 111 | low5 to low7 | high5, high6, top | about +0.55 to +1.65 % |
+
+### Register
+
+trim_reg is synthesised from rtl/trim_reg.sv to 50 cells of sky130_fd_sc_hd
+(12 flops) and runs in every whole-circuit deck as the kit's cell
+transistors, on VDD.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | register clock, up to 50 MHz, may be stopped low between writes |
+| RESET_N | input | asynchronous reset to code 4 with the lock cleared, from the chip's power-on reset |
+| TRIM_WRITE | input | loads TRIM_DATA and TRIM_LOCK at a rising CLK edge, unless locked |
+| TRIM_DATA[2:0] | input | trim code |
+| TRIM_LOCK | input | written with TRIM_WRITE; once set, every later write is ignored until reset |
+| TRIM_CODE[2:0] | output | code held |
+| TRIM_LOCKED | output | lock held |
+
+A write that changes the code opens every tap at the write's CLK edge and
+closes the new tap at the next rising edge, so the clock must give one more
+edge after the write. Two taps are never closed together, and VREF holds on
+its 10 pF for that period. A write of the code already held changes nothing.
+The selects come straight from flops, so they do not glitch. VREF is within
+0.1 % of its new level 17.5 µs after the write's edge at worst (trim_settle row,
+limit 25 µs).
+
+### Production procedure
+
+At final test, at 27 °C and 1.8 V, after reset:
+
+1. Measure VREF in the 1.0 V range at code 4.
+2. Take the error e = (VREF - 1.0 V) / 1.0 V in percent, and the code
+   c = 4 - round(e / 0.55), clamped to 0 to 7.
+3. Store c in the chip's calibration memory.
+4. After every power-on reset, the boot code writes c with TRIM_LOCK set, and
+   gives the register one more CLK edge.
+
+The tester must read VREF to 0.5 mV (0.05 %, a tenth of a step) or better,
+so that a reading error moves a part by one code only when it lies within
+0.05 % of a rounding point. The untrimmed spread to cover is ±2.0 % (3.5σ of
+0.60 % with a centring of up to +0.45 %), and codes 0 to 7 correct errors from about -1.9 % to +2.5 %.
+
+bench/trim.sp runs this procedure on each fixed-seed sample of the whole
+circuit through the register, then reads VREF in both ranges at 27 °C, -40 °C
+and 125 °C, with the code written and locked after a new power-on reset at
+each temperature.
+
+| Figure | 0.6 V range | 1.0 V range | Run |
+|---|---|---|---|
+| σ over mean after the trim, 27 °C, 30 samples | ⟨tlo⟩ | ⟨thi⟩ | trim_spread_low and trim_spread_high rows, limit 0.25 % |
+| σ over mean after the trim, -40 °C | ⟨tclo⟩ | ⟨tchi⟩ | trim_spread_cold rows |
+| σ over mean after the trim, 125 °C | ⟨thlo⟩ | ⟨thhi⟩ | trim_spread_hot rows |
+| untrimmed σ over mean, same samples | 0.439 % | 0.440 % | spread row |
+
+The rows at the temperature ends hold a trimmed part to the untrimmed stretch
+figure, 0.6 %, and print the spread there. Every figure is from the same
+`signoff run` as the electrical characteristics.
+
 
 ## Start-up and supply events
 
 The start-up kicks the core whenever the drop across R0 is below the offset of
 its lvt detector pair, which conducts at 0 V, so a dead core is always kicked.
-It lets go at 108 % to 116 % of the final core current (worst of each corner).
-In the mismatch tail at ss_cold, 30 samples settle within 17.3 to 19.0 µs after
-a 100 µs ramp. The OTA bias is within 25 mV of final within 16.7 µs at worst
-(fs_cold).
+It lets go at 100 % to 166 % of the final core current (worst of each corner). In
+the mismatch tail at ss_cold, 30 samples settle within ⟨mismatch⟩ after a
+100 µs ramp. The OTA bias is within 25 mV of final within 17.2 µs (fs_cold) at worst. The
+register is held in reset through the ramp, so the reference starts on code 4.
 
 ![Start-up](startup.png)
 
@@ -152,9 +251,8 @@ slower one.
 
 ## Supply rejection and loop
 
-The rejection is worst at 10 kHz at four corners (at 1.3 Hz at ss_cold). The
-OTA loop is broken between pg_amp and the mirror gates. The nbias local loop
-through the bias leaf returns 0.010 to 0.023 at the main crossover.
+The OTA loop is broken between pg_amp and the mirror gates. The nbias local
+loop through the bias leaf returns 0.004 to 0.022 at the main crossover.
 
 ![Supply rejection](psrr.png)
 
@@ -164,84 +262,116 @@ through the bias leaf returns 0.010 to 0.023 at the main crossover.
 
 model/impergap.va is compiled by OpenVAF (`make model`, into
 build/model/impergap.osdi) and loaded in ngspice by `pre_osdi`. Its ports are
-those of the IP (vdd vss range vref). It solves the core's equations:
+vdd, vss, range and vref, and the trim code is a parameter (`code`, 4 by
+default). It solves the core's equations:
 
     I_PTAT = (ΔVEB(I_PTAT, T) - Vos(T, VDD)) / R0(T)
     I = I_PTAT + VEB(I_PTAT, T) / R1(T)
-    VREF = k(RANGE) g(T, VDD) R3(T) I
+    VREF = k(RANGE, code) g(T, VDD) R3(T) I
 
 VEB follows Tsividis with its current term, ΔVEB is VT ln 8 plus an excess
 fitted from the pair, R0 has two temperature coefficients, and Vos and g are
 the OTA's systematic offset and the output mirror's ratio, each bilinear in
-temperature and supply. The top of R3 settles to first order once VDD passes
-1.4 V, and VREF takes its share k(RANGE) of it through the tap's resistance, so
-a RANGE change settles with the tap and its load alone, as in the circuit.
+temperature and supply. k is the share of R3 below the tap of code 4 in each
+range, scaled by the range's mean step per code. The top of R3 settles to first
+order once VDD passes 1.4 V, with one time constant per range, and VREF takes
+its share of it through the tap's resistance, so a RANGE change settles with
+the tap and its load alone, as in the circuit.
 
 The command bench (bench/model.tcl) fits every parameter at the corner that it
-runs at: VEB and ΔVEB from bgr_pnp at 1 and 2 µA and -40, 27 and 125 °C, R0(T)
-and the ratios from bgr_res, and g and Vos from bgr_mirror, ota_in, ota_out and
-bias at -40 and 125 °C and 1.62 and 1.98 V. It writes the card to
-impergap_model.spice in its run folder, then runs the whole circuit and the
-model at eight temperatures from -40 to 125 °C and prints the worst difference.
+runs at: VEB and ΔVEB from bgr_pnp at 1 and 2 µA and -40, 27 and 125 °C, R0(T),
+the ratios and the taps from bgr_res, g and Vos from bgr_mirror, ota_in, ota_out
+and bias at -40 and 125 °C and 1.62 and 1.98 V, and the start-up time constants
+and supply current from the whole circuit after a 1 µs ramp in each range. It
+writes the card to impergap_model.spice in its run folder, then runs the whole
+circuit and the model at eight temperatures from -40 to 125 °C, and both after
+1 and 100 µs ramps.
 
-| Corner | Model VREF at 27 °C, 0.6 V | Model VREF at 27 °C, 1.0 V | Worst difference, 0.6 V | Worst difference, 1.0 V |
-|---|---|---|---|---|
-| tt | 0.60270 V | 1.00110 V | 0.079 mV | 0.132 mV |
-| ss_cold | 0.60319 V | 1.00191 V | 0.064 mV | 0.122 mV |
-| ff_hot | 0.60233 V | 1.00049 V | 0.103 mV | 0.171 mV |
-| fs_cold | 0.60312 V | 1.00179 V | 0.146 mV | 0.244 mV |
-| ss_cold_low_rc | 0.60306 V | 1.00169 V | 0.066 mV | 0.125 mV |
+`make cards` writes the fitted card of every locked corner into model/cards
+(CORNER.spice), and the tt card into the defaults of model/impergap.va. The
+model_card row holds each committed card to 3 mV against the circuit at its
+corner, so a card left behind by a circuit change fails CI. A deck loads the
+model as follows.
 
-Four defaults of the model are set by hand and not fitted. They are the
-start-up time constant (5 µs, from the start-up rows at tt), the supply level
-at which it starts (1.4 V, since the mirror pfets need up to 1.4 V of
-source-gate voltage), the switch resistance (20 kΩ, an estimate) and the supply
-current (16.2 µA, the idd row). No bench compares the model's transients with
-the circuit. It has no noise, no supply
-rejection beyond the fitted supply terms, and no overshoot after a dip.
+    .control
+    pre_osdi build/model/impergap.osdi
+    .endc
+    .include model/cards/tt.spice
+    nref vdd vss range vref impergap_tt code=4
+
+| Corner | Model VREF at 27 °C, 0.6 V | Model VREF at 27 °C, 1.0 V | Fitted card, worst difference | Committed card, worst difference | Start-up, worst difference |
+|---|---|---|---|---|---|
+| tt | 0.60038 V | 1.00074 V | 0.35 mV | 0.35 mV | 0.26 µs |
+| ss_cold | 0.60085 V | 1.00150 V | 0.43 mV | 0.43 mV | 0.92 µs |
+| ff_hot | 0.60008 V | 1.00028 V | 0.29 mV | 0.29 mV | 0.64 µs |
+| fs_cold | 0.60081 V | 1.00144 V | 0.49 mV | 0.49 mV | 1.69 µs |
+| ss_cold_low_rc | 0.60090 V | 1.00164 V | 0.23 mV | 0.23 mV | 1.69 µs |
+
+The supply threshold (1.4 V, since the mirror pfets need up to 1.4 V of
+source-gate voltage) and the switch resistance (20 kΩ, near the selector's
+18.6 kΩ at ss_cold) are set by hand. The model has no noise, no supply
+rejection beyond the fitted supply terms, no overshoot after a dip, and no
+register: a code is set by the parameter.
 
 ## Core layout
 
 The four leaves of the core are drawn by Magic scripts in Tcl (`make layout`).
-Each is clean in Magic's and the kit's KLayout DRC and matches its schematic
-in netgen LVS (`signoff run signoff/core.toml` at commit eba593a, SIGNOFF
-PASS). The other four leaves are not drawn yet.
+Each is clean in Magic's and the kit's KLayout DRC and matches its schematic in
+netgen LVS (`signoff run signoff/core.toml` at commit 1f6745a, SIGNOFF PASS).
+The other leaves and the register are not drawn yet.
 
 | Leaf | Matching | Area |
 |---|---|---|
-| bgr_pnp | 3x3 array, Q1 in the centre, one guard ring | 530 µm² |
-| bgr_res | 129 units in one row, R1a, R1b, R0 and R3 interdigitated about the centre slot, two dummies at each end | 46,509 µm² |
-| bgr_mirror | twelve fingers of M1 to M3 in two mirrored rows about one centroid, dummies at both ends | 4,764 µm² |
-| ota_in | input pair as an ABBA quad, loads side by side | 7,214 µm² |
-| core | | 59,017 µm² |
+| bgr_pnp | 5x5 array, Q1 in the centre, the eight Q2 units around it, a ring of 16 dummy units, one guard ring | 1,290 µm² |
+| bgr_res | 149 slots in one row, R1a, R1b, R0, R3 and both ladders interdigitated about the centre slot, dummies at both ends | 54,895 µm² |
+| bgr_mirror | twelve fingers of M1 to M3 in two mirrored rows about one centroid, dummies at both ends, the cascodes in two fingers each in one common-centroid row between dummies | 5,586 µm² |
+| ota_in | input pair as a cross-coupled quad, the two loads in halves in one row between dummies, the two degeneration resistors side by side | 15,564 µm² |
+| core | | 77,335 µm² |
 
 ![Core layout](core_layout.png)
 
 ## Integration rules
 
-- Keep VREF free of DC load. The tap is 194 kΩ in the 0.6 V range and 323 kΩ
-  in the 1.0 V range, so 3 nA of leakage moves it by 0.1 %.
+- Place the 10 pF on VREF. Keep VREF free of DC load. The tap is near 194 kΩ in
+  the 0.6 V range and 323 kΩ in the 1.0 V range, so 3 nA of leakage moves it
+  by 0.1 %.
 - Route VREF shielded by VSS, away from clocks and digital buses. With 10 pF on
   it, 10 fF from a 1.8 V edge puts 1.8 mV on VREF, which decays with a time
   constant of 2 to 3 µs.
-- Keep the 10 pF on VREF. A smaller load speeds a RANGE change but lets
-  coupling through.
-- Wait 20 µs after a RANGE change before an ADC conversion or a comparator
-  decision.
+- Wait 25 µs after a RANGE change before an ADC conversion or a comparator
+  decision (toggle_settle row, 16.6 µs at worst).
 - Ramp VDD in 1 to 100 µs and wait 50 µs after the ramp's end before using
-  VREF. After a dip of VDD below 1.62 V, ignore VREF for 20 µs, since it can
-  read high while the core restarts.
-- RANGE is a CMOS input of the VDD domain. Drive it from a gate on the same
-  supply.
+  VREF (startup_settle row, 33.9 µs at worst). After a dip of VDD below
+  1.62 V, ignore VREF for 50 µs after the supply is back (dip_recover row,
+  18.3 µs at worst), since it can read high while the core restarts.
+- Hold RESET_N low from power-on until VDD is within its range, and release
+  it before the boot code writes the trim. Write the code with TRIM_LOCK set
+  and give CLK one more rising edge, then wait 25 µs before using VREF
+  (trim_settle row, 17.5 µs at worst).
+- RANGE and the trim inputs are CMOS inputs of the VDD domain. Drive them from
+  gates on the same supply.
+
+## Deliverables
+
+| Item | Where |
+|---|---|
+| leaf schematics | design/*.sch (xschem) |
+| register | rtl/trim_reg.sv, synthesised by `make register` |
+| netlist of the whole IP | build/deliver/impergap.spice, written by `make deliver`, subcircuit `impergap` with the pins above in the order VDD VSS RANGE VREF CLK RESET_N TRIM_WRITE TRIM_DATA[2] TRIM_DATA[1] TRIM_DATA[0] TRIM_LOCK TRIM_CODE[2] TRIM_CODE[1] TRIM_CODE[0] TRIM_LOCKED; it needs the kit's device models and sky130_fd_sc_hd.spice |
+| layout of the core | build/layout/*.gds, written by `make layout` |
+| Verilog-A model and its cards | model/impergap.va, model/cards/*.spice |
+| datasheet | this file |
+
+tests/test_deliver.py runs tests/cases/deliver.sp, a plain deck that includes
+the delivered netlist and the kit, and checks VREF and the register's read-back
+after reset.
 
 ## How the figures were made
 
 | Figures | Command | Netlist |
 |---|---|---|
-| electrical characteristics, spread, start-up, rejection, loop, model rows | `signoff run signoff/impergap.toml` at commit eba593a | extracted core, other leaves schematic |
-| leaf spread shares | `signoff sim signoff/core.toml pnp_pair` and `res_ratio --corner tt --samples 30` at commit f6c7cf6, mirror_ratio and quad_offset from `signoff run signoff/core.toml` | extracted leaves |
-| plots | `make plots` at commit f6c7cf6, which runs `signoff sim` for tc, vref, psrr, loop and startup and draws with doc/plots.py | extracted core, other leaves schematic |
-
-The circuit, the layout and the benches other than the model's are the same at
-f6c7cf6 and eba593a, and the two sign-off runs give equal figures outside the
-model row.
+| electrical characteristics, spread at 30 samples, trim, start-up, rejection, loop, model rows | `signoff run signoff/impergap.toml` at commit b1d03b7 | extracted core, other leaves schematic, register as cell transistors |
+| core rows, leaf spread shares | `signoff run signoff/core.toml`, and `signoff sim signoff/core.toml pnp_pair` and `res_ratio --corner tt --samples 30`, at commit 1f6745a, whose core is that of b1d03b7 | extracted leaves |
+| spread on 100 samples | `make spread100`, doc/spread100.md | as above |
+| crossings | `make crossings`, doc/crossings.md, at the commit it names | extracted core, other leaves schematic |
+| plots | `make plots` at commit f6c7cf6, before the trim, which runs `signoff sim` for tc, vref, psrr, loop and startup and draws with doc/plots.py; not run again on this circuit | extracted core, other leaves schematic |
