@@ -62,7 +62,7 @@ injection fades while the loop follows.
 ## Results
 
 Every figure below comes from `signoff run signoff/impergap.toml` (run by
-`make check`) at commit COMMIT. The core (bgr_pnp, bgr_res, bgr_mirror and
+`make check`) at commit b1d03b7. The core (bgr_pnp, bgr_res, bgr_mirror and
 ota_in) is simulated from its drawn layout, extracted with capacitance only,
 the other leaves from their xschem schematics with estimated wire loads, and
 the trim register as the kit's cell transistors. VREF is at code 4, the reset
@@ -84,25 +84,25 @@ gives the same figures as min, typ and max.
 | VREF error, 1.0 V range | ±0.5 % at tt, ±3 % at corners | +0.09 % | -0.31 % | -0.19 % | -0.32 % | -0.29 % |
 | VREF sigma over mean, untrimmed, 30 samples (0.6 V / 1.0 V) | 1 % (stretch 0.6 %, target 0.5 %) | 0.439 % / 0.440 % | | | | |
 | Temperature coefficient, box method, worst range | 50 ppm/°C (stretch 25) | 31.3 | 31.1 | 31.6 | 30.6 | 31.2 |
-| Supply rejection, DC to 10 kHz, 0.6 V range | at least 40 dB | 61.8 dB | 66.3 dB | 64.9 dB | 66.9 dB | 61.2 dB |
-| OTA loop phase margin | at least 55° | 65.8° | 66.6° | 66.3° | 64.5° | 58.1° |
+| Supply rejection, DC to 10 kHz, 0.6 V range | at least 40 dB | 61.9 dB | 66.4 dB | 65.2 dB | 66.8 dB | 61.0 dB |
+| OTA loop phase margin | at least 55° | 65.8° | 66.6° | 66.4° | 64.4° | 58.1° |
 | Loop crossover | | 131 kHz | 159 kHz | 101 kHz | 176 kHz | 196 kHz |
-| VREF within 1 % after the ramp, worst of 1 and 100 us | at most 50 us | 20.8 us | 30.5 us | 18.7 us | 33.9 us | 16.7 us |
+| VREF within 1 % after the ramp, worst of 1 and 100 us | at most 50 us | 20.7 us | 30.5 us | 18.5 us | 34.0 us | 16.7 us |
 | Core current below half, after the ramp | at most 50 us | 8.1 us | 14.0 us | 6.5 us | 17.6 us | 10.0 us |
 | Supply current | at most 20 µA | 16.2 µA | | | | |
 | Model against transistors, worst range | at most 3 mV | 0.35 mV | 0.43 mV | 0.29 mV | 0.49 mV | 0.23 mV |
 | Committed model card against transistors | at most 3 mV | 0.35 mV | 0.43 mV | 0.29 mV | 0.49 mV | 0.23 mV |
-| Model start-up against the circuit's | at most 5 us | 0.26 us | 0.92 us | 0.64 us | 1.69 us | 1.69 us |
-| Start-up in mismatch, 100 us ramp, 30 samples | at most 50 us | | MISMATCH | | | |
-| nbias within 25 mV of final, after the ramp | at most 20 us | 9.2 us | 15.0 us | 8.2 us | 17.2 us | 11.4 us |
-| Core current when the start-up lets go | at least 70 % | 117 % | 101 % | 126 % | 114 % | 100 % |
-| VREF within 1 % after a 20 us dip to 1.2 V, worst range | at most 50 us | 14.0 us | 18.3 us | 7.0 us | 16.2 us | 12.1 us |
+| Model start-up against the circuit's | at most 5 us | 0.26 us | 0.94 us | 0.64 us | 1.67 us | 1.69 us |
+| Start-up in mismatch, 100 us ramp, 30 samples | at most 50 us | | 17.6 us | | | |
+| nbias within 25 mV of final, after the ramp | at most 20 us | 9.2 us | 15.0 us | 8.1 us | 17.2 us | 11.4 us |
+| Core current when the start-up lets go | at least 70 % | 114 % | 102 % | 127 % | 114 % | 100 % |
+| VREF within 1 % after a 20 us dip to 1.2 V, worst range | at most 50 us | 18.7 us | 11.4 us | 7.0 us | 15.7 us | 11.2 us |
 | VREF within 1 % after a RANGE change, worse direction | at most 25 us | 12.9 us | 16.6 us | 10.4 us | 16.2 us | 10.1 us |
 | VREF at code 4 against nominal (0.6 V / 1.0 V) | ±0.1 % at tt | +0.079 % / +0.090 % | | | | |
 | Smallest and largest trim step, both ranges | 0.4 to 0.7 % | 0.552 to 0.573 % | 0.553 to 0.574 % | 0.551 to 0.572 % | 0.553 to 0.574 % | 0.554 to 0.577 % |
 | VREF within 0.1 % after a code write, worse range | at most 25 us | 13.7 us | 17.5 us | 11.2 us | 16.9 us | 11.1 us |
-| Trimmed sigma over mean, 27 °C, 30 samples (0.6 V / 1.0 V) | 0.25 % | TRIMROOM | | | | |
-| Trimmed sigma over mean at -40 and 125 °C (0.6 V / 1.0 V) | 0.6 % | TRIMENDS | | | | |
+| Trimmed sigma over mean, 27 °C, 30 samples (0.6 V / 1.0 V) | 0.25 % | 0.157 % / 0.154 % | | | | |
+| Trimmed sigma over mean at -40 and 125 °C (0.6 V / 1.0 V) | 0.6 % | 0.145 % / 0.143 % at -40 °C, 0.232 % / 0.231 % at 125 °C | | | | |
 | Selector leakage, share of VREF, worst range | ±0.05 % | 0.000002 % | -0.000003 % | -0.00008 % | 0.000006 % | 0.000003 % |
 | Output branch at the highest code in a part 2 % high | ±0.1 % | -0.0007 % | -0.0013 % | -0.0003 % | -0.0010 % | -0.0014 % |
 | Register as cell transistors, errors | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -117,7 +117,9 @@ and brown-out users. A dip stops the core and its recovery is held to the
 start-up time, and firmware waits a fixed time after writing RANGE or a code.
 The stretch row for the temperature coefficient (31.6 ppm/°C at ff_hot) is
 missed and gates nothing. The loop's design aim of 60° is missed at
-ss_cold_low_rc (58.1°, limit 55°). VERDICTS
+ss_cold_low_rc (58.1°, limit 55°). signoff/core.toml ends in SIGNOFF PASS and
+signoff/impergap.toml in SIGNOFF OPEN, whose only open rows are the three flow
+rows of signoff/pending.
 
 The start-up, vref and loop benches were run at each of the 40 crossings of
 process, supply, temperature and passives by `make crossings` at commit
@@ -203,7 +205,9 @@ layout script, and LVS catches it.
 `.ci/run` runs `make` on the clean checkout and then `make check`. They need:
 
 - `signoff`, the project's sign-off command. Only a run that ends in
-  SIGNOFF PASS is signed off. ⟨verdicts⟩
+  SIGNOFF PASS is signed off. At commit b1d03b7 signoff/core.toml ends in
+  SIGNOFF PASS and signoff/impergap.toml in SIGNOFF OPEN, for the register's
+  flow rows alone.
 - ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout, OpenVAF, Icarus Verilog,
   Yosys, OpenROAD, tclsh and the sky130A kit under `$PDK_ROOT`.
 - Python 3.11 with pytest, klayout and matplotlib (`.ci/run` installs them from

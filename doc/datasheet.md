@@ -97,14 +97,14 @@ figures are marked "model".
 | VREF, 1.0 V range, code 4 | each corner, after 150 µs | 0.99677 | 1.00090 | 1.00090 | | V | extracted |
 | VREF error from nominal, code 4 | both ranges, each corner | -0.34 | +0.08 / +0.09 | +0.09 | | % | extracted |
 | Temperature coefficient, box method | -40 to 125 °C, worst range | 30.6 | 31.3 | 31.6 | | ppm/°C | extracted |
-| Supply rejection | 0.6 V range, worst from DC to 10 kHz | 61.2 | 61.8 | 66.9 | | dB | extracted |
+| Supply rejection | 0.6 V range, worst from DC to 10 kHz | 61.0 | 61.9 | 66.8 | | dB | extracted |
 | Supply current | tt, 1.8 V, 27 °C | | 16.2 | | | µA | extracted |
 | OTA loop phase margin | broken loop | 58.1 | 65.8 | 66.6 | | ° | extracted |
 | Loop crossover | | 100.5 | 130.7 | 196 | | kHz | extracted |
 | Loop gain at DC | | 80.5 | 83.2 | 83.2 | | dB | extracted |
-| Start-up, VREF within 1 % | after the ramp's end, worst of 1 and 100 µs ramps and both ranges | 16.7 | 20.8 | 33.9 | | µs | extracted |
+| Start-up, VREF within 1 % | after the ramp's end, worst of 1 and 100 µs ramps and both ranges | 16.7 | 20.7 | 34.0 | | µs | extracted |
 | Start-up, core current below half | after the ramp's end | 6.5 | 8.1 | 17.6 | | µs | extracted |
-| Recovery from a supply dip, VREF within 1 % | 20 µs at 1.2 V, after the supply is back | 7.0 | 14.0 | 18.3 | | µs | extracted |
+| Recovery from a supply dip, VREF within 1 % | 20 µs at 1.2 V, after the supply is back | 7.0 | 18.7 | 18.7 | | µs | extracted |
 | RANGE change, VREF within 1 % | after the edge, worse direction | 10.1 | 12.9 | 16.6 | | µs | extracted |
 | Trim step between adjacent codes | every code, both ranges | 0.551 | 0.552 to 0.573 | 0.577 | | % | extracted |
 | Trim write, VREF within 0.1 % | after the write's clock edge, worst write, worse range | 11.1 | 13.7 | 17.5 | | µs | extracted |
@@ -123,15 +123,14 @@ circuit.
 ## Untrimmed spread
 
 The spread is judged at tt, 1.8 V and 27 °C on 30 fixed-seed mismatch samples
-of the whole circuit with the extracted core, at code 4. doc/spread100.md
-records seeds 1 to 100 (`make spread100`).
+of the whole circuit with the extracted core, at code 4. `make spread100`
+records seeds 1 to 100 in doc/spread100.md. It has not been run on this
+circuit, so that file does not exist yet.
 
 | Range | Samples | σ over mean | 3σ over mean | Run |
 |---|---|---|---|---|
 | 0.6 V | 30, seeds 1 to 30 | 0.439 % | 1.32 % | spread row, `signoff run` at commit b1d03b7 |
 | 1.0 V | 30, seeds 1 to 30 | 0.440 % | 1.32 % | spread row, `signoff run` at commit b1d03b7 |
-| 0.6 V | 100, seeds 1 to 100 | ⟨s100lo⟩ | | doc/spread100.md |
-| 1.0 V | 100, seeds 1 to 100 | ⟨s100hi⟩ | | doc/spread100.md |
 
 ![VREF histogram](vref_histogram.png)
 
@@ -222,9 +221,9 @@ each temperature.
 
 | Figure | 0.6 V range | 1.0 V range | Run |
 |---|---|---|---|
-| σ over mean after the trim, 27 °C, 30 samples | ⟨tlo⟩ | ⟨thi⟩ | trim_spread_low and trim_spread_high rows, limit 0.25 % |
-| σ over mean after the trim, -40 °C | ⟨tclo⟩ | ⟨tchi⟩ | trim_spread_cold rows |
-| σ over mean after the trim, 125 °C | ⟨thlo⟩ | ⟨thhi⟩ | trim_spread_hot rows |
+| σ over mean after the trim, 27 °C, 30 samples | 0.157 % | 0.154 % | trim_spread_low and trim_spread_high rows, limit 0.25 % |
+| σ over mean after the trim, -40 °C | 0.145 % | 0.143 % | trim_spread_cold rows |
+| σ over mean after the trim, 125 °C | 0.232 % | 0.231 % | trim_spread_hot rows |
 | untrimmed σ over mean, same samples | 0.439 % | 0.440 % | spread row |
 
 The rows at the temperature ends hold a trimmed part to the untrimmed stretch
@@ -236,8 +235,8 @@ figure, 0.6 %, and print the spread there. Every figure is from the same
 
 The start-up kicks the core whenever the drop across R0 is below the offset of
 its lvt detector pair, which conducts at 0 V, so a dead core is always kicked.
-It lets go at 100 % to 166 % of the final core current (worst of each corner). In
-the mismatch tail at ss_cold, 30 samples settle within ⟨mismatch⟩ after a
+It lets go at 100 % to 165 % of the final core current (worst of each corner). In
+the mismatch tail at ss_cold, 30 samples settle within 16.4 to 17.6 µs after a
 100 µs ramp. The OTA bias is within 25 mV of final within 17.2 µs (fs_cold) at worst. The
 register is held in reset through the ramp, so the reference starts on code 4.
 
@@ -302,9 +301,9 @@ model as follows.
 | Corner | Model VREF at 27 °C, 0.6 V | Model VREF at 27 °C, 1.0 V | Fitted card, worst difference | Committed card, worst difference | Start-up, worst difference |
 |---|---|---|---|---|---|
 | tt | 0.60038 V | 1.00074 V | 0.35 mV | 0.35 mV | 0.26 µs |
-| ss_cold | 0.60085 V | 1.00150 V | 0.43 mV | 0.43 mV | 0.92 µs |
+| ss_cold | 0.60085 V | 1.00150 V | 0.43 mV | 0.43 mV | 0.94 µs |
 | ff_hot | 0.60008 V | 1.00028 V | 0.29 mV | 0.29 mV | 0.64 µs |
-| fs_cold | 0.60081 V | 1.00144 V | 0.49 mV | 0.49 mV | 1.69 µs |
+| fs_cold | 0.60081 V | 1.00144 V | 0.49 mV | 0.49 mV | 1.67 µs |
 | ss_cold_low_rc | 0.60090 V | 1.00164 V | 0.23 mV | 0.23 mV | 1.69 µs |
 
 The supply threshold (1.4 V, since the mirror pfets need up to 1.4 V of
@@ -341,9 +340,9 @@ The other leaves and the register are not drawn yet.
 - Wait 25 µs after a RANGE change before an ADC conversion or a comparator
   decision (toggle_settle row, 16.6 µs at worst).
 - Ramp VDD in 1 to 100 µs and wait 50 µs after the ramp's end before using
-  VREF (startup_settle row, 33.9 µs at worst). After a dip of VDD below
+  VREF (startup_settle row, 34.0 µs at worst). After a dip of VDD below
   1.62 V, ignore VREF for 50 µs after the supply is back (dip_recover row,
-  18.3 µs at worst), since it can read high while the core restarts.
+  18.7 µs at worst), since it can read high while the core restarts.
 - Hold RESET_N low from power-on until VDD is within its range, and release
   it before the boot code writes the trim. Write the code with TRIM_LOCK set
   and give CLK one more rising edge, then wait 25 µs before using VREF
@@ -372,6 +371,6 @@ after reset.
 |---|---|---|
 | electrical characteristics, spread at 30 samples, trim, start-up, rejection, loop, model rows | `signoff run signoff/impergap.toml` at commit b1d03b7 | extracted core, other leaves schematic, register as cell transistors |
 | core rows, leaf spread shares | `signoff run signoff/core.toml`, and `signoff sim signoff/core.toml pnp_pair` and `res_ratio --corner tt --samples 30`, at commit 1f6745a, whose core is that of b1d03b7 | extracted leaves |
-| spread on 100 samples | `make spread100`, doc/spread100.md | as above |
+| spread on 100 samples | `make spread100`, not run on this circuit | as above |
 | crossings | `make crossings`, doc/crossings.md, at the commit it names | extracted core, other leaves schematic |
 | plots | `make plots` at commit f6c7cf6, before the trim, which runs `signoff sim` for tc, vref, psrr, loop and startup and draws with doc/plots.py; not run again on this circuit | extracted core, other leaves schematic |
