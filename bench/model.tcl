@@ -280,6 +280,7 @@ proc card {name parameters} {
     }
     return $text
 }
+
 # whole circuit with the benches' fixture, from a supply source and a RANGE source
 proc circuit_lines {source range_source release} {
     return [list \
@@ -384,8 +385,9 @@ dict set parameters settling_time_low $settling(low)
 dict set parameters supply_threshold $supply_threshold
 dict set parameters switch_resistance $switch_resistance
 dict set parameters supply_current $supply_current
+set fitted_card [card impergap_fitted $parameters]
 set file [open [file join $run_dir impergap_model.spice] w]
-puts $file [card impergap_fitted $parameters]
+puts $file $fitted_card
 close $file
 
 # whole circuit and model at eight temperatures
@@ -427,7 +429,6 @@ proc worst_difference {model label} {
     return $worst
 }
 
-set fitted_card [card impergap_fitted $parameters]
 set worst [worst_difference [set model [model_levels model $fitted_card]] fitted]
 
 # start-up of the model against the circuit in this range, after ramps of 1 and 100 us
