@@ -24,7 +24,7 @@ build/netlist/%.spice: design/%.sch
 # the trim register, synthesised to the kit's cells and written as their transistors
 register: build/netlist/trim_reg.spice
 
-build/netlist/trim_reg.v: rtl/trim_reg.sv rtl/synth.tcl
+build/netlist/trim_reg.v: rtl/trim_reg.sv rtl/clock_gate.sv rtl/synth.tcl
 	@mkdir -p build/netlist
 	yosys -q -c rtl/synth.tcl -l build/netlist/trim_reg.synth.log
 	@test -s $@

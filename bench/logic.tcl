@@ -14,7 +14,7 @@ proc fail {message} {
 proc simulate {name} {
     set binary [file join $::run_dir $name.vvp]
     set log [file join $::run_dir $name.log]
-    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -o $binary rtl/trim_reg.sv bench/$name.sv 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -o $binary rtl/clock_gate.sv rtl/trim_reg.sv bench/$name.sv 2>@1} message]} {
         fail "iverilog failed on $name: $message"
     }
     if {[catch {exec vvp -n $binary > $log 2>@1} message]} {

@@ -9,7 +9,7 @@ module trim_reg_reset;
     supply1 vdd;
     supply0 vss;
     logic clk = 1'b0;
-    logic reset_n = 1'b0;
+    logic reset_n;
     logic trim_write = 1'bx;
     logic [2:0] trim_data = 3'bxxx;
     logic trim_lock = 1'bx;
@@ -45,6 +45,7 @@ module trim_reg_reset;
     // The flops start unknown and the inputs float until the reset is released, as at power-up.
     initial begin
         $timeformat(-9, 1, " ns", 0);
+        #(PERIOD / 8) reset_n = 1'b0;
         for (int episode = 0; episode < EPISODES; episode++) begin
             repeat (draw(3) + 1) @(negedge clk);
             #(PERIOD / 4) reset_n = 1'b1;

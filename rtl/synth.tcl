@@ -10,7 +10,7 @@ foreach pattern {sky130_fd_sc_hd__lpflow_* sky130_fd_sc_hd__probe*} {
 }
 
 read_liberty -lib $liberty
-read_verilog -sv rtl/trim_reg.sv
+read_verilog -sv rtl/clock_gate.sv rtl/trim_reg.sv
 synth -top trim_reg -flatten
 
 dfflibmap {*}$dont_use -liberty $liberty

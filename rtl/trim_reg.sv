@@ -13,34 +13,37 @@ module trim_reg (
 
     localparam logic [2:0] MID_CODE = 3'b100;
 
-    logic       accept;
-    logic [2:0] next_code;
-    logic [7:0] target;
+    logic       write_clock;
+    logic [7:0] decoded;
+    logic [7:0] closed;
 
-    assign accept = trim_write && !trim_locked;
-    assign next_code = accept ? trim_data : trim_code;
-    assign target = 8'b1 << next_code;
+    // The flops see CLK only while an accepted write is pending, so a free-running
+    // clock draws no current and puts no edges on the core's ground.
+    clock_gate gate (.clock(clk), .enable(trim_write && !trim_locked), .gated(write_clock));
 
-    // code and lock
-    always_ff @(posedge clk or negedge reset_n) begin
+    // code and lock, at the write pulse's rising edge
+    always_ff @(posedge write_clock or negedge reset_n) begin
         if (!reset_n) begin
             trim_code <= MID_CODE;
             trim_locked <= 1'b0;
-        end else if (accept) begin
+        end else begin
             trim_code <= trim_data;
             trim_locked <= trim_lock;
         end
     end
 
-    // The selects come straight from flops, so a decoder glitch never closes a second tap.
-    // A tap closes only while no other tap is closed, which opens every tap for one period on a change.
-    always_ff @(posedge clk or negedge reset_n) begin
+    // new tap, at the write pulse's falling edge
+    assign decoded = 8'b1 << trim_code;
+
+    always_ff @(negedge write_clock or negedge reset_n) begin
         if (!reset_n)
-            select <= 8'b1 << MID_CODE;
-        else if ((select & ~target) != 8'b0)
-            select <= 8'b0;
+            closed <= 8'b1 << MID_CODE;
         else
-            select <= target;
+            closed <= decoded;
     end
+
+    // A new code opens the old tap at once and the new one closes half a period later.
+    // closed is one-hot, so a decoder glitch can only reach the tap that was already closed.
+    assign select = closed & decoded;
 
 endmodule
