@@ -37,3 +37,17 @@ rdata1 data1 vss 1k
 rdata0 data0 vss 1k
 rlock lock vss 1k
 .ends
+
+* one write pulse of CLK, 10 ns high as at 50 MHz, from at
+* Corners every 0.2 ns through each edge and 2 ns beyond it hold ngspice's steps short there,
+* because a longer step lets a flop take the edge wrongly. A repeated source is not used, since
+* ngspice steps over the later periods of a repeated PWL or PULSE source.
+.subckt write_pulse plus minus at=20u
+vpulse plus minus pwl(0 0 {at} 0 {at + 0.2n} {0.2*vdd} {at + 0.4n} {0.4*vdd} {at + 0.6n} {0.6*vdd}
++ {at + 0.8n} {0.8*vdd} {at + 1n} {vdd} {at + 1.2n} {vdd} {at + 1.4n} {vdd} {at + 1.6n} {vdd}
++ {at + 1.8n} {vdd} {at + 2n} {vdd} {at + 2.2n} {vdd} {at + 2.4n} {vdd} {at + 2.6n} {vdd}
++ {at + 2.8n} {vdd} {at + 3n} {vdd} {at + 11n} {vdd} {at + 11.2n} {0.8*vdd} {at + 11.4n} {0.6*vdd}
++ {at + 11.6n} {0.4*vdd} {at + 11.8n} {0.2*vdd} {at + 12n} 0 {at + 12.2n} 0 {at + 12.4n} 0
++ {at + 12.6n} 0 {at + 12.8n} 0 {at + 13n} 0 {at + 13.2n} 0 {at + 13.4n} 0 {at + 13.6n} 0
++ {at + 13.8n} 0 {at + 14n} 0)
+.ends

@@ -1,4 +1,4 @@
-impergap register: trim register as the kit's cell transistors, writes, break before make, lock and read-back
+impergap register: trim register as the kit's cell transistors, one-pulse writes, break before make, lock and read-back
 
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 10
@@ -7,7 +7,7 @@ rsupply supply vdd 10
 vreset reset_source 0 pwl(0 0 10.55u 0 10.551u {vdd})
 rreset reset_source reset_n 1k
 
-* 10 MHz clock, rising at 10 us plus a multiple of 100 ns, inputs changing on its falling edges
+* 10 MHz clock running throughout, rising at 10 us plus a multiple of 100 ns, inputs changing on its falling edges
 vclock clock_source 0 pulse(0 {vdd} 10u 1n 1n 49n 100n)
 rclock clock_source clk 1k
 
@@ -99,10 +99,11 @@ if vecmax(taps) > 1
   let errors = errors + 1
 end
 
-* states at 10 ns before each rising edge, the selects as the closed tap or 8 for all open
+* states at 10 ns before each rising edge, the selects as the closed tap
+* Each write's pulse has closed its new tap by then, so the tap follows the code.
 compose expected_code values 4 4 4 4 4 4 4 4 4 0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 7 7 2 2 2 2 2 2 2
 compose expected_locked values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1
-compose expected_tap values 4 4 4 4 4 4 4 4 4 8 0 8 1 8 2 8 3 8 4 8 5 8 6 8 7 7 7 8 2 2 2 2 2 2
+compose expected_tap values 4 4 4 4 4 4 4 4 4 0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 7 7 2 2 2 2 2 2 2
 let edge = 0
 while edge < length(expected_tap)
   let sample = 9990 + 100*edge
@@ -146,7 +147,7 @@ while edge < length(expected_tap)
   let edge = edge + 1
 end
 
-* all taps open for one period on each change of code
+* all taps open for the high half of the write pulse on each change of code
 compose change_edges values 8 10 12 14 16 18 20 22 26
 let open = taps eq 0
 let open_min_ns = 1000
@@ -164,7 +165,7 @@ while index < length(change_edges)
   end
   let index = index + 1
 end
-if open_min_ns < 90 | open_max_ns > 110
+if open_min_ns < 40 | open_max_ns > 60
   let errors = errors + 1
 end
 

@@ -2,9 +2,6 @@ impergap trim steps: codes 0 to 7 written in turn through the register, then 0 a
 .include netlist/impergap.spice
 .include bench/fixture.spice
 
-* At ff_hot the default truncation-error control lets the register's flops take a write wrongly,
-* so every deck that writes a code runs with a tighter trtol and reltol.
-.options trtol=0.3 reltol=1e-4
 .param ramp_end = 10u
 .param first_write = 80u
 .param period = 50u
@@ -19,12 +16,18 @@ vcomparator comparator_supply 0 {vdd}
 xcomparator vref comparator_supply 0 comparator_input
 xreadback code2 code1 code0 locked vdd 0 trim_readback
 
-* power-on reset, then a write every period
-* Each write is clocked by three edges 1 us apart, so the new tap closes one period after the old one opens.
+* power-on reset, then a write every period, each one CLK pulse of 10 ns as at 50 MHz
 vreset reset_source 0 pwl(0 0 {ramp_end + 2u} 0 {ramp_end + 2u + 1n} {vdd})
 rreset reset_source reset_n 1k
-vclock clock_source 0 pwl(0 0 1n {vdd} 0.5u {vdd} 0.501u 0 1u 0 1.001u {vdd} 1.5u {vdd} 1.501u 0
-+ 2u 0 2.001u {vdd} 2.5u {vdd} 2.501u 0 {period} 0 r=0 td={first_write})
+xpulse0 pulse0 0 write_pulse at={first_write}
+xpulse1 pulse1 pulse0 write_pulse at={first_write + period}
+xpulse2 pulse2 pulse1 write_pulse at={first_write + 2*period}
+xpulse3 pulse3 pulse2 write_pulse at={first_write + 3*period}
+xpulse4 pulse4 pulse3 write_pulse at={first_write + 4*period}
+xpulse5 pulse5 pulse4 write_pulse at={first_write + 5*period}
+xpulse6 pulse6 pulse5 write_pulse at={first_write + 6*period}
+xpulse7 pulse7 pulse6 write_pulse at={first_write + 7*period}
+xpulse8 clock_source pulse7 write_pulse at={first_write + 8*period}
 rclock clock_source clk 1k
 vwrite write_source 0 pulse(0 {vdd} {first_write - 1u} 1n 1n 1.5u {period})
 rwrite write_source write 1k
@@ -46,7 +49,7 @@ rlock lock 0 1k
 set num_threads=1
 save v(vref)
 let stop = first_write + 9*period
-tran 0.1u $&stop
+tran 0.5u $&stop
 
 * level at the end of each period, and the last time outside 0.1 % of it
 let step_min = 1e9
