@@ -1,6 +1,9 @@
 module trim_reg (
+    // The flow's power grid makes its own supplies, which the netlist script names back to these.
+`ifndef POWER_GRID
     inout  wire        vdd,
     inout  wire        vss,
+`endif
     input  logic       clk,
     input  logic       reset_n,
     input  logic       trim_write,
