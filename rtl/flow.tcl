@@ -1,0 +1,44 @@
+set root [pwd]
+set work [file join $root build/flow]
+set library $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# Start from nothing, since the flow's make sees no change of these settings.
+file delete -force $work
+file mkdir $work
+
+set cores [string trim [exec nproc]]
+
+# No view reaches 125 C or 1.98 V. At 1.60 V the cold view is the slower for the flops and most
+# gates (temperature inversion), and at 1.95 V, the highest present, so is the fast one.
+set settings [dict create \
+    DESIGN_NAME trim_reg \
+    DESIGN_NICKNAME trim_reg \
+    PLATFORM sky130hd \
+    VERILOG_FILES "$root/rtl/clock_gate.sv $root/rtl/trim_reg.sv" \
+    VERILOG_DEFINES "-D POWER_GRID" \
+    SDC_FILE $root/rtl/trim_reg.sdc \
+    REGISTER_SDC $root/rtl/trim_reg.sdc \
+    ABC_CLOCK_PERIOD_IN_PS 20000 \
+    SYNTH_ARGS -noabc \
+    CORNERS "slow fast" \
+    SLOW_LIB_FILES $library/sky130_fd_sc_hd__ss_n40C_1v60.lib \
+    FAST_LIB_FILES $library/sky130_fd_sc_hd__ff_n40C_1v95.lib \
+    HOLD_SLACK_MARGIN 0.1 \
+    CORE_UTILIZATION 30 \
+    SKIP_CTS_REPAIR_TIMING 1 \
+    POST_CTS_TCL $root/rtl/post_cts.tcl \
+    NUM_CORES $cores \
+]
+
+set file [open $work/config.mk w]
+dict for {name value} $settings {
+    puts $file "export $name = $value"
+}
+close $file
+
+# abc hangs with a long TMPDIR
+set ::env(TMPDIR) /tmp
+
+# Threads that spin while they wait took global placement from 0.2 s to 25 s on shared cores.
+set ::env(OMP_WAIT_POLICY) passive
+exec make -f $::env(FLOW_HOME)/Makefile DESIGN_CONFIG=$work/config.mk WORK_HOME=$work route >@ stdout 2>@ stderr
