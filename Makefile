@@ -5,14 +5,14 @@ DRAWN := bgr_pnp bgr_res bgr_mirror ota_in
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all vref netlist register deliver layout model cards spread100 test signoff crossings plots pending check clean
+.PHONY: all vref netlist flow register deliver layout model cards spread100 test signoff crossings plots pending check clean
 
 all: vref
 
 vref: netlist layout
 	signoff sim signoff/impergap.toml vref --corner tt --samples 0
 
-netlist: $(NETLISTS) build/netlist/trim_reg.spice
+netlist: $(NETLISTS) build/netlist/trim_reg.spice build/netlist/trim_reg.timing.spice
 
 # xschem needs $(HOME)/.xschem, and parallel runs need the undo buffer in memory
 build/netlist/%.spice: design/%.sch
@@ -21,16 +21,27 @@ build/netlist/%.spice: design/%.sch
 	  --tcl 'set top_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
 	@test -s $@
 
-# the trim register, synthesised to the kit's cells and written as their transistors
-register: build/netlist/trim_reg.spice
+# the trim register through the kit's stock OpenROAD flow, and its routed cells written as their transistors
+ROUTED := build/flow/results/sky130hd/trim_reg/base/5_route.odb
 
-build/netlist/trim_reg.v: rtl/trim_reg.sv rtl/clock_gate.sv rtl/synth.tcl
-	@mkdir -p build/netlist
-	yosys -q -c rtl/synth.tcl -l build/netlist/trim_reg.synth.log
+flow: $(ROUTED)
+
+register: build/netlist/trim_reg.spice build/netlist/trim_reg.timing.spice
+
+$(ROUTED): rtl/trim_reg.sv rtl/clock_gate.sv rtl/trim_reg.sdc rtl/flow.tcl rtl/post_cts.tcl
+	@mkdir -p build
+	tclsh rtl/flow.tcl > build/flow.log 2>&1 || { tail -40 build/flow.log; exit 1; }
 	@test -s $@
 
-build/netlist/trim_reg.spice: build/netlist/trim_reg.v rtl/netlist.tcl
+build/netlist/trim_reg.spice: $(ROUTED) rtl/netlist.tcl
+	@mkdir -p build/netlist
 	openroad -exit -no_init -log build/netlist/trim_reg.netlist.log rtl/netlist.tcl > /dev/null
+	@test -s $@
+
+# the routed register's slacks, for the register deck
+build/netlist/trim_reg.timing.spice: $(ROUTED) rtl/timing.tcl rtl/trim_reg.sdc
+	@mkdir -p build/netlist
+	ROUTED_DB=$(ROUTED) TIMING_FILE=$@ openroad -exit -no_init -log build/netlist/trim_reg.timing.log rtl/timing.tcl > /dev/null
 	@test -s $@
 
 # one includable netlist of the whole IP, for the chip's simulations
