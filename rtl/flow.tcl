@@ -8,8 +8,12 @@ file mkdir $work
 
 set cores [string trim [exec nproc]]
 
-# No view reaches 125 C or 1.98 V. At 1.60 V the cold view is the slower for the flops and most
-# gates (temperature inversion), and at 1.95 V, the highest present, so is the fast one.
+# No view reaches 125 C or 1.98 V. The slow view is at 1.60 V, just below the supply, where the cold
+# view is the slower for the flops and most gates (temperature inversion) and for 30 of the register's
+# 37 endpoints. The fast view is at 1.95 V, the highest present, where the cold view is the faster
+# for the flops and leaves the lesser hold slack.
+# Left to itself, buffer_ports takes the delay cell clkdlybuf4s15_1, which adds half a nanosecond
+# at every port and a fifth to the run time of the register deck.
 set settings [dict create \
     DESIGN_NAME trim_reg \
     DESIGN_NICKNAME trim_reg \
@@ -28,6 +32,7 @@ set settings [dict create \
     SKIP_CTS_REPAIR_TIMING 1 \
     POST_CTS_TCL $root/rtl/post_cts.tcl \
     NUM_CORES $cores \
+    BUFFER_PORTS_ARGS "-buffer_cell sky130_fd_sc_hd__buf_2" \
 ]
 
 set file [open $work/config.mk w]
