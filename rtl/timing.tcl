@@ -37,7 +37,8 @@ foreach corner {slow fast} {
 }
 
 set file [open $output w]
-puts $file "* Slacks of the routed trim register at the flow's corners, with the 5 % derate and"
-puts $file "* extracted wires. Its inputs may change from the mean clock arrival at its flops on."
+puts $file "* Slacks of the routed trim register at the flow's corners, with the 5 % derate and extracted"
+puts $file "* wires. An input may change once CLK has reached the flops, the clock arrival after its edge,"
+puts $file "* and then holds with the hold slack to spare."
 puts $file [join $lines "\n"]
 close $file
