@@ -1,39 +1,74 @@
 impergap register: trim register as the kit's cell transistors, one-pulse writes, break before make, lock and read-back
+.include bench/fixture.spice
 
-vsupply supply 0 pwl(0 0 10u {vdd})
+vsupply supply 0 pwl(0 0 2u {vdd})
 rsupply supply vdd 10
 
 * power-on reset, released between clock edges after the ramp
-vreset reset_source 0 pwl(0 0 10.55u 0 10.551u {vdd})
+vreset reset_source 0 pwl(0 0 2.55u 0 2.551u {vdd})
 rreset reset_source reset_n 1k
 
-* 10 MHz clock running throughout, rising at 10 us plus a multiple of 100 ns, inputs changing on its falling edges
-vclock clock_source 0 pulse(0 {vdd} 10u 1n 1n 49n 100n)
+* a CLK pulse of 10 ns every 100 ns from 2 us, inputs changing between pulses, each pulse
+* from the fixture's write pulse so that its edges are resolved
+xedge0 edge0 0 write_pulse at={2u + 0*100n}
+xedge1 edge1 edge0 write_pulse at={2u + 1*100n}
+xedge2 edge2 edge1 write_pulse at={2u + 2*100n}
+xedge3 edge3 edge2 write_pulse at={2u + 3*100n}
+xedge4 edge4 edge3 write_pulse at={2u + 4*100n}
+xedge5 edge5 edge4 write_pulse at={2u + 5*100n}
+xedge6 edge6 edge5 write_pulse at={2u + 6*100n}
+xedge7 edge7 edge6 write_pulse at={2u + 7*100n}
+xedge8 edge8 edge7 write_pulse at={2u + 8*100n}
+xedge9 edge9 edge8 write_pulse at={2u + 9*100n}
+xedge10 edge10 edge9 write_pulse at={2u + 10*100n}
+xedge11 edge11 edge10 write_pulse at={2u + 11*100n}
+xedge12 edge12 edge11 write_pulse at={2u + 12*100n}
+xedge13 edge13 edge12 write_pulse at={2u + 13*100n}
+xedge14 edge14 edge13 write_pulse at={2u + 14*100n}
+xedge15 edge15 edge14 write_pulse at={2u + 15*100n}
+xedge16 edge16 edge15 write_pulse at={2u + 16*100n}
+xedge17 edge17 edge16 write_pulse at={2u + 17*100n}
+xedge18 edge18 edge17 write_pulse at={2u + 18*100n}
+xedge19 edge19 edge18 write_pulse at={2u + 19*100n}
+xedge20 edge20 edge19 write_pulse at={2u + 20*100n}
+xedge21 edge21 edge20 write_pulse at={2u + 21*100n}
+xedge22 edge22 edge21 write_pulse at={2u + 22*100n}
+xedge23 edge23 edge22 write_pulse at={2u + 23*100n}
+xedge24 edge24 edge23 write_pulse at={2u + 24*100n}
+xedge25 edge25 edge24 write_pulse at={2u + 25*100n}
+xedge26 edge26 edge25 write_pulse at={2u + 26*100n}
+xedge27 edge27 edge26 write_pulse at={2u + 27*100n}
+xedge28 edge28 edge27 write_pulse at={2u + 28*100n}
+xedge29 edge29 edge28 write_pulse at={2u + 29*100n}
+xedge30 edge30 edge29 write_pulse at={2u + 30*100n}
+xedge31 edge31 edge30 write_pulse at={2u + 31*100n}
+xedge32 edge32 edge31 write_pulse at={2u + 32*100n}
+xedge33 clock_source edge32 write_pulse at={2u + 33*100n}
 rclock clock_source clk 1k
 
-* The write at 10.3 us lands while the reset is held and must be ignored. The write at
-* 12.4 us repeats the code, so no tap opens. The write at 12.6 us changes the code and locks
-* it, and the writes at 12.8 us and 13.0 us must be ignored.
-vwrite write_source 0 pwl(0 0 10.25u 0 10.251u {vdd} 10.35u {vdd} 10.351u 0
-+ 10.75u 0 10.751u {vdd} 10.85u {vdd} 10.851u 0 10.95u 0 10.951u {vdd} 11.05u {vdd} 11.051u 0
-+ 11.15u 0 11.151u {vdd} 11.25u {vdd} 11.251u 0 11.35u 0 11.351u {vdd} 11.45u {vdd} 11.451u 0
-+ 11.55u 0 11.551u {vdd} 11.65u {vdd} 11.651u 0 11.75u 0 11.751u {vdd} 11.85u {vdd} 11.851u 0
-+ 11.95u 0 11.951u {vdd} 12.05u {vdd} 12.051u 0 12.15u 0 12.151u {vdd} 12.25u {vdd} 12.251u 0
-+ 12.35u 0 12.351u {vdd} 12.45u {vdd} 12.451u 0 12.55u 0 12.551u {vdd} 12.65u {vdd} 12.651u 0
-+ 12.75u 0 12.751u {vdd} 12.85u {vdd} 12.851u 0 12.95u 0 12.951u {vdd} 13.05u {vdd} 13.051u 0)
+* The write at 2.3 us lands while the reset is held and must be ignored. The write at
+* 4.4 us repeats the code, so no tap opens. The write at 4.6 us changes the code and locks
+* it, and the writes at 4.8 us and 5.0 us must be ignored.
+vwrite write_source 0 pwl(0 0 2.25u 0 2.251u {vdd} 2.35u {vdd} 2.351u 0
++ 2.75u 0 2.751u {vdd} 2.85u {vdd} 2.851u 0 2.95u 0 2.951u {vdd} 3.05u {vdd} 3.051u 0
++ 3.15u 0 3.151u {vdd} 3.25u {vdd} 3.251u 0 3.35u 0 3.351u {vdd} 3.45u {vdd} 3.451u 0
++ 3.55u 0 3.551u {vdd} 3.65u {vdd} 3.651u 0 3.75u 0 3.751u {vdd} 3.85u {vdd} 3.851u 0
++ 3.95u 0 3.951u {vdd} 4.05u {vdd} 4.051u 0 4.15u 0 4.151u {vdd} 4.25u {vdd} 4.251u 0
++ 4.35u 0 4.351u {vdd} 4.45u {vdd} 4.451u 0 4.55u 0 4.551u {vdd} 4.65u {vdd} 4.651u 0
++ 4.75u 0 4.751u {vdd} 4.85u {vdd} 4.851u 0 4.95u 0 4.951u {vdd} 5.05u {vdd} 5.051u 0)
 rwrite write_source write 1k
-vdata0 data0_source 0 pwl(0 0 10.25u 0 10.251u {vdd} 10.75u {vdd} 10.751u 0
-+ 10.95u 0 10.951u {vdd} 11.15u {vdd} 11.151u 0 11.35u 0 11.351u {vdd} 11.55u {vdd} 11.551u 0
-+ 11.75u 0 11.751u {vdd} 11.95u {vdd} 11.951u 0 12.15u 0 12.151u {vdd} 12.55u {vdd} 12.551u 0
-+ 12.75u 0 12.751u {vdd} 12.95u {vdd} 12.951u 0)
+vdata0 data0_source 0 pwl(0 0 2.25u 0 2.251u {vdd} 2.75u {vdd} 2.751u 0
++ 2.95u 0 2.951u {vdd} 3.15u {vdd} 3.151u 0 3.35u 0 3.351u {vdd} 3.55u {vdd} 3.551u 0
++ 3.75u 0 3.751u {vdd} 3.95u {vdd} 3.951u 0 4.15u 0 4.151u {vdd} 4.55u {vdd} 4.551u 0
++ 4.75u 0 4.751u {vdd} 4.95u {vdd} 4.951u 0)
 rdata0 data0_source data0 1k
-vdata1 data1_source 0 pwl(0 0 11.15u 0 11.151u {vdd} 11.55u {vdd} 11.551u 0
-+ 11.95u 0 11.951u {vdd} 12.75u {vdd} 12.751u 0 12.95u 0 12.951u {vdd})
+vdata1 data1_source 0 pwl(0 0 3.15u 0 3.151u {vdd} 3.55u {vdd} 3.551u 0
++ 3.95u 0 3.951u {vdd} 4.75u {vdd} 4.751u 0 4.95u 0 4.951u {vdd})
 rdata1 data1_source data1 1k
-vdata2 data2_source 0 pwl(0 0 11.55u 0 11.551u {vdd} 12.55u {vdd} 12.551u 0 12.75u 0 12.751u {vdd})
+vdata2 data2_source 0 pwl(0 0 3.55u 0 3.551u {vdd} 4.55u {vdd} 4.551u 0 4.75u 0 4.751u {vdd})
 rdata2 data2_source data2 1k
-vlock lock_source 0 pwl(0 0 12.55u 0 12.551u {vdd} 12.65u {vdd} 12.651u 0
-+ 12.95u 0 12.951u {vdd} 13.05u {vdd} 13.051u 0)
+vlock lock_source 0 pwl(0 0 4.55u 0 4.551u {vdd} 4.65u {vdd} 4.651u 0
++ 4.95u 0 4.951u {vdd} 5.05u {vdd} 5.051u 0)
 rlock lock_source lock 1k
 
 xregister clk reset_n select0 select1 select2 select3 select4 select5 select6 select7
@@ -54,24 +89,20 @@ xload_code2 code2 0 0 vdd vdd code2_b sky130_fd_sc_hd__inv_1
 xload_locked locked 0 0 vdd vdd locked_b sky130_fd_sc_hd__inv_1
 .csparam supply = {vdd}
 
-* Tighter step control resolves the flops and the select edges. With the default steps,
-* ngspice let the new tap close on the edge that opened the old one at ff_hot, and read
-* the select edges 35 % slow.
-.options trtol=0.3 reltol=1e-4
 
 .control
 set num_threads=1
 save v(select0) v(select1) v(select2) v(select3) v(select4) v(select5) v(select6) v(select7)
 + v(code0) v(code1) v(code2) v(locked)
-tran 1n 13.35u 0 5n
+tran 1n 5.35u 0 5n
 
 * transitions between 10 % and 90 %, the first rise and fall of each select after the reset
 let low = 0.1*supply
 let high = 0.9*supply
 let worst = 0
 foreach n 0 1 2 3 4 5 6 7
-  meas tran rise_time trig v(select$n) val=$&low td=10.5u rise=1 targ v(select$n) val=$&high td=10.5u rise=1
-  meas tran fall_time trig v(select$n) val=$&high td=10.5u fall=1 targ v(select$n) val=$&low td=10.5u fall=1
+  meas tran rise_time trig v(select$n) val=$&low td=2.5u rise=1 targ v(select$n) val=$&high td=2.5u rise=1
+  meas tran fall_time trig v(select$n) val=$&high td=2.5u fall=1 targ v(select$n) val=$&low td=2.5u fall=1
   if rise_time > worst
     let worst = rise_time
   end
@@ -106,7 +137,7 @@ compose expected_locked values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 compose expected_tap values 4 4 4 4 4 4 4 4 4 0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 7 7 2 2 2 2 2 2 2
 let edge = 0
 while edge < length(expected_tap)
-  let sample = 9990 + 100*edge
+  let sample = 1990 + 100*edge
   let code = expected_code[edge]
   let bits = vector(12)*0
   let bits[0] = code - 2*floor(code/2)
@@ -147,14 +178,14 @@ while edge < length(expected_tap)
   let edge = edge + 1
 end
 
-* all taps open for the high half of the write pulse on each change of code
+* all taps open for the 10 ns of the write pulse on each change of code
 compose change_edges values 8 10 12 14 16 18 20 22 26
 let open = taps eq 0
 let open_min_ns = 1000
 let open_max_ns = 0
 let index = 0
 while index < length(change_edges)
-  let first = 9960 + 100*change_edges[index]
+  let first = 1960 + 100*change_edges[index]
   let last = first + 180
   let open_ns = mean(open[first,last])*181
   if open_ns < open_min_ns
@@ -165,7 +196,7 @@ while index < length(change_edges)
   end
   let index = index + 1
 end
-if open_min_ns < 40 | open_max_ns > 60
+if open_min_ns < 8 | open_max_ns > 14
   let errors = errors + 1
 end
 

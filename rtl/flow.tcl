@@ -12,8 +12,8 @@ set cores [string trim [exec nproc]]
 # view is the slower for the flops and most gates (temperature inversion) and for 30 of the register's
 # 37 endpoints. The fast view is at 1.95 V, the highest present, where the cold view is the faster
 # for the flops and leaves the lesser hold slack.
-# Left to itself, buffer_ports takes the delay cell clkdlybuf4s15_1, which adds half a nanosecond
-# at every port and a fifth to the run time of the register deck.
+# The ports are left unbuffered, since they reach the selector and the chip's logic beside the
+# register, and every cell more is simulated as transistors in each whole-circuit deck.
 set settings [dict create \
     DESIGN_NAME trim_reg \
     DESIGN_NICKNAME trim_reg \
@@ -32,7 +32,7 @@ set settings [dict create \
     SKIP_CTS_REPAIR_TIMING 1 \
     POST_CTS_TCL $root/rtl/post_cts.tcl \
     NUM_CORES $cores \
-    BUFFER_PORTS_ARGS "-buffer_cell sky130_fd_sc_hd__buf_2" \
+    DONT_BUFFER_PORTS 1 \
 ]
 
 set file [open $work/config.mk w]
