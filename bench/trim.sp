@@ -3,16 +3,10 @@ impergap trim: production trim of one sample at 27 C through the tester's path, 
 .include bench/fixture.spice
 
 .param ramp_end = 10u
-.param write_time = 20u
-.param read_high = 90u
-.param range_time = 100u
-.param read_low = 140u
+.param stop_time = 100u
+.param write_time = 102u
+.param range_time = 160u
 .param step_pct = 0.55
-.param tester_load = 1n
-.param write_level = 0
-.param data2 = 1
-.param data1 = 0
-.param data0 = 0
 
 vsupply supply 0 pwl(0 0 {ramp_end} {vdd})
 rsupply supply vdd 10
@@ -25,41 +19,46 @@ xcomparator vref comparator_supply 0 comparator_input
 xreadback code2 code1 code0 locked vdd 0 trim_readback
 
 * The production test reads VREF through a path that may draw 1 nA, leakage included.
-itester vref 0 {tester_load}
+itester vref 0 dc 1n
 
-* power-on reset, then the boot code's write with the lock, one CLK pulse of 10 ns
+* Power-on reset, then the boot code's write with the lock, one CLK pulse of 10 ns. The run
+* stops at stop_time, where the code, the write and the lock are set by alter, and resumes.
 vreset reset_source 0 pwl(0 0 {ramp_end + 2u} 0 {ramp_end + 2u + 1n} {vdd})
 rreset reset_source reset_n 1k
 xpulse clock_source 0 write_pulse at={write_time}
 rclock clock_source clk 1k
-vwrite write_source 0 pwl(0 0 {write_time - 1u} 0 {write_time - 1u + 1n} {write_level*vdd})
+vwrite write_source 0 dc 0
 rwrite write_source write 1k
-vdata2 data2_source 0 pwl(0 0 {ramp_end} {data2*vdd})
+vdata2 data2_source 0 dc 0
 rdata2 data2_source data2 1k
-vdata1 data1_source 0 pwl(0 0 {ramp_end} {data1*vdd})
+vdata1 data1_source 0 dc 0
 rdata1 data1_source data1 1k
-vdata0 data0_source 0 pwl(0 0 {ramp_end} {data0*vdd})
+vdata0 data0_source 0 dc 0
 rdata0 data0_source data0 1k
-vlock lock_source 0 pwl(0 0 {ramp_end} {vdd})
+vlock lock_source 0 dc 0
 rlock lock_source lock 1k
 
 .param ends = 0
 .csparam ends = {ends}
 .csparam step_pct = {step_pct}
 .csparam supply_level = {vdd}
-.csparam read_high = {read_high}
-.csparam range_time = {range_time}
-.csparam read_low = {read_low}
+.csparam stop_time = {stop_time}
 
 .control
 set num_threads=1
 save v(vref) v(code2) v(code1) v(code0) v(locked)
 
-* untrimmed, at the reset code, in the 1.0 V range at 27 C, through the tester's path
+* Untrimmed, at the reset code, in the 1.0 V range at 27 C, through the tester's path. At
+* 27 C the same run goes on to the write, and at the ends each temperature has a run of its own.
 option temp = 27
-let stop = range_time
-tran 1u $&stop
-meas tran untrimmed avg v(vref) from=$&read_high to=$&range_time
+let untrimmed_start = stop_time - 10u
+if ends > 0.5
+  tran 1u $&stop_time
+else
+  stop when time > $&stop_time
+  tran 1u 210u
+end
+meas tran untrimmed avg v(vref) from=$&untrimmed_start to=$&stop_time
 let error_pct = (untrimmed - 1.0)*100
 let code = 4 - floor(error_pct/step_pct + 0.5)
 if code < 0
@@ -68,19 +67,14 @@ end
 if code > 7
   let code = 7
 end
-let bit2 = floor(code/4)
-let bit1 = floor((code - 4*bit2)/2)
-let bit0 = code - 4*bit2 - 2*bit1
+let level2 = floor(code/4)*supply_level
+let level1 = floor((code - 4*floor(code/4))/2)*supply_level
+let level0 = (code - 2*floor(code/2))*supply_level
 set untrimmed_value = "$&untrimmed"
 set code_value = "$&code"
-
-* the boot code writes the stored code with the lock after a power-on, and the tester's path is gone
-alterparam tester_load = 0
-alterparam write_level = 1
-alterparam data2 = $&bit2
-alterparam data1 = $&bit1
-alterparam data0 = $&bit0
-reset
+set level2_value = "$&level2"
+set level1_value = "$&level1"
+set level0_value = "$&level0"
 
 if ends > 0.5
   set temperatures = ( -40 125 )
@@ -90,13 +84,35 @@ end
 set readback_errors_value = 0
 set run_count = 0
 
+* The boot code writes the stored code with the lock after a power-on, and the tester's path is gone.
 * Each run is a plot of its own, so the figures cross from one run to the next as variables.
 foreach temperature $temperatures
-  option temp = $temperature
-  let stop = read_low + 10u
-  tran 1u $&stop
+  if ends > 0.5
+    alterparam write_time = 20u
+    alterparam range_time = 100u
+    reset
+    option temp = $temperature
+    stop when time > 15u
+    tran 1u 150u
+  end
+  alter itester dc = 0
+  alter vdata2 dc = $level2_value
+  alter vdata1 dc = $level1_value
+  alter vdata0 dc = $level0_value
+  alter vlock dc = $&supply_level
+  alter vwrite dc = $&supply_level
+  delete all
+  resume
+
   let code = $code_value
   let half = supply_level/2
+  if ends > 0.5
+    let read_high = 90u
+    let read_low = 140u
+  else
+    let read_high = 150u
+    let read_low = 200u
+  end
   let end_high = read_high + 10u
   let end_low = read_low + 10u
   let read_time = read_low + 9u
