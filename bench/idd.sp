@@ -15,8 +15,13 @@ xcomparator vref comparator_supply 0 comparator_input
 
 .control
 set num_threads=1
-save i(vsupply) v(vref)
+* KLU takes two thirds of Sparse's time on this circuit, to the same figures
+option klu
+save i(vsupply)
+* The current is read once settled, so the step follows the truncation error, up to a fiftieth of the run.
+set nostepsizelimit
 tran 0.1u 160u
+unset nostepsizelimit
 meas tran isupply avg i(vsupply) from=140u to=160u
 let idd_ua = -isupply*1e6
 print idd_ua

@@ -24,9 +24,18 @@ xcomparator vref comparator_supply 0 comparator_input
 
 .control
 set num_threads=1
+* KLU takes two thirds of Sparse's time on this circuit, to the same figures
+option klu
 save v(vref)
 let stop = toggle_time + 300u
+* Run the toggle at the print step, then let the step grow to a fiftieth of the run, since the
+* settling is held to 25 us and the end window needs only the settled level.
+let coarse = toggle_time + 40u
+stop when time = $&coarse
 tran 0.1u $&stop
+set nostepsizelimit
+resume
+unset nostepsizelimit
 
 let window = stop - 10u
 let vref_final = 0
