@@ -35,6 +35,7 @@ save v(vref)
 let stop = dip_end + 300u
 * Run the dip and the recovery at the print step, then let the step grow to a fiftieth of the run,
 * since the recovery is held to 50 us and the end window needs only the settled level.
+* meas avg reads only the points inside its window, so that step must stay under the 10 us window.
 let coarse = dip_end + 60u
 stop when time = $&coarse
 tran 0.1u $&stop

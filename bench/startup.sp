@@ -29,13 +29,14 @@ vinjector_meter_pg injector_meter_pg 0 1
 
 .control
 set num_threads=1
-* KLU takes two thirds of Sparse's time on this circuit, to the same figures
+* KLU takes two thirds of Sparse's time on this circuit, and its rounding moves a time by 20 ns at most
 option klu
 save v(vdd) v(vref) v(xdut.xcore.na) v(xdut.xcore.xstartup.kick_b) v(xdut.xcore.nbias) v(xdut.xcore.nb) v(xdut.xcore.eb) v(xdut.xcore.xstartup.inject_a) v(xdut.xcore.xstartup.inject_bias) v(xdut.xcore.xstartup.replica_gate) v(xdut.xcore.xstartup.follow_switch) v(xdut.xcore.xstartup.follow) v(xdut.xcore.xstartup.inject_pg) v(xdut.pg) i(vunit_meter) i(vinjector_meter_a) i(vinjector_meter_bias) i(vinjector_meter_pg)
 let ramp_end = ramp_us*1u
 let stop = ramp_end + 300u
 * Run the start-up at the print step, then let the step grow to a fiftieth of the run, since every
 * row's event is over by 60 us after the ramp and the end window needs only the settled level.
+* meas avg reads only the points inside its window, so that step must stay under the 10 us window.
 let coarse = ramp_end + 60u
 stop when time = $&coarse
 tran 0.1u $&stop

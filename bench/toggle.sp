@@ -30,6 +30,7 @@ save v(vref)
 let stop = toggle_time + 300u
 * Run the toggle at the print step, then let the step grow to a fiftieth of the run, since the
 * settling is held to 25 us and the end window needs only the settled level.
+* meas avg reads only the points inside its window, so that step must stay under the 10 us window.
 let coarse = toggle_time + 40u
 stop when time = $&coarse
 tran 0.1u $&stop
