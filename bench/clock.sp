@@ -48,8 +48,13 @@ rclock clock_source clk 1k
 
 .control
 set num_threads=1
+option klu
 save v(vref) i(vsupply)
+* The level before the clock is read once settled, so the step follows the truncation error up
+* to a fiftieth of the run, and the clock's edges are breakpoints of their own.
+set nostepsizelimit
 tran 0.1u $&stop
+unset nostepsizelimit
 
 * still, then with the clock running
 let still_start = clock_start - 10u

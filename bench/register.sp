@@ -92,6 +92,8 @@ xload_locked locked 0 0 vdd vdd locked_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+* KLU takes two thirds of Sparse's time on this circuit
+option klu
 save v(select0) v(select1) v(select2) v(select3) v(select4) v(select5) v(select6) v(select7)
 + v(code0) v(code1) v(code2) v(locked)
 tran 1n 5.35u 0 5n

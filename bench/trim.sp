@@ -46,6 +46,8 @@ rlock lock_source lock 1k
 
 .control
 set num_threads=1
+* KLU takes two thirds of Sparse's time on this circuit
+option klu
 save v(vref) v(code2) v(code1) v(code0) v(locked)
 
 * Untrimmed, at the reset code, in the 1.0 V range at 27 C, through the tester's path. At

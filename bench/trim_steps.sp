@@ -47,6 +47,8 @@ rlock lock 0 1k
 
 .control
 set num_threads=1
+* KLU takes two thirds of Sparse's time on this circuit
+option klu
 save v(vref)
 let stop = first_write + 9*period
 tran 0.5u $&stop
