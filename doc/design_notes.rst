@@ -377,3 +377,77 @@ the 12 to 10 width ratio of its pair, about 13 mV, which the mismatch of its
 W=2 L=4 nfet load (8 um2) overturned. The load is now W=4 L=8, four times the
 area at the same W/L, and samples 1 to 16 at ss_cold settle within 16.5 to
 17.6 us (``signoff sim signoff/impergap.toml startup --corner ss_cold --samples 16``).
+
+A write that left VREF without a tap
+------------------------------------
+
+The first register opened every tap at the CLK edge that took a new code and
+closed the new tap at the next rising edge, so a write clocked by one edge, as
+the pin table described it, left VREF floating on its 10 pF with the read-back
+showing the new code. The register now completes a write in one CLK pulse. The
+rising edge of the pulse loads the code into rising-edge flops, whose decoded
+value opens the old tap at once, and the falling edge loads the closed-tap
+flops, which close the new tap (select = closed & decoded). The kit's clock
+gate passes CLK to the flops only while an accepted write is pending.
+
+Reset at time zero in the Icarus benches
+----------------------------------------
+
+With the flops behind the clock gate, the benches that held RESET_N low from
+time zero left every output unknown, since an asynchronous reset in RTL acts
+on the edge of RESET_N and the gated clock never ran. The benches now start
+RESET_N unknown and drive it low an eighth of a period later, as a power-on
+reset falls from an undefined level.
+
+Flops that took an edge wrongly in long time steps
+--------------------------------------------------
+
+Three decks lost or corrupted writes that the register takes correctly when
+each CLK edge is resolved. At tt, sample 3 of the trim bench with a 1 us
+maximum step read back code 6 after code 4 was written: code[1] rose at the
+falling edge of the write pulse, which rising-edge flops ignore. The register
+deck at ff_hot with ngspice's default truncation control and a 1 ns maximum
+step closed the new tap on the rising edge of a write (routed register), and
+with Gear integration at 5 ns it made ten errors (synthesised register). All of these runs are correct with a
+0.2 ns maximum step. trim_steps at ff_hot with a 0.5 us step lost the writes of
+codes 1, 3 and 7, because ngspice set no breakpoints in the later periods of
+the repeated CLK source and stepped over the 10 ns pulses. The routed register
+holds 0.229 ns of hold slack at the fast corner with the 5 % derate (flow_hold
+row), so no race was found. Every deck that writes a code now builds each CLK
+pulse from the fixture's write_pulse, one PWL source per pulse with corners
+every 0.2 ns through each edge and 2 ns beyond it, and the delivered
+netlist's header gives the same rule.
+
+Temperature loop of the trim bench
+----------------------------------
+
+A first loop over the temperature ends compared a word variable with
+``if $place eq cold``, which ngspice evaluated as false without an error, so
+the cold and hot runs stayed at 27 C and printed the 27 C levels. It was seen
+because the two sets of figures agreed to the last digit. The loop now runs
+over the temperatures themselves.
+
+The register through the stock flow
+-----------------------------------
+
+Five traps were met on the way to a routed register. Global placement took 25 s
+in place of 0.2 s with eight threads on shared cores, because the OpenMP
+threads spin while they wait, and OMP_WAIT_POLICY=passive cures it. With a 10 ns
+input budget on RESET_N the closed-tap flops, which recover at the falling edge
+half a period later, missed recovery by 2 ps, so RESET_N has a 5 ns budget.
+write_cdl listed the supplies as vss vdd after the grid's ports were made again,
+so the script renames the grid's ports in place and checks the whole port list.
+Left to itself, buffer_ports took the delay cell clkdlybuf4s15_1, and the ports
+are now left unbuffered, since every cell is simulated as transistors in each
+whole-circuit deck. ORFS reads ABC_CLOCK_PERIOD_IN_PS from the SDC's period as
+picoseconds, so it is set to 20000 by hand.
+
+The 50 MHz clock bench
+----------------------
+
+A free-running 50 MHz CLK from a repeated PULSE source is stepped over by
+ngspice where the step is long, as in trim_steps. The clock bench takes its
+clock from an XSPICE oscillator and DAC bridge, which places a breakpoint at
+every edge. Its edges cost about 20 s of CPU for each microsecond of clock, so
+the bench runs the clock for 2 us after the core has settled and reads over the
+second microsecond.
