@@ -22,17 +22,28 @@ xcomparator vref comparator_supply 0 comparator_input
 
 .control
 set num_threads=1
-* find every operating point by 10 ms of transient on a ramped supply, long enough for the start-up and the filter bypass to let go, since Newton from a guess can land on a dead core
-optran 0 0 0 1u 10m 20u
 
-* voltage injection into both gate paths, then current injection
-ac dec 40 1 100meg
+* core current after a power-on from all nodes at zero, run before optran is set, which uic would run for nothing
+save v(xdut.nb) v(xdut.eb) i(vunit_meter)
+tran 0.5u 160u uic
+let unit = -1/i(vunit_meter)
+let core = v(xdut.nb)/(r1_units*unit) + (v(xdut.nb) - v(xdut.eb))/(r0_units*unit)
+meas tran core_tran avg core from=150u to=160u
+delete all
+save v(pg_amp) v(pg) v(pg_bias) i(vprobe) i(vbias) v(xdut.nb) v(xdut.eb) i(vunit_meter)
+
+* Each ac run finds its operating point by 10 ms of transient on a ramped supply, since Newton from a guess can land
+* on a dead core. Gear integration with steps of up to 100 us settles the start-up's leakage nodes, where the
+* trapezoidal rule leaves its last steps ringing off the DC level. keepopinfo keeps each operating point as a plot.
+option method=gear
+option keepopinfo
+optran 0 0 0 100u 10m 20u
+
+* current injection, then voltage injection into the bias gate alone and into the mirror gates alone
 alter vprobe acmag=0
 alter vbias acmag=0
 alter iprobe acmag=1
 ac dec 40 1 100meg
-
-* voltage injection into the bias gate alone, then into the mirror gates alone
 alter iprobe acmag=0
 alter vbias acmag=1
 ac dec 40 1 100meg
@@ -40,39 +51,41 @@ alter vbias acmag=0
 alter vprobe acmag=1
 ac dec 40 1 100meg
 
-* core current at the operating point of the ac runs
-op
-let unit = -1/i(vunit_meter)
-let core_op = v(xdut.nb)/(r1_units*unit) + (v(xdut.nb) - v(xdut.eb))/(r0_units*unit)
-set core_op_value = $&core_op
-
-* core current after a power-on from all nodes at zero
-save v(xdut.nb) v(xdut.eb) i(vunit_meter)
-tran 0.1u 160u uic
-let unit = -1/i(vunit_meter)
-let core = v(xdut.nb)/(r1_units*unit) + (v(xdut.nb) - v(xdut.eb))/(r0_units*unit)
-meas tran core_tran avg core from=150u to=160u
-let core_op = $core_op_value
+* core current at the operating point of each ac run, and its worst share off the transient's
+setplot const
+let core_tran = tran1.core_tran
+let core_op = 0
+let worst_share = 0
+foreach point op1 op2 op3
+  setplot $point
+  let unit = -1/i(vunit_meter)
+  let const.core_op = v(xdut.nb)/(r1_units*unit) + (v(xdut.nb) - v(xdut.eb))/(r0_units*unit)
+  setplot const
+  let share = abs(core_op - core_tran)/core_tran
+  if share > worst_share
+    let worst_share = share
+  end
+end
 let core_tran_ua = core_tran*1e6
 let core_op_ua = core_op*1e6
 print core_tran_ua core_op_ua
 
 * the ac runs must stand on the transient's state, not on a dead core
-if abs(core_op - core_tran) > 0.2*core_tran
+if worst_share > 0.2
   echo "operating point is not the transient's: no loop figure"
 else
-  * Tian's loop gain from the first two runs
-  setplot ac2
-  let tv = -ac1.v(pg_amp)/ac1.v(pg)
-  let ti = -(1 + ac2.i(vprobe) + ac2.i(vbias))/(ac2.i(vprobe) + ac2.i(vbias))
+  setplot ac3
+  * Tian's loop gain, the voltage injection into both gate paths being the sum of the two runs
+  let tv = -(ac2.v(pg_amp) + ac3.v(pg_amp))/(ac2.v(pg) + ac3.v(pg))
+  let ti = -(1 + ac1.i(vprobe) + ac1.i(vbias))/(ac1.i(vprobe) + ac1.i(vbias))
   let loop = (tv*ti - 1)/(tv + ti + 2)
 
   * nbias local loop alone: each run plus the share of the mirror-gate run that brings pg to zero
-  let held_voltage = -ac3.v(pg)/ac4.v(pg)
-  let held_current = -ac2.v(pg)/ac4.v(pg)
-  let local_amp_v = ac3.v(pg_amp) + held_voltage*ac4.v(pg_amp)
-  let local_bias_v = ac3.v(pg_bias) + held_voltage*ac4.v(pg_bias)
-  let local_probe_i = ac2.i(vbias) + held_current*ac4.i(vbias)
+  let held_voltage = -ac2.v(pg)/ac3.v(pg)
+  let held_current = -ac1.v(pg)/ac3.v(pg)
+  let local_amp_v = ac2.v(pg_amp) + held_voltage*ac3.v(pg_amp)
+  let local_bias_v = ac2.v(pg_bias) + held_voltage*ac3.v(pg_bias)
+  let local_probe_i = ac1.i(vbias) + held_current*ac3.i(vbias)
   let tv_local = -local_amp_v/local_bias_v
   let ti_local = -(1 + local_probe_i)/local_probe_i
   let loop_local = (tv_local*ti_local - 1)/(tv_local + ti_local + 2)
