@@ -21,26 +21,32 @@ xcomparator vref comparator_supply 0 comparator_input
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* find every operating point by 10 ms of transient on a ramped supply, long enough for the start-up and the filter bypass to let go, since Newton from a guess can land on a dead core
-optran 0 0 0 1u 10m 20u
 
-* rejection first, while the operating point is found from scratch as for the op below
-ac dec 20 0.5 20k
-let gain = mag(v(vref))
-
-* core current at that operating point
-op
-let unit = -1/i(vunit_meter)
-let core_op = v(xdut.xcore.nb)/(r1_units*unit) + (v(xdut.xcore.nb) - v(xdut.xcore.eb))/(r0_units*unit)
-set core_op_value = $&core_op
-
-* core current after a power-on from all nodes at zero
-save v(xdut.xcore.nb) v(xdut.xcore.eb) v(vref) i(vunit_meter)
-tran 0.1u 160u uic
+* core current after a power-on from all nodes at zero, run before optran is set, which uic would run for nothing
+save v(xdut.xcore.nb) v(xdut.xcore.eb) i(vunit_meter)
+tran 0.5u 160u uic
 let unit = -1/i(vunit_meter)
 let core = v(xdut.xcore.nb)/(r1_units*unit) + (v(xdut.xcore.nb) - v(xdut.xcore.eb))/(r0_units*unit)
 meas tran core_tran avg core from=150u to=160u
-let core_op = $core_op_value
+delete all
+save v(vref) v(xdut.xcore.nb) v(xdut.xcore.eb) i(vunit_meter)
+
+* The ac run finds its operating point by 10 ms of transient on a ramped supply, since Newton from a guess can land
+* on a dead core. Gear integration with steps of up to 100 us settles the start-up's leakage nodes, where the
+* trapezoidal rule leaves its last steps ringing off the DC level. keepopinfo keeps the operating point as a plot.
+option method=gear
+option keepopinfo
+optran 0 0 0 100u 10m 20u
+
+* rejection
+ac dec 20 0.5 20k
+let gain = mag(v(vref))
+
+* core current at the operating point of the ac run
+setplot op1
+let unit = -1/i(vunit_meter)
+let core_op = v(xdut.xcore.nb)/(r1_units*unit) + (v(xdut.xcore.nb) - v(xdut.xcore.eb))/(r0_units*unit)
+let core_tran = tran1.core_tran
 let core_tran_ua = core_tran*1e6
 let core_op_ua = core_op*1e6
 print core_tran_ua core_op_ua
