@@ -20,6 +20,8 @@ set wr_vecnames
 save v(vref)
 * Gear integration at steps of up to 0.5 us holds each level within 2 uV of 0.2 us steps.
 option method=gear
+* KLU takes two thirds of Sparse's time on this circuit, to the same figures
+option klu
 
 setplot const
 let temperature = vector(34)*5 - 40

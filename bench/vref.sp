@@ -19,6 +19,8 @@ set num_threads=1
 save v(vref)
 * Gear integration at steps of up to 0.5 us holds the level within 2 uV of 0.1 us steps.
 option method=gear
+* KLU takes two thirds of Sparse's time on this circuit, to the same figures
+option klu
 tran 0.5u 160u
 meas tran vref avg v(vref) from=150u to=160u
 let nominal = 0.6 + 0.4*range_sel
