@@ -1,5 +1,5 @@
 impergap delivered netlist: VREF in the 1.0 V range at tt after a 10 us ramp, as an integrator's deck runs it
-.lib "$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice" tt
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .include "build/deliver/impergap.spice"
 

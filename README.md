@@ -12,9 +12,11 @@ input pair forces A and B equal, so each branch carries VEB1/R1 + VT ln(8)/R0.
 The output mirror drives the tapped resistor R3. R3 carries two fine ladders of
 eight taps, one about its 0.6 V tap and one below its top, and the selector
 puts the tap of the active range and of the trim code on VREF through lvt
-transmission gates that carry no DC current. A 3-bit register, synthesised to
-the kit's standard cells, holds the code from reset (code 4, the nominal tap)
-until the boot code writes the factory value and locks it. Every resistor is built from one
+transmission gates that carry no DC current. A 3-bit register, routed through
+the kit's stock OpenROAD flow in its standard cells, holds the code from reset
+(code 4, the nominal tap) until the boot code writes the factory value and
+locks it. A write is one CLK pulse, and the kit's clock gate clocks the
+register only during a write. Every resistor is built from one
 res_high_po unit, 2.85 um wide and 85.5 um long, so sheet resistance, head
 resistance and their temperature coefficients cancel in every ratio.
 
@@ -52,9 +54,9 @@ injection fades while the loop follows.
 | VSS | ground | substrate and PNP collectors |
 | RANGE | input | 0 selects 0.6 V, 1 selects 1.0 V (CMOS levels of VDD) |
 | VREF | output | unbuffered tap, for an external 10 pF and comparator gates, no DC load |
-| CLK | input | trim register clock, up to 50 MHz |
+| CLK | input | trim register clock, up to 50 MHz, may run freely between writes |
 | RESET_N | input | asynchronous reset of the trim to code 4, from the power-on reset |
-| TRIM_WRITE | input | loads TRIM_DATA and TRIM_LOCK at a rising CLK edge, unless locked |
+| TRIM_WRITE | input | with one CLK pulse, loads TRIM_DATA and TRIM_LOCK at the rising edge and closes the new tap at the falling edge, unless locked |
 | TRIM_DATA[2:0] | input | trim code |
 | TRIM_LOCK | input | written with TRIM_WRITE, ignores every later write until reset |
 | TRIM_CODE[2:0], TRIM_LOCKED | output | read-back of the code and the lock |

@@ -45,9 +45,9 @@ final current.
 | VSS | ground | substrate and PNP collectors |
 | RANGE | input | 0 selects 0.6 V, 1 selects 1.0 V, CMOS levels of VDD |
 | VREF | output | unbuffered resistor tap, for the external 10 pF and comparator gates, no DC load |
-| CLK | input | trim register clock, up to 50 MHz, may stay low between writes |
+| CLK | input | trim register clock, up to 50 MHz, may run freely between writes |
 | RESET_N | input | asynchronous reset of the trim to code 4 with the lock cleared, from the power-on reset |
-| TRIM_WRITE | input | loads TRIM_DATA and TRIM_LOCK at a rising CLK edge, unless locked |
+| TRIM_WRITE | input | with one CLK pulse, loads TRIM_DATA and TRIM_LOCK at the rising edge and closes the new tap at the falling edge, unless locked |
 | TRIM_DATA[2:0] | input | trim code |
 | TRIM_LOCK | input | written with TRIM_WRITE; once set, every later write is ignored until reset |
 | TRIM_CODE[2:0] | output | code held |
@@ -176,55 +176,85 @@ serves both. The top of R3 is itself the highest tap of the 1.0 V range.
 
 ### Register
 
-trim_reg is synthesised from rtl/trim_reg.sv to 50 cells of sky130_fd_sc_hd
-(12 flops) and runs in every whole-circuit deck as the kit's cell
-transistors, on VDD.
+trim_reg (rtl/trim_reg.sv) goes through the kit's stock OpenROAD flow to
+detailed routing (`make flow`, rtl/flow.tcl, platform sky130hd), and its routed
+cells, @CELLS@, run in every whole-circuit deck as the kit's cell transistors,
+on VDD. The netlist is written from the routed database by rtl/netlist.tcl.
 
 | Port | Direction | Function |
 |---|---|---|
-| CLK | input | register clock, up to 50 MHz, may be stopped low between writes |
+| CLK | input | register clock, up to 50 MHz, may run freely between writes |
 | RESET_N | input | asynchronous reset to code 4 with the lock cleared, from the chip's power-on reset |
-| TRIM_WRITE | input | loads TRIM_DATA and TRIM_LOCK at a rising CLK edge, unless locked |
+| TRIM_WRITE | input | high across a CLK pulse, writes TRIM_DATA and TRIM_LOCK, unless locked |
 | TRIM_DATA[2:0] | input | trim code |
 | TRIM_LOCK | input | written with TRIM_WRITE; once set, every later write is ignored until reset |
 | TRIM_CODE[2:0] | output | code held |
 | TRIM_LOCKED | output | lock held |
 
-A write that changes the code opens every tap at the write's CLK edge and
-closes the new tap at the next rising edge, so the clock must give one more
-edge after the write. Two taps are never closed together, and VREF holds on
-its 10 pF for that period. A write of the code already held changes nothing.
-The selects come straight from flops, so they do not glitch. VREF is within
-0.1 % of its new level 17.5 µs after the write's edge at worst (trim_settle row,
-limit 25 µs).
+A write is one CLK pulse with TRIM_WRITE high. The rising edge loads TRIM_DATA
+and TRIM_LOCK and opens the tap that was closed, and the falling edge closes
+the tap of the new code, so two taps are never closed together in the decks
+that were run, and VREF holds on its 10 pF for the high half of the pulse
+(10 ns at 50 MHz). A write of the code already held changes nothing. The kit's
+clock gate (sky130_fd_sc_hd__dlclkp_1) passes CLK to the flops only while
+TRIM_WRITE is high and the lock is clear, so a free-running CLK draws no flop
+current and no write takes place without TRIM_WRITE.
+
+| Timing, at the register's pins | Value | Source |
+|---|---|---|
+| CLK period | 20 ns or more | flow SDC |
+| TRIM_WRITE, TRIM_DATA, TRIM_LOCK stable before the CLK rising edge | 10 ns | flow SDC input budget |
+| TRIM_WRITE, TRIM_DATA, TRIM_LOCK held after the CLK rising edge | 0 ns | flow SDC input budget |
+| RESET_N released before the CLK rising edge of a write | 15 ns | flow SDC input budget |
+| Worst setup slack, slow and fast corners, 5 % derate | @SETUP@ ns | flow row, routed |
+| Worst hold slack, slow and fast corners, 5 % derate | @HOLD@ ns | flow row, routed |
+| Routing DRC and antenna violations | @VIOL@ | flow row, routed |
+| VREF within 0.1 % of its new level after a write | @SETTLE@ µs worst, limit 25 µs | trim_settle row, from the write's rising edge |
+
+The flow times the register at ss, 1.60 V, -40 °C and at ff, 1.95 V, -40 °C,
+the slowest and fastest Liberty views of the kit near the supply range, with
+the reset's recovery and removal and the clock gate's checks among the
+setup and hold figures.
+
+A free-running CLK at 50 MHz between writes raises the supply current from
+@IDDSTILL@ to @CLOCKIDD@ µA at tt (clock_idd row, limit 20 µA), and moves VREF
+by @CLOCKSHIFT@ with a ripple of @CLOCKRIPPLE@ at every corner (clock_shift and
+clock_ripple rows, limits ±0.05 % and 0.01 %).
 
 ### Production procedure
 
 At final test, at 27 °C and 1.8 V, after reset:
 
-1. Measure VREF in the 1.0 V range at code 4.
+1. Measure VREF in the 1.0 V range at code 4, through a path that loads VREF
+   with 1 nA or less, leakage included, for example the chip's own ADC against
+   the tester's reference. VREF is the tap of R3, with 323 kΩ below it, so a
+   10 MΩ meter or tester input reads it 3.2 % low and must not be used.
 2. Take the error e = (VREF - 1.0 V) / 1.0 V in percent, and the code
    c = 4 - round(e / 0.55), clamped to 0 to 7.
 3. Store c in the chip's calibration memory.
-4. After every power-on reset, the boot code writes c with TRIM_LOCK set, and
-   gives the register one more CLK edge.
+4. After every power-on reset, the boot code writes c with TRIM_LOCK set, in
+   one CLK pulse.
 
-The tester must read VREF to 0.5 mV (0.05 %, a tenth of a step) or better,
-so that a reading error moves a part by one code only when it lies within
-0.05 % of a rounding point. The untrimmed spread to cover is ±2.0 % (3.5σ of
-0.60 % with a centring of up to +0.45 %), and codes 0 to 7 correct errors from about -1.9 % to +2.5 %.
+The reading must be good to 0.5 mV (0.05 %, a tenth of a step) or better, so
+that a reading error moves a part by one code only when it lies within 0.05 %
+of a rounding point. A load of 1 nA reads 0.3 mV low at tt. The untrimmed
+spread to cover is ±2.0 % (3.5σ of 0.60 % with a centring of up to +0.45 %),
+and codes 0 to 7 correct errors from about -1.9 % to +2.5 %.
 
 bench/trim.sp runs this procedure on each fixed-seed sample of the whole
-circuit through the register, then reads VREF in both ranges at 27 °C, -40 °C
-and 125 °C, with the code written and locked after a new power-on reset at
-each temperature.
+circuit through the register, with 1 nA drawn from VREF during the reading.
+At 27 °C the same run then writes the code and reads VREF in both ranges. At
+-40 °C and 125 °C each temperature has a run of its own, in which the code is
+written and locked after a new power-on reset.
 
-| Figure | 0.6 V range | 1.0 V range | Run |
+| Figure | 0.6 V range | 1.0 V range | Row and limit |
 |---|---|---|---|
-| σ over mean after the trim, 27 °C, 30 samples | 0.157 % | 0.154 % | trim_spread_low and trim_spread_high rows, limit 0.25 % |
-| σ over mean after the trim, -40 °C | 0.145 % | 0.143 % | trim_spread_cold rows |
-| σ over mean after the trim, 125 °C | 0.232 % | 0.231 % | trim_spread_hot rows |
-| untrimmed σ over mean, same samples | 0.439 % | 0.440 % | spread row |
+| Worst part after the trim, 27 °C, 30 samples | @PARTLOW@ | @PARTHIGH@ | trim_part rows, every sample within ±0.35 % |
+| Mean error after the trim, 27 °C | @MEANLOW@ | @MEANHIGH@ | trim_mean rows, ±0.1 % |
+| σ over mean after the trim, 27 °C | @SIGLOW@ | @SIGHIGH@ | trim_spread rows, 0.25 % |
+| σ over mean after the trim, -40 °C | @COLDLOW@ | @COLDHIGH@ | trim_spread_cold rows, 0.6 % |
+| σ over mean after the trim, 125 °C | @HOTLOW@ | @HOTHIGH@ | trim_spread_hot rows, 0.6 % |
+| untrimmed σ over mean, same samples | @UNLOW@ | @UNHIGH@ | spread row, 1 % |
 
 The rows at the temperature ends hold a trimmed part to the untrimmed stretch
 figure, 0.6 %, and print the spread there. Every figure is from the same
@@ -345,8 +375,14 @@ The other leaves and the register are not drawn yet.
   18.7 µs at worst), since it can read high while the core restarts.
 - Hold RESET_N low from power-on until VDD is within its range, and release
   it before the boot code writes the trim. Write the code with TRIM_LOCK set
-  and give CLK one more rising edge, then wait 25 µs before using VREF
-  (trim_settle row, 17.5 µs at worst).
+  in one CLK pulse, then wait 25 µs before using VREF (trim_settle row,
+  @SETTLE@ µs at worst). CLK may run between writes.
+- In a transient that writes a code, resolve each CLK edge with steps of 0.2 ns
+  or less through the edge and 2 ns beyond it, for example by PWL corners on
+  CLK every 0.2 ns, as the project's decks do. With ngspice's default
+  truncation control a longer step can let a flop take an edge wrongly in
+  simulation (design notes), and ngspice can step over the later pulses of a
+  repeated PULSE or PWL source.
 - RANGE and the trim inputs are CMOS inputs of the VDD domain. Drive them from
   gates on the same supply.
 
@@ -355,8 +391,8 @@ The other leaves and the register are not drawn yet.
 | Item | Where |
 |---|---|
 | leaf schematics | design/*.sch (xschem) |
-| register | rtl/trim_reg.sv, synthesised by `make register` |
-| netlist of the whole IP | build/deliver/impergap.spice, written by `make deliver`, subcircuit `impergap` with the pins above in the order VDD VSS RANGE VREF CLK RESET_N TRIM_WRITE TRIM_DATA[2] TRIM_DATA[1] TRIM_DATA[0] TRIM_LOCK TRIM_CODE[2] TRIM_CODE[1] TRIM_CODE[0] TRIM_LOCKED; it needs the kit's device models and sky130_fd_sc_hd.spice |
+| register | rtl/trim_reg.sv and rtl/clock_gate.sv, routed by `make flow` and written as cell transistors by `make register` |
+| netlist of the whole IP | build/deliver/impergap.spice, written by `make deliver`, subcircuit `impergap` with the pins above in the order VDD VSS RANGE VREF CLK RESET_N TRIM_WRITE TRIM_DATA[2] TRIM_DATA[1] TRIM_DATA[0] TRIM_LOCK TRIM_CODE[2] TRIM_CODE[1] TRIM_CODE[0] TRIM_LOCKED; it needs the kit's device models (the figures come from the continuous library of libs.tech/combined) and sky130_fd_sc_hd.spice |
 | layout of the core | build/layout/*.gds, written by `make layout` |
 | Verilog-A model and its cards | model/impergap.va, model/cards/*.spice |
 | datasheet | this file |
