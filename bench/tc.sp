@@ -1,4 +1,4 @@
-impergap tc: VREF from -40 to 125 C in 5 C steps, each from its own transient
+impergap tc: VREF from -40 to 125 C in 5 C steps, each from its own transient, read 70 us after power-on
 .include netlist/impergap.spice
 .include bench/fixture.spice
 
@@ -30,8 +30,8 @@ let index = 0
 while const.index < 34
   let point = const.temperature[const.index]
   option temp = $&point
-  tran 0.5u 120u
-  meas tran level avg v(vref) from=110u to=120u
+  tran 0.5u 80u
+  meas tran level avg v(vref) from=70u to=80u
   let const.vref[const.index] = level
   destroy
   let const.index = const.index + 1
