@@ -91,11 +91,11 @@ set run_count = 0
 foreach temperature $temperatures
   if ends > 0.5
     alterparam write_time = 20u
-    alterparam range_time = 100u
+    alterparam range_time = 70u
     reset
     option temp = $temperature
     stop when time > 15u
-    tran 1u 150u
+    tran 1u 110u
   end
   alter itester dc = 0
   alter vdata2 dc = $level2_value
@@ -109,8 +109,8 @@ foreach temperature $temperatures
   let code = $code_value
   let half = supply_level/2
   if ends > 0.5
-    let read_high = 90u
-    let read_low = 140u
+    let read_high = 60u
+    let read_low = 100u
   else
     let read_high = 150u
     let read_low = 200u
