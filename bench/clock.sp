@@ -3,8 +3,8 @@ impergap clock: supply current and VREF with CLK running at 50 MHz and no write
 .include bench/fixture.spice
 
 .param clock_start = 150u
-.param read_start = 151u
-.param stop = 152u
+.param read_start = 150.5u
+.param stop = 151u
 
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 10

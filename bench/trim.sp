@@ -3,9 +3,9 @@ impergap trim: production trim of one sample at 27 C through the tester's path, 
 .include bench/fixture.spice
 
 .param ramp_end = 10u
-.param stop_time = 100u
-.param write_time = 102u
-.param range_time = 160u
+.param stop_time = 70u
+.param write_time = 72u
+.param range_time = 120u
 .param step_pct = 0.55
 
 vsupply supply 0 pwl(0 0 {ramp_end} {vdd})
@@ -58,7 +58,7 @@ if ends > 0.5
   tran 1u $&stop_time
 else
   stop when time > $&stop_time
-  tran 1u 210u
+  tran 1u 160u
 end
 meas tran untrimmed avg v(vref) from=$&untrimmed_start to=$&stop_time
 let error_pct = (untrimmed - 1.0)*100
@@ -112,8 +112,8 @@ foreach temperature $temperatures
     let read_high = 60u
     let read_low = 100u
   else
-    let read_high = 150u
-    let read_low = 200u
+    let read_high = 110u
+    let read_low = 150u
   end
   let end_high = read_high + 10u
   let end_low = read_low + 10u

@@ -21,7 +21,13 @@ save v(vref)
 option method=gear
 * KLU takes two thirds of Sparse's time on this circuit, to the same figures
 option klu
+* The level is read once settled, so the step follows the truncation error past 60 us, up to a
+* fiftieth of the run.
+stop when time = 60u
 tran 0.5u 160u
+set nostepsizelimit
+resume
+unset nostepsizelimit
 meas tran vref avg v(vref) from=150u to=160u
 let nominal = 0.6 + 0.4*range_sel
 let vref_err_pct = (vref - nominal)/nominal*100

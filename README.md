@@ -153,14 +153,23 @@ card.
 
 The planted fault tests/faults/pnp_unit_open.patch leaves out the via of one
 Q2 unit in layout/bgr_pnp.tcl, so Q2 is seven units. The model refits from the
-faulty leaf and follows it, so the fault is declared on the vref_typ and tc
-rows. On a copy with the patch applied at commit 9ba3510, before the quad and
-the cascodes were resized, vref at tt gave -2.97 % and -2.96 % and tc at tt
-94.1 ppm/°C. The faults check of each `signoff run` plants it again.
+faulty leaf and follows it, so the fault is declared on the vref_typ and
+vref_corners rows. On a copy with the patch applied at commit bdfce7c, vref
+gave -2.90 % and -2.89 % at tt and -4.16 % and -4.15 % at ff_hot, which fails
+vref_corners. At commit 9ba3510 the same slip gave 94.1 ppm/°C on the tc row,
+on which it was judged until the tc bench's 34 transients at every corner were
+found to take most of the faults' time. The faults check of each `signoff run`
+plants it again.
 
-A planted logic fault, tests/faults/select_reset_code.patch, resets the selects
-to the mid code's binary value instead of its one-hot, so select 2 closes at
-reset. The register's Icarus bench counts 150 failures on it (logic_bench).
+A planted logic fault, tests/faults/select_reset_code.patch, resets the closed
+taps to the mid code's binary value instead of its one-hot, so no tap is
+closed after reset. The register's Icarus bench counts 267 failures on it
+(logic_bench).
+
+A planted fault of the production procedure,
+tests/faults/trim_code_off_by_one.patch, takes the code as 3 - round(e/step)
+in place of 4 - round(e/step), so every part ships a step low with the spread
+unchanged. It is declared on trim_part_high, which holds every sample.
 
 ## Core layout
 
@@ -194,7 +203,8 @@ layout script, and LVS catches it.
 
 ## Use
 
-    make            # netlists the leaves and the register, draws the core, and runs the vref bench at tt in both ranges
+    make            # netlists the leaves, routes the register, draws the core, and runs the vref bench at tt in both ranges
+    make flow       # runs the register through the kit's stock OpenROAD flow into build/flow
     make layout     # draws the core into build/layout
     make model      # compiles the Verilog-A model into build/model
     make deliver    # writes build/deliver/impergap.spice, the netlist of the whole IP for the chip's decks
@@ -224,7 +234,7 @@ stretch row of the temperature coefficient, with its worst figure.
 | Path | Contents |
 |---|---|
 | design/ | the xschem leaves: bgr_pnp, bgr_res, bgr_mirror, ota_in, ota_out, bias, startup, trim_sel |
-| rtl/ | the trim register in SystemVerilog, and the Yosys and OpenROAD scripts that write it as the kit's cells |
+| rtl/ | the trim register and its clock gate in SystemVerilog, its SDC, the script that runs the kit's stock OpenROAD flow, and the OpenROAD scripts that write the routed cells as transistors and their slacks |
 | layout/ | the Magic scripts that draw the core's four leaves, and the script of its picture |
 | netlist/ | the hand-written top (impergap_open and the impergap wrapper, with estimated wire loads for the leaves not drawn) and the script that writes the delivered netlist |
 | bench/ | the ngspice benches: vref, tc, psrr, loop, startup, idd, dip, toggle, trim, trim_steps, headroom, selector, register, their fixture, the command benches model.tcl and logic.tcl with the register's Icarus benches, and the benches of the drawn leaves (pnp_pair, res_ratio, mirror_ratio, quad_offset) |
