@@ -96,8 +96,12 @@ plots: netlist layout
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, each into its own log, which is printed once all have ended.
 signoff: netlist layout model
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@pids=; for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

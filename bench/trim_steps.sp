@@ -3,8 +3,8 @@ impergap trim steps: codes 0 to 7 written in turn through the register, then 0 a
 .include bench/fixture.spice
 
 .param ramp_end = 10u
-.param first_write = 80u
-.param period = 50u
+.param first_write = 60u
+.param period = 40u
 
 vsupply supply 0 pwl(0 0 {ramp_end} {vdd})
 rsupply supply vdd 10

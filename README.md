@@ -214,7 +214,7 @@ layout script, and LVS catches it.
     make plots      # remakes the PNGs of doc/ from signoff sim runs (not run by CI)
     make crossings  # the start-up, vref and loop benches at the 40 crossings, into doc/crossings.md (not run by CI)
 
-`.ci/run` runs `make` on the clean checkout and then `make check`. They need:
+`.ci/run` runs `make -j4` on the clean checkout and then `make check`. They need:
 
 - `signoff`, the project's sign-off command. Only a run that ends in
   SIGNOFF PASS is signed off. At commit b1d03b7 signoff/core.toml ends in

@@ -78,9 +78,9 @@ Typ is tt at code 4, the reset code. Min and max are taken over the five locked
 corners of the table below. Where the 40 crossings of doc/crossings.md reach
 further, their figure is given in the last column, marked (x). Every figure of
 the locked corners is from `signoff run signoff/impergap.toml` at commit
-b1d03b7, with the core (bgr_pnp, bgr_res, bgr_mirror, ota_in) extracted from
-its layout with capacitance only and the other leaves from their schematics, and
-with the register as the kit's cell transistors (source "extracted"). Model
+@RUN@, with the core (bgr_pnp, bgr_res, bgr_mirror, ota_in) extracted from
+its layout with capacitance only, the other leaves from their schematics, and
+the routed register as the kit's cell transistors (source "extracted"). Model
 figures are marked "model".
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
@@ -107,7 +107,7 @@ figures are marked "model".
 | Recovery from a supply dip, VREF within 1 % | 20 µs at 1.2 V, after the supply is back | 7.0 | 18.7 | 18.7 | | µs | extracted |
 | RANGE change, VREF within 1 % | after the edge, worse direction | 10.1 | 12.9 | 16.6 | | µs | extracted |
 | Trim step between adjacent codes | every code, both ranges | 0.551 | 0.552 to 0.573 | 0.577 | | % | extracted |
-| Trim write, VREF within 0.1 % | after the write's clock edge, worst write, worse range | 11.1 | 13.7 | 17.5 | | µs | extracted |
+| Trim write, VREF within 0.1 % | after the write's CLK pulse, worst write, worse range | @SETMIN@ | @SETTYP@ | @SETTLE@ | | µs | extracted |
 | Selector leakage into VREF | off gates, share of VREF | -0.00008 | 0.000002 | 0.000006 | | % | extracted |
 | Model against transistors | -40 to 125 °C, eight temperatures, worst range | 0.23 | 0.35 | 0.49 | | mV | model and extracted |
 
@@ -129,8 +129,8 @@ circuit, so that file does not exist yet.
 
 | Range | Samples | σ over mean | 3σ over mean | Run |
 |---|---|---|---|---|
-| 0.6 V | 30, seeds 1 to 30 | 0.439 % | 1.32 % | spread row, `signoff run` at commit b1d03b7 |
-| 1.0 V | 30, seeds 1 to 30 | 0.440 % | 1.32 % | spread row, `signoff run` at commit b1d03b7 |
+| 0.6 V | 30, seeds 1 to 30 | @UNLOW@ | 1.32 % | spread row, `signoff run` at commit @RUN@ |
+| 1.0 V | 30, seeds 1 to 30 | @UNHIGH@ | 1.32 % | spread row, `signoff run` at commit @RUN@ |
 
 ![VREF histogram](vref_histogram.png)
 
@@ -405,7 +405,8 @@ after reset.
 
 | Figures | Command | Netlist |
 |---|---|---|
-| electrical characteristics, spread at 30 samples, trim, start-up, rejection, loop, model rows | `signoff run signoff/impergap.toml` at commit b1d03b7 | extracted core, other leaves schematic, register as cell transistors |
+| electrical characteristics, spread at 30 samples, trim, register, clock, start-up, rejection, loop, model rows | `signoff run signoff/impergap.toml` at commit @RUN@, in the clean-clone run of .ci/run | extracted core, other leaves schematic, routed register as cell transistors |
+| register timing and routing | `flow` bench of the same run (rtl/timing.tcl on the routed database) | routed register, extracted wires |
 | core rows, leaf spread shares | `signoff run signoff/core.toml`, and `signoff sim signoff/core.toml pnp_pair` and `res_ratio --corner tt --samples 30`, at commit 1f6745a, whose core is that of b1d03b7 | extracted leaves |
 | spread on 100 samples | `make spread100`, not run on this circuit | as above |
 | crossings | `make crossings`, doc/crossings.md, at the commit it names | extracted core, other leaves schematic |
