@@ -44,6 +44,11 @@ close $file
 # abc hangs with a long TMPDIR
 set ::env(TMPDIR) /tmp
 
+# The flow's rules break under a parallel make, so a caller's job settings are cleared.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
+    unset -nocomplain ::env($name)
+}
+
 # Threads that spin while they wait took global placement from 0.2 s to 25 s on shared cores.
 set ::env(OMP_WAIT_POLICY) passive
 exec make -f $::env(FLOW_HOME)/Makefile DESIGN_CONFIG=$work/config.mk WORK_HOME=$work route >@ stdout 2>@ stderr
