@@ -451,3 +451,29 @@ clock from an XSPICE oscillator and DAC bridge, which places a breakpoint at
 every edge. Its edges cost about 20 s of CPU for each microsecond of clock, so
 the bench runs the clock for 2 us after the core has settled and reads over the
 second microsecond.
+
+Operating points of the AC benches
+----------------------------------
+
+The loop and supply-rejection benches found each operating point by a 10 ms
+optran on the trapezoidal rule at 1 us steps, once for every analysis. Its last
+state rings about the DC level, so the core current read 3.1037 uA against
+3.1034 uA from a power-on transient, and with 5 us steps it was 0.3 % off. An
+optran with Gear integration at steps of up to 100 us gives the DC state, and
+the phase margin then no longer depends on the optran's length (65.703 to
+65.726 degrees from 300 us to 100 ms at tt). A uic transient run while optran
+was set also ran the whole optran first, so the power-on check now runs before
+optran is set. Phase margin and rejection moved by up to 0.12 degrees and
+0.4 dB with this change (fs_cold 66.8 to 66.4 dB).
+
+DC sweeps of the whole circuit
+------------------------------
+
+A DC sweep of temperature for the tc bench did not converge from one point to
+the next, with itl2 at 1000 or gshunt set, and fell back to an optran at every
+point. The start-up's follow node has no DC path once the start-up has let go
+(1.39 V at the end of a 300 us transient, 0.12 V in DC), so the sweep is not a
+faithful stand-in for the transients. During the sweep ngspice also takes the
+temperature as time, so the register's reset PWL let go. The tc bench keeps one
+transient per temperature, with a 1 us supply ramp, which halves its CPU time
+against a 10 us ramp for the same level.

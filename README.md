@@ -64,10 +64,11 @@ injection fades while the loop follows.
 ## Results
 
 Every figure below comes from `signoff run signoff/impergap.toml` (run by
-`make check`) at commit b1d03b7. The core (bgr_pnp, bgr_res, bgr_mirror and
-ota_in) is simulated from its drawn layout, extracted with capacitance only,
-the other leaves from their xschem schematics with estimated wire loads, and
-the trim register as the kit's cell transistors. VREF is at code 4, the reset
+`make check`) in the clean-clone run of `.ci/run` at commit @RUN@. The core
+(bgr_pnp, bgr_res, bgr_mirror and ota_in) is simulated from its drawn layout,
+extracted with capacitance only, the other leaves from their xschem schematics
+with estimated wire loads, and the trim register, routed by the kit's stock
+OpenROAD flow, as the kit's cell transistors. VREF is at code 4, the reset
 code, except in the trim rows. The model rows compare the Verilog-A model with
 that circuit. The corners are those of the locked limits. doc/datasheet.md
 gives the same figures as min, typ and max.
@@ -113,15 +114,15 @@ gives the same figures as min, typ and max.
 Rows that the locked limits do not hold are the project's own, kept in
 signoff/impergap.toml with their reasons: the spread target, the committed
 card and the model's start-up, the start-up in mismatch, its bias and its
-release, the dip, the RANGE change, and the trim, selector, headroom and
-register rows. The dip and RANGE rows serve the ADC
-and brown-out users. A dip stops the core and its recovery is held to the
-start-up time, and firmware waits a fixed time after writing RANGE or a code.
-The stretch row for the temperature coefficient (31.6 ppm/°C at ff_hot) is
-missed and gates nothing. The loop's design aim of 60° is missed at
-ss_cold_low_rc (58.1°, limit 55°). signoff/core.toml ends in SIGNOFF PASS and
-signoff/impergap.toml in SIGNOFF OPEN, whose only open rows are the three flow
-rows of signoff/pending.
+release, the dip, the RANGE change, the trim rows (steps, settling, mid code,
+spread, every part, the mean and the typical part), the selector, headroom and
+register rows, and the clock rows. The dip and RANGE rows serve the ADC and
+brown-out users. A dip stops the core and its recovery is held to the start-up
+time, and firmware waits a fixed time after writing RANGE or a code. The clock
+rows hold the supply current and VREF with CLK running at 50 MHz between
+writes. The stretch row for the temperature coefficient (@TCWORST@ ppm/°C at
+ff_hot) is missed and gates nothing. The loop's design aim of 60° is missed at
+ss_cold_low_rc (@PMWORST@°, limit 55°). Both configurations end in SIGNOFF PASS.
 
 The start-up, vref and loop benches were run at each of the 40 crossings of
 process, supply, temperature and passives by `make crossings` at commit
@@ -217,17 +218,21 @@ layout script, and LVS catches it.
 `.ci/run` runs `make -j4` on the clean checkout and then `make check`. They need:
 
 - `signoff`, the project's sign-off command. Only a run that ends in
-  SIGNOFF PASS is signed off. At commit b1d03b7 signoff/core.toml ends in
-  SIGNOFF PASS and signoff/impergap.toml in SIGNOFF OPEN, for the register's
-  flow rows alone.
+  SIGNOFF PASS is signed off. At commit @RUN@ both configurations end in
+  SIGNOFF PASS.
 - ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout, OpenVAF, Icarus Verilog,
-  Yosys, OpenROAD, tclsh and the sky130A kit under `$PDK_ROOT`.
+  Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (platform
+  sky130hd), tclsh and the sky130A kit under `$PDK_ROOT`.
 - Python 3.11 with pytest, klayout and matplotlib (`.ci/run` installs them from
   PyPI).
 
-signoff/pending lists what is still open. It holds the three rows of the
-register's flow through OpenROAD, which is the next work, and the missed
-stretch row of the temperature coefficient, with its worst figure.
+signoff/pending lists what is still open. It holds the missed stretch row of
+the temperature coefficient, with its worst figure.
+
+On a clean clone of commit @RUN@ on this machine's 8 cores, `.ci/run` took
+@CIWALL@ of wall time and @CICPU@ of CPU time (user plus system, as `time`
+prints it). The models configuration's rows took @SPECWALL@ s and its five
+planted faults @FAULTWALL@ s of that.
 
 ## Layout of the tree
 
