@@ -64,7 +64,7 @@ injection fades while the loop follows.
 ## Results
 
 Every figure below comes from `signoff run signoff/impergap.toml` (run by
-`make check`) in the clean-clone run of `.ci/run` at commit @RUN@. The core
+`make check`) in the clean-clone run of `.ci/run` at commit 9cb4e22. The core
 (bgr_pnp, bgr_res, bgr_mirror and ota_in) is simulated from its drawn layout,
 extracted with capacitance only, the other leaves from their xschem schematics
 with estimated wire loads, and the trim register, routed by the kit's stock
@@ -86,30 +86,38 @@ gives the same figures as min, typ and max.
 | VREF error, 0.6 V range | ±0.5 % at tt, ±3 % at corners | +0.08 % | -0.32 % | -0.20 % | -0.34 % | -0.31 % |
 | VREF error, 1.0 V range | ±0.5 % at tt, ±3 % at corners | +0.09 % | -0.31 % | -0.19 % | -0.32 % | -0.29 % |
 | VREF sigma over mean, untrimmed, 30 samples (0.6 V / 1.0 V) | 1 % (stretch 0.6 %, target 0.5 %) | 0.439 % / 0.440 % | | | | |
-| Temperature coefficient, box method, worst range | 50 ppm/°C (stretch 25) | 31.3 | 31.1 | 31.6 | 30.6 | 31.2 |
-| Supply rejection, DC to 10 kHz, 0.6 V range | at least 40 dB | 61.9 dB | 66.4 dB | 65.2 dB | 66.8 dB | 61.0 dB |
-| OTA loop phase margin | at least 55° | 65.8° | 66.6° | 66.4° | 64.4° | 58.1° |
-| Loop crossover | | 131 kHz | 159 kHz | 101 kHz | 176 kHz | 196 kHz |
+| Temperature coefficient, box method, worst range | 50 ppm/°C (stretch 25) | 31.3 | 31.1 | 31.5 | 30.4 | 31.1 |
+| Supply rejection, DC to 10 kHz, 0.6 V range | at least 40 dB | 61.8 dB | 66.4 dB | 65.1 dB | 66.4 dB | 61.3 dB |
+| OTA loop phase margin | at least 55° | 65.7° | 66.5° | 66.2° | 64.2° | 58.0° |
+| Loop crossover | | 131 kHz | 160 kHz | 101 kHz | 177 kHz | 197 kHz |
 | VREF within 1 % after the ramp, worst of 1 and 100 us | at most 50 us | 20.7 us | 30.5 us | 18.5 us | 34.0 us | 16.7 us |
 | Core current below half, after the ramp | at most 50 us | 8.1 us | 14.0 us | 6.5 us | 17.6 us | 10.0 us |
 | Supply current | at most 20 µA | 16.2 µA | | | | |
 | Model against transistors, worst range | at most 3 mV | 0.35 mV | 0.43 mV | 0.29 mV | 0.49 mV | 0.23 mV |
 | Committed model card against transistors | at most 3 mV | 0.35 mV | 0.43 mV | 0.29 mV | 0.49 mV | 0.23 mV |
-| Model start-up against the circuit's | at most 5 us | 0.26 us | 0.94 us | 0.64 us | 1.67 us | 1.69 us |
+| Model start-up against the circuit's | at most 5 us | 0.26 us | 0.95 us | 0.71 us | 1.66 us | 1.69 us |
 | Start-up in mismatch, 100 us ramp, 30 samples | at most 50 us | | 17.6 us | | | |
-| nbias within 25 mV of final, after the ramp | at most 20 us | 9.2 us | 15.0 us | 8.1 us | 17.2 us | 11.4 us |
-| Core current when the start-up lets go | at least 70 % | 114 % | 102 % | 127 % | 114 % | 100 % |
+| nbias within 25 mV of final, after the ramp | at most 20 us | 9.2 us | 15.0 us | 8.0 us | 17.2 us | 11.4 us |
+| Core current when the start-up lets go | at least 70 % | 114 % | 102 % | 127 % | 111 % | 100 % |
 | VREF within 1 % after a 20 us dip to 1.2 V, worst range | at most 50 us | 18.7 us | 11.4 us | 7.0 us | 15.7 us | 11.2 us |
 | VREF within 1 % after a RANGE change, worse direction | at most 25 us | 12.9 us | 16.6 us | 10.4 us | 16.2 us | 10.1 us |
 | VREF at code 4 against nominal (0.6 V / 1.0 V) | ±0.1 % at tt | +0.079 % / +0.090 % | | | | |
-| Smallest and largest trim step, both ranges | 0.4 to 0.7 % | 0.552 to 0.573 % | 0.553 to 0.574 % | 0.551 to 0.572 % | 0.553 to 0.574 % | 0.554 to 0.577 % |
-| VREF within 0.1 % after a code write, worse range | at most 25 us | 13.7 us | 17.5 us | 11.2 us | 16.9 us | 11.1 us |
-| Trimmed sigma over mean, 27 °C, 30 samples (0.6 V / 1.0 V) | 0.25 % | 0.157 % / 0.154 % | | | | |
-| Trimmed sigma over mean at -40 and 125 °C (0.6 V / 1.0 V) | 0.6 % | 0.145 % / 0.143 % at -40 °C, 0.232 % / 0.231 % at 125 °C | | | | |
-| Selector leakage, share of VREF, worst range | ±0.05 % | 0.000002 % | -0.000003 % | -0.00008 % | 0.000006 % | 0.000003 % |
-| Output branch at the highest code in a part 2 % high | ±0.1 % | -0.0007 % | -0.0013 % | -0.0003 % | -0.0010 % | -0.0014 % |
-| Register as cell transistors, errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| Smallest and largest trim step, both ranges | 0.4 to 0.7 % | 0.552 to 0.573 % | 0.552 to 0.575 % | 0.551 to 0.571 % | 0.552 to 0.575 % | 0.554 to 0.576 % |
+| VREF within 0.1 % after a one-pulse code write, worse range | at most 25 us | 12.7 us | 16.4 us | 10.2 us | 15.9 us | 10.1 us |
+| Trimmed sigma over mean, 27 °C, 30 samples (0.6 V / 1.0 V) | 0.25 % | 0.155 % / 0.150 % | | | | |
+| Trimmed sigma over mean at -40 and 125 °C (0.6 V / 1.0 V) | 0.6 % | 0.157 % / 0.152 % at -40 °C, 0.203 % / 0.200 % at 125 °C | | | | |
+| Trimmed error of every part, 27 °C, 30 samples (0.6 V / 1.0 V) | ±0.35 % | -0.261 to +0.298 % / -0.240 to +0.300 % | | | | |
+| Trimmed mean error, 27 °C, 30 samples (0.6 V / 1.0 V) | ±0.1 % | +0.039 % / +0.050 % | | | | |
+| Trimmed error of the typical part, 1.0 V range | ±0.35 % | +0.090 % | | | | |
+| Selector leakage, share of VREF, worst range | ±0.05 % | +0.000002 % | -0.000003 % | -0.000081 % | +0.000006 % | +0.000003 % |
+| Output branch at the highest code in a part 2 % high | ±0.1 % | -0.0007 % | -0.0013 % | -0.0003 % | -0.0011 % | -0.0014 % |
+| Register as cell transistors, one-pulse writes, errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | Register bench and reset test in Icarus, failures and unknowns | 0 | 0 and 0 | | | | |
+| Routed register, worst setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 4.034 ns and 0.229 ns | | | | |
+| Routed register, routing DRC and antenna violations | 0 | 0 | | | | |
+| Supply current with CLK at 50 MHz | at most 20 µA | 16.64 µA | | | | |
+| VREF shift with CLK at 50 MHz, worst range | ±0.05 % | -0.00010 % | -0.00007 % | -0.00002 % | -0.00005 % | -0.00001 % |
+| VREF ripple with CLK at 50 MHz, worst range | at most 0.01 % | 0.00008 % | 0.00005 % | 0.00015 % | 0.00005 % | 0.00005 % |
 
 Rows that the locked limits do not hold are the project's own, kept in
 signoff/impergap.toml with their reasons: the spread target, the committed
@@ -120,9 +128,9 @@ register rows, and the clock rows. The dip and RANGE rows serve the ADC and
 brown-out users. A dip stops the core and its recovery is held to the start-up
 time, and firmware waits a fixed time after writing RANGE or a code. The clock
 rows hold the supply current and VREF with CLK running at 50 MHz between
-writes. The stretch row for the temperature coefficient (@TCWORST@ ppm/°C at
+writes. The stretch row for the temperature coefficient (31.5 ppm/°C at
 ff_hot) is missed and gates nothing. The loop's design aim of 60° is missed at
-ss_cold_low_rc (@PMWORST@°, limit 55°). Both configurations end in SIGNOFF PASS.
+ss_cold_low_rc (58.0°, limit 55°). Both configurations end in SIGNOFF PASS.
 
 The start-up, vref and loop benches were run at each of the 40 crossings of
 process, supply, temperature and passives by `make crossings` at commit
@@ -170,14 +178,16 @@ closed after reset. The register's Icarus bench counts 267 failures on it
 A planted fault of the production procedure,
 tests/faults/trim_code_off_by_one.patch, takes the code as 3 - round(e/step)
 in place of 4 - round(e/step), so every part ships a step low with the spread
-unchanged. It is declared on trim_part_high, which holds every sample.
+unchanged. It is declared on trim_typical, the typical part's trim, a single run,
+since a fault reruns its row and the per-sample rows take thirty runs.
 
 ## Core layout
 
 `make layout` draws the four leaves of the core with the Magic scripts in
 layout/ into build/layout. Each is clean in Magic's and the kit's KLayout DRC
 and matches its schematic in netgen LVS, as `signoff run signoff/core.toml`
-checks at commit 1f6745a (SIGNOFF PASS). doc/core_layout.png shows them, made by
+checks at commit 1f6745a and again in the clean-clone run at 9cb4e22 (SIGNOFF
+PASS both times). doc/core_layout.png shows them, made by
 layout/picture.py.
 
 | Leaf | Matching | Area |
@@ -218,7 +228,7 @@ layout script, and LVS catches it.
 `.ci/run` runs `make -j4` on the clean checkout and then `make check`. They need:
 
 - `signoff`, the project's sign-off command. Only a run that ends in
-  SIGNOFF PASS is signed off. At commit @RUN@ both configurations end in
+  SIGNOFF PASS is signed off. At commit 9cb4e22 both configurations end in
   SIGNOFF PASS.
 - ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout, OpenVAF, Icarus Verilog,
   Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (platform
@@ -229,10 +239,10 @@ layout script, and LVS catches it.
 signoff/pending lists what is still open. It holds the missed stretch row of
 the temperature coefficient, with its worst figure.
 
-On a clean clone of commit @RUN@ on this machine's 8 cores, `.ci/run` took
-@CIWALL@ of wall time and @CICPU@ of CPU time (user plus system, as `time`
-prints it). The models configuration's rows took @SPECWALL@ s and its five
-planted faults @FAULTWALL@ s of that.
+On a clean clone of commit 9cb4e22 on this machine's 8 cores, `.ci/run` took
+18 min 24 s of wall time and 126 min 51 s of CPU time (user plus system, as `time`
+prints it). The models configuration's rows took 976 s and its five
+planted faults 62 s of that.
 
 ## Layout of the tree
 
@@ -242,7 +252,7 @@ planted faults @FAULTWALL@ s of that.
 | rtl/ | the trim register and its clock gate in SystemVerilog, its SDC, the script that runs the kit's stock OpenROAD flow, and the OpenROAD scripts that write the routed cells as transistors and their slacks |
 | layout/ | the Magic scripts that draw the core's four leaves, and the script of its picture |
 | netlist/ | the hand-written top (impergap_open and the impergap wrapper, with estimated wire loads for the leaves not drawn) and the script that writes the delivered netlist |
-| bench/ | the ngspice benches: vref, tc, psrr, loop, startup, idd, dip, toggle, trim, trim_steps, headroom, selector, register, their fixture, the command benches model.tcl and logic.tcl with the register's Icarus benches, and the benches of the drawn leaves (pnp_pair, res_ratio, mirror_ratio, quad_offset) |
+| bench/ | the ngspice benches: vref, tc, psrr, loop, startup, idd, dip, toggle, trim, trim_steps, headroom, selector, register, clock, their fixture, the command benches model.tcl, logic.tcl (with the register's Icarus benches) and flow.tcl (the routed register's slacks and violations), and the benches of the drawn leaves (pnp_pair, res_ratio, mirror_ratio, quad_offset) |
 | model/ | the Verilog-A model, the fitted card of every locked corner in model/cards, and cards.tcl that writes them |
 | crossings/ | the configuration and the Tcl script of `make crossings` |
 | measure/ | the box-method temperature coefficient and the worst supply rejection, read from the tc and psrr decks |

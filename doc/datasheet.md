@@ -78,7 +78,7 @@ Typ is tt at code 4, the reset code. Min and max are taken over the five locked
 corners of the table below. Where the 40 crossings of doc/crossings.md reach
 further, their figure is given in the last column, marked (x). Every figure of
 the locked corners is from `signoff run signoff/impergap.toml` at commit
-@RUN@, with the core (bgr_pnp, bgr_res, bgr_mirror, ota_in) extracted from
+9cb4e22, with the core (bgr_pnp, bgr_res, bgr_mirror, ota_in) extracted from
 its layout with capacitance only, the other leaves from their schematics, and
 the routed register as the kit's cell transistors (source "extracted"). Model
 figures are marked "model".
@@ -96,18 +96,18 @@ figures are marked "model".
 | VREF, 0.6 V range, code 4 | each corner, after 150 µs | 0.59799 | 0.60047 | 0.60047 | not run | V | extracted |
 | VREF, 1.0 V range, code 4 | each corner, after 150 µs | 0.99677 | 1.00090 | 1.00090 | | V | extracted |
 | VREF error from nominal, code 4 | both ranges, each corner | -0.34 | +0.08 / +0.09 | +0.09 | | % | extracted |
-| Temperature coefficient, box method | -40 to 125 °C, worst range | 30.6 | 31.3 | 31.6 | | ppm/°C | extracted |
-| Supply rejection | 0.6 V range, worst from DC to 10 kHz | 61.0 | 61.9 | 66.8 | | dB | extracted |
+| Temperature coefficient, box method | -40 to 125 °C, worst range | 30.4 | 31.3 | 31.5 | | ppm/°C | extracted |
+| Supply rejection | 0.6 V range, worst from DC to 10 kHz | 61.3 | 61.8 | 66.4 | | dB | extracted |
 | Supply current | tt, 1.8 V, 27 °C | | 16.2 | | | µA | extracted |
-| OTA loop phase margin | broken loop | 58.1 | 65.8 | 66.6 | | ° | extracted |
-| Loop crossover | | 100.5 | 130.7 | 196 | | kHz | extracted |
+| OTA loop phase margin | broken loop | 58.0 | 65.7 | 66.5 | | ° | extracted |
+| Loop crossover | | 100.8 | 131.0 | 196.7 | | kHz | extracted |
 | Loop gain at DC | | 80.5 | 83.2 | 83.2 | | dB | extracted |
 | Start-up, VREF within 1 % | after the ramp's end, worst of 1 and 100 µs ramps and both ranges | 16.7 | 20.7 | 34.0 | | µs | extracted |
 | Start-up, core current below half | after the ramp's end | 6.5 | 8.1 | 17.6 | | µs | extracted |
 | Recovery from a supply dip, VREF within 1 % | 20 µs at 1.2 V, after the supply is back | 7.0 | 18.7 | 18.7 | | µs | extracted |
 | RANGE change, VREF within 1 % | after the edge, worse direction | 10.1 | 12.9 | 16.6 | | µs | extracted |
-| Trim step between adjacent codes | every code, both ranges | 0.551 | 0.552 to 0.573 | 0.577 | | % | extracted |
-| Trim write, VREF within 0.1 % | after the write's CLK pulse, worst write, worse range | @SETMIN@ | @SETTYP@ | @SETTLE@ | | µs | extracted |
+| Trim step between adjacent codes | every code, both ranges | 0.551 | 0.552 to 0.573 | 0.576 | | % | extracted |
+| Trim write, VREF within 0.1 % | after the write's CLK pulse, worst write, worse range | 5.8 | 12.7 | 16.4 | | µs | extracted |
 | Selector leakage into VREF | off gates, share of VREF | -0.00008 | 0.000002 | 0.000006 | | % | extracted |
 | Model against transistors | -40 to 125 °C, eight temperatures, worst range | 0.23 | 0.35 | 0.49 | | mV | model and extracted |
 
@@ -129,8 +129,8 @@ circuit, so that file does not exist yet.
 
 | Range | Samples | σ over mean | 3σ over mean | Run |
 |---|---|---|---|---|
-| 0.6 V | 30, seeds 1 to 30 | @UNLOW@ | 1.32 % | spread row, `signoff run` at commit @RUN@ |
-| 1.0 V | 30, seeds 1 to 30 | @UNHIGH@ | 1.32 % | spread row, `signoff run` at commit @RUN@ |
+| 0.6 V | 30, seeds 1 to 30 | 0.439 % | 1.32 % | spread row, `signoff run` at commit 9cb4e22 |
+| 1.0 V | 30, seeds 1 to 30 | 0.440 % | 1.32 % | spread row, `signoff run` at commit 9cb4e22 |
 
 ![VREF histogram](vref_histogram.png)
 
@@ -177,9 +177,11 @@ serves both. The top of R3 is itself the highest tap of the 1.0 V range.
 ### Register
 
 trim_reg (rtl/trim_reg.sv) goes through the kit's stock OpenROAD flow to
-detailed routing (`make flow`, rtl/flow.tcl, platform sky130hd), and its routed
-cells, @CELLS@, run in every whole-circuit deck as the kit's cell transistors,
-on VDD. The netlist is written from the routed database by rtl/netlist.tcl.
+detailed routing (`make flow`, rtl/flow.tcl, platform sky130hd). Its 67 routed
+cells (12 flops, the clock gate, 30 other cells and 24 tap cells) run in every
+whole-circuit deck as the kit's cell transistors, on VDD. The netlist is
+written from the routed database by rtl/netlist.tcl, with the ports left
+unbuffered.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -206,10 +208,10 @@ current and no write takes place without TRIM_WRITE.
 | TRIM_WRITE, TRIM_DATA, TRIM_LOCK stable before the CLK rising edge | 10 ns | flow SDC input budget |
 | TRIM_WRITE, TRIM_DATA, TRIM_LOCK held after the CLK rising edge | 0 ns | flow SDC input budget |
 | RESET_N released before the CLK rising edge of a write | 15 ns | flow SDC input budget |
-| Worst setup slack, slow and fast corners, 5 % derate | @SETUP@ ns | flow row, routed |
-| Worst hold slack, slow and fast corners, 5 % derate | @HOLD@ ns | flow row, routed |
-| Routing DRC and antenna violations | @VIOL@ | flow row, routed |
-| VREF within 0.1 % of its new level after a write | @SETTLE@ µs worst, limit 25 µs | trim_settle row, from the write's rising edge |
+| Worst setup slack, slow and fast corners, 5 % derate | 4.034 ns | flow row, routed |
+| Worst hold slack, slow and fast corners, 5 % derate | 0.229 ns | flow row, routed |
+| Routing DRC and antenna violations | 0 | flow row, routed |
+| VREF within 0.1 % of its new level after a write | 16.4 µs worst, limit 25 µs | trim_settle row, from the write's rising edge |
 
 The flow times the register at ss, 1.60 V, -40 °C and at ff, 1.95 V, -40 °C,
 the slowest and fastest Liberty views of the kit near the supply range, with
@@ -217,9 +219,10 @@ the reset's recovery and removal and the clock gate's checks among the
 setup and hold figures.
 
 A free-running CLK at 50 MHz between writes raises the supply current from
-@IDDSTILL@ to @CLOCKIDD@ µA at tt (clock_idd row, limit 20 µA), and moves VREF
-by @CLOCKSHIFT@ with a ripple of @CLOCKRIPPLE@ at every corner (clock_shift and
-clock_ripple rows, limits ±0.05 % and 0.01 %).
+16.24 to 16.64 µA at tt (clock_idd row, limit 20 µA). It moves VREF by at most
+0.00010 %, with a ripple of at most 0.00015 %, at every corner (clock_shift and
+clock_ripple rows, limits ±0.05 % and 0.01 %). The clock bench runs the clock
+for 1 µs after the core has settled and reads over its second half.
 
 ### Production procedure
 
@@ -249,12 +252,12 @@ written and locked after a new power-on reset.
 
 | Figure | 0.6 V range | 1.0 V range | Row and limit |
 |---|---|---|---|
-| Worst part after the trim, 27 °C, 30 samples | @PARTLOW@ | @PARTHIGH@ | trim_part rows, every sample within ±0.35 % |
-| Mean error after the trim, 27 °C | @MEANLOW@ | @MEANHIGH@ | trim_mean rows, ±0.1 % |
-| σ over mean after the trim, 27 °C | @SIGLOW@ | @SIGHIGH@ | trim_spread rows, 0.25 % |
-| σ over mean after the trim, -40 °C | @COLDLOW@ | @COLDHIGH@ | trim_spread_cold rows, 0.6 % |
-| σ over mean after the trim, 125 °C | @HOTLOW@ | @HOTHIGH@ | trim_spread_hot rows, 0.6 % |
-| untrimmed σ over mean, same samples | @UNLOW@ | @UNHIGH@ | spread row, 1 % |
+| Lowest and highest part after the trim, 27 °C, 30 samples | -0.261 to +0.298 % | -0.240 to +0.300 % | trim_part rows, every sample within ±0.35 % |
+| Mean error after the trim, 27 °C | +0.039 % | +0.050 % | trim_mean rows, ±0.1 % |
+| σ over mean after the trim, 27 °C | 0.155 % | 0.150 % | trim_spread rows, 0.25 % |
+| σ over mean after the trim, -40 °C | 0.157 % | 0.152 % | trim_spread_cold rows, 0.6 % |
+| σ over mean after the trim, 125 °C | 0.203 % | 0.200 % | trim_spread_hot rows, 0.6 % |
+| untrimmed σ over mean, same samples | 0.439 % | 0.440 % | spread row, 1 % |
 
 The rows at the temperature ends hold a trimmed part to the untrimmed stretch
 figure, 0.6 %, and print the spread there. Every figure is from the same
@@ -376,7 +379,7 @@ The other leaves and the register are not drawn yet.
 - Hold RESET_N low from power-on until VDD is within its range, and release
   it before the boot code writes the trim. Write the code with TRIM_LOCK set
   in one CLK pulse, then wait 25 µs before using VREF (trim_settle row,
-  @SETTLE@ µs at worst). CLK may run between writes.
+  16.4 µs at worst). CLK may run between writes.
 - In a transient that writes a code, resolve each CLK edge with steps of 0.2 ns
   or less through the edge and 2 ns beyond it, for example by PWL corners on
   CLK every 0.2 ns, as the project's decks do. With ngspice's default
@@ -405,7 +408,7 @@ after reset.
 
 | Figures | Command | Netlist |
 |---|---|---|
-| electrical characteristics, spread at 30 samples, trim, register, clock, start-up, rejection, loop, model rows | `signoff run signoff/impergap.toml` at commit @RUN@, in the clean-clone run of .ci/run | extracted core, other leaves schematic, routed register as cell transistors |
+| electrical characteristics, spread at 30 samples, trim, register, clock, start-up, rejection, loop, model rows | `signoff run signoff/impergap.toml` at commit 9cb4e22, in the clean-clone run of .ci/run | extracted core, other leaves schematic, routed register as cell transistors |
 | register timing and routing | `flow` bench of the same run (rtl/timing.tcl on the routed database) | routed register, extracted wires |
 | core rows, leaf spread shares | `signoff run signoff/core.toml`, and `signoff sim signoff/core.toml pnp_pair` and `res_ratio --corner tt --samples 30`, at commit 1f6745a, whose core is that of b1d03b7 | extracted leaves |
 | spread on 100 samples | `make spread100`, not run on this circuit | as above |
