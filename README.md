@@ -225,7 +225,9 @@ layout script, and LVS catches it.
     make plots      # remakes the PNGs of doc/ from signoff sim runs (not run by CI)
     make crossings  # the start-up, vref and loop benches at the 40 crossings, into doc/crossings.md (not run by CI)
 
-`.ci/run` runs `make -j4` on the clean checkout and then `make check`. They need:
+`.ci/run` builds the netlists, the routed register, the layouts, the model and
+the delivered netlist with `make -j4` on the clean checkout, and then runs
+`make check`. They need:
 
 - `signoff`, the project's sign-off command. Only a run that ends in
   SIGNOFF PASS is signed off. At commit 9cb4e22 both configurations end in
