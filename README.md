@@ -242,9 +242,12 @@ signoff/pending lists what is still open. It holds the missed stretch row of
 the temperature coefficient, with its worst figure.
 
 On a clean clone of commit 9cb4e22 on this machine's 8 cores, `.ci/run` took
-18 min 24 s of wall time and 126 min 51 s of CPU time (user plus system, as `time`
-prints it). The models configuration's rows took 976 s and its five
-planted faults 62 s of that.
+18 min 24 s of wall time and 126 min 51 s of CPU time (user plus system, as
+`time` prints it). The models configuration's rows took 976 s and its five
+planted faults 62 s of that. Clean clones of 5f86732 (documents changed) and
+a50d8ec (the build in CI without the vref bench at tt) took 19 min 9 s with
+130 min 51 s of CPU time, and 19 min 7 s with 131 min 42 s. Every run ended
+in SIGNOFF PASS for both configurations.
 
 ## Layout of the tree
 
