@@ -132,13 +132,12 @@ if vecmax(taps) > 1
   let errors = errors + 1
 end
 
-* states at 10 ns before each rising edge, the selects as the closed tap
-* Each write's pulse has closed its new tap by then, so the tap follows the code.
+* states at 10 ns before each rising edge
+* Each write's pulse has closed its new tap by then, so the closed tap is the code's.
 compose expected_code values 4 4 4 4 4 4 4 4 4 0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 7 7 2 2 2 2 2 2 2
 compose expected_locked values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1
-compose expected_tap values 4 4 4 4 4 4 4 4 4 0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 7 7 2 2 2 2 2 2 2
 let edge = 0
-while edge < length(expected_tap)
+while edge < length(expected_code)
   let sample = 1990 + 100*edge
   let code = expected_code[edge]
   let bits = vector(12)*0
@@ -148,7 +147,7 @@ while edge < length(expected_tap)
   let bits[3] = expected_locked[edge]
   let bit = 0
   while bit < 8
-    let bits[4 + bit] = expected_tap[edge] eq bit
+    let bits[4 + bit] = code eq bit
     let bit = bit + 1
   end
   let levels = vector(12)
