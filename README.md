@@ -246,8 +246,10 @@ On a clean clone of commit 9cb4e22 on this machine's 8 cores, `.ci/run` took
 `time` prints it). The models configuration's rows took 976 s and its five
 planted faults 62 s of that. Clean clones of 5f86732 (documents changed) and
 a50d8ec (the build in CI without the vref bench at tt) took 19 min 9 s with
-130 min 51 s of CPU time, and 19 min 7 s with 131 min 42 s. Every run ended
-in SIGNOFF PASS for both configurations.
+130 min 51 s of CPU time, and 19 min 7 s with 131 min 42 s. A clean clone of
+2f22c9d (the register deck's expected taps taken from its codes) took 20 min
+33 s with 140 min 12 s, its models rows 1103 s, past the aim of 20 minutes with
+the same decks. Every run ended in SIGNOFF PASS for both configurations.
 
 ## Layout of the tree
 

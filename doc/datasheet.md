@@ -268,7 +268,7 @@ figure, 0.6 %, and print the spread there. Every figure is from the same
 
 The start-up kicks the core whenever the drop across R0 is below the offset of
 its lvt detector pair, which conducts at 0 V, so a dead core is always kicked.
-It lets go at 100 % to 165 % of the final core current (worst of each corner). In
+It lets go at 100 % to 158 % of the final core current (worst of each corner). In
 the mismatch tail at ss_cold, 30 samples settle within 16.4 to 17.6 µs after a
 100 µs ramp. The OTA bias is within 25 mV of final within 17.2 µs (fs_cold) at worst. The
 register is held in reset through the ramp, so the reference starts on code 4.
