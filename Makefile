@@ -9,7 +9,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: vref
 
-vref: netlist layout
+# The schematics and layouts build beside the register's flow, which takes most of the time.
+vref:
+	$(MAKE) --no-print-directory -j4 netlist layout
 	signoff sim signoff/impergap.toml vref --corner tt --samples 0
 
 netlist: $(NETLISTS) build/netlist/trim_reg.spice build/netlist/trim_reg.timing.spice

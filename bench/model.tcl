@@ -319,12 +319,14 @@ proc ramp_sources {ramp_us selected} {
 # control lines that measure the settling of VREF into 1 % after the ramp
 # The print step holds until 60 us after the ramp, past every settling that the rows read, and the
 # step may then grow to a fiftieth of the run, which stays under the end windows.
+# Each run starts from the unpowered state (uic), since ngspice found the operating point at zero
+# supply singular at some temperatures and needed gmin stepping, to the same levels.
 proc settle_lines {name ramp_us} {
     set ramp_end [expr {$ramp_us * 1e-6}]
     set stop [expr {$ramp_end + 150e-6}]
     return [list \
         "stop when time = [expr {$ramp_end + 60e-6}]" \
-        "tran 0.1u $stop" \
+        "tran 0.1u $stop uic" \
         "set nostepsizelimit" "resume" "unset nostepsizelimit" "delete all" \
         "meas tran ${name}_final avg v(vref) from=[expr {$stop - 10e-6}] to=$stop" \
         "meas tran ${name}_supply avg i(vsupply) from=[expr {$stop - 20e-6}] to=$stop" \
@@ -395,14 +397,15 @@ puts $file $fitted_card
 close $file
 
 # whole circuit and model at eight temperatures
-# Each start-up runs at the print step until 60 us, past the slowest, and the step may then grow to
-# 2.4 us for the window. KLU gives the levels of Sparse to 0.1 uV in two thirds of its time.
+# Each start-up runs from the unpowered state at the print step until 60 us, past the slowest, and
+# the step may then grow to 2.4 us for the window. KLU gives the levels of Sparse to 0.1 uV in two
+# thirds of its time.
 set body [join [list {*}[circuit_lines "pwl(0 0 10u $supply)" \
     "pwl(0 0 10u 0 10.001u [expr {$range_sel * $supply}])" 12u] ".control" "set num_threads=1" "option klu" \
     "save v(vref)"] "\n"]
 set wanted {}
 foreach temperature $compare_temperatures index {0 1 2 3 4 5 6 7} {
-    append body "\noption temp = $temperature\nstop when time = 60u\ntran 0.2u 120u"
+    append body "\noption temp = $temperature\nstop when time = 60u\ntran 0.2u 120u uic"
     append body "\nset nostepsizelimit\nresume\nunset nostepsizelimit\ndelete all"
     append body "\nmeas tran circuit_$index avg v(vref) from=110u to=120u\nprint circuit_$index\ndestroy"
     lappend wanted circuit_$index

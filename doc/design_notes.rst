@@ -412,7 +412,7 @@ with Gear integration at 5 ns it made ten errors (synthesised register). All of 
 0.2 ns maximum step. trim_steps at ff_hot with a 0.5 us step lost the writes of
 codes 1, 3 and 7, because ngspice set no breakpoints in the later periods of
 the repeated CLK source and stepped over the 10 ns pulses. The routed register
-holds 0.229 ns of hold slack at the fast corner with the 5 % derate (flow_hold
+held 0.229 ns of hold slack at the fast corner with the 5 % derate (flow_hold
 row), so no race was found. Every deck that writes a code now builds each CLK
 pulse from the fixture's write_pulse, one PWL source per pulse with corners
 every 0.2 ns through each edge and 2 ns beyond it, and the delivered
@@ -474,6 +474,34 @@ the next, with itl2 at 1000 or gshunt set, and fell back to an optran at every
 point. The start-up's follow node has no DC path once the start-up has let go
 (1.39 V at the end of a 300 us transient, 0.12 V in DC), so the sweep is not a
 faithful stand-in for the transients. During the sweep ngspice also takes the
-temperature as time, so the register's reset PWL let go. The tc bench keeps one
-transient per temperature, with a 1 us supply ramp, which halves its CPU time
-against a 10 us ramp for the same level.
+temperature as time, so the register's reset PWL let go. With DC sources in
+place of the PWL ones, every point of the sweep still began with gmin stepping,
+about 280 iterations a point against some 1,800 for a whole start-up transient,
+and with gshunt at 1e-12 the first point fell back to a transient operating
+point that had not ended after ten minutes. The tc bench keeps one transient per
+temperature, with a 1 us supply ramp, which halves its CPU time against a 10 us
+ramp for the same level.
+
+The register's share of the simulation time
+-------------------------------------------
+
+The routed register was 720 transistors against about 150 in the analog core,
+and it set the time of every whole-circuit deck. Three points of the tc deck at
+tt took 1.6 to 2.0 s of CPU with the register replaced by fixed selects and 14
+to 24 s with it, spent in expanding the kit's transistor subcircuits (about 5 s
+a run) and in evaluating them at every Newton iteration. The closed taps were
+held as eight one-hot flops, and the flow had sized the select gates and clock
+buffers up to drives 2 to 8 for loads of a few fF. The closed taps are now held
+as a 3-bit code, with each select the product of both codes' decodes, and the
+flow uses cells of drive 1 only. That leaves 388 transistors in 52 cells (7
+flops), and `make signoff` went from 19 min 3 s and 136 CPU minutes to 6 min
+50 s and 51 CPU minutes on this machine.
+
+Operating point at zero supply
+------------------------------
+
+With the smaller register, the model bench's whole circuit at 54.29 C found its
+operating point at zero supply singular (a PNP's emitter node) and reached it
+by gmin stepping, which bench/model.tcl takes as a failed run. The model bench's
+whole-circuit transients now start from the unpowered state with uic. The eight
+levels at tt were the same to 0.1 uV.

@@ -57,12 +57,12 @@ module impergap(vdd, vss, range, vref);
     // start-up, output and supply
     // The start-up time constants come from the circuit after a 1 us ramp, and the threshold and
     // the switch resistance are estimates that bench/model.tcl does not fit.
-    parameter real settling_time = 2.853839673e-06 from (0:inf);
-    parameter real settling_time_low = 2.314662602e-06 from (0:inf);
+    parameter real settling_time = 2.855207328e-06 from (0:inf);
+    parameter real settling_time_low = 2.318975872e-06 from (0:inf);
     parameter real supply_threshold = 1.4;
     parameter real supply_width = 0.01 from (0:inf);
     parameter real switch_resistance = 20000 from [0:inf);
-    parameter real supply_current = 1.624366e-05 from [0:inf);
+    parameter real supply_current = 1.624349e-05 from [0:inf);
 
     real temperature, thermal_voltage, difference, supply_difference, kelvin_fit;
     real ideality_now, excess_now, excess_current_now;

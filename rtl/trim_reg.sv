@@ -18,7 +18,7 @@ module trim_reg (
 
     logic       write_clock;
     logic [7:0] decoded;
-    logic [7:0] closed;
+    logic [2:0] closed_code;
 
     // The flops see CLK only while an accepted write is pending, so a free-running
     // clock draws no current and puts no edges on the core's ground.
@@ -36,17 +36,17 @@ module trim_reg (
     end
 
     // new tap, at the write pulse's falling edge
-    assign decoded = 8'b1 << trim_code;
-
     always_ff @(negedge write_clock or negedge reset_n) begin
         if (!reset_n)
-            closed <= 8'b1 << MID_CODE;
+            closed_code <= MID_CODE;
         else
-            closed <= decoded;
+            closed_code <= trim_code;
     end
 
     // A new code opens the old tap at once and the new one closes half a period later.
-    // closed is one-hot, so a decoder glitch can only reach the tap that was already closed.
-    assign select = closed & decoded;
+    // Each select is one product of both codes, and only one of them changes at an edge,
+    // so a glitch of the changing decoder can only reach the tap that the steady one holds.
+    assign decoded = 8'b1 << trim_code;
+    assign select = decoded & (8'b1 << closed_code);
 
 endmodule

@@ -23,9 +23,9 @@ rlock lock 0 1k
 .control
 set num_threads=1
 save v(vref) v(code2) v(code1) v(code0)
-tran 0.1u 120u
-meas tran vref avg v(vref) from=110u to=120u
-meas tran code2 find v(code2) at=120u
-meas tran code0 find v(code0) at=120u
+tran 0.1u 60u
+meas tran vref avg v(vref) from=50u to=60u
+meas tran code2 find v(code2) at=60u
+meas tran code0 find v(code0) at=60u
 .endc
 .end

@@ -170,10 +170,9 @@ on which it was judged until the tc bench's 34 transients at every corner were
 found to take most of the faults' time. The faults check of each `signoff run`
 plants it again.
 
-A planted logic fault, tests/faults/select_reset_code.patch, resets the closed
-taps to the mid code's binary value instead of its one-hot, so no tap is
-closed after reset. The register's Icarus bench counts 267 failures on it
-(logic_bench).
+A planted logic fault, tests/faults/select_reset_code.patch, resets the
+closed-tap code to zero instead of the mid code, so no tap is closed after
+reset. The register's Icarus bench counts 266 failures on it (logic_bench).
 
 A planted fault of the production procedure,
 tests/faults/trim_code_off_by_one.patch, takes the code as 3 - round(e/step)

@@ -177,11 +177,12 @@ serves both. The top of R3 is itself the highest tap of the 1.0 V range.
 ### Register
 
 trim_reg (rtl/trim_reg.sv) goes through the kit's stock OpenROAD flow to
-detailed routing (`make flow`, rtl/flow.tcl, platform sky130hd). Its 67 routed
-cells (12 flops, the clock gate, 30 other cells and 24 tap cells) run in every
-whole-circuit deck as the kit's cell transistors, on VDD. The netlist is
-written from the routed database by rtl/netlist.tcl, with the ports left
-unbuffered.
+detailed routing (`make flow`, rtl/flow.tcl, platform sky130hd). Its 52 routed
+cells (7 flops, the clock gate, 29 other cells and 15 tap cells, 388
+transistors) run in every whole-circuit deck as the kit's cell transistors, on
+VDD. The flow uses cells of the smallest drive only, since the loads are a few
+fF and every transistor is simulated in each deck. The netlist is written from
+the routed database by rtl/netlist.tcl, with the ports left unbuffered.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -194,9 +195,10 @@ unbuffered.
 | TRIM_LOCKED | output | lock held |
 
 A write is one CLK pulse with TRIM_WRITE high. The rising edge loads TRIM_DATA
-and TRIM_LOCK and opens the tap that was closed, and the falling edge closes
-the tap of the new code, so two taps are never closed together in the decks
-that were run, and VREF holds on its 10 pF for the high half of the pulse
+and TRIM_LOCK and opens the tap that was closed, and the falling edge copies
+the code into the closed-tap code, which closes the tap of the new code. Each
+select is the product of the two codes' decodes, and only one code changes at
+an edge, so two taps are never closed together in the decks that were run, and VREF holds on its 10 pF for the high half of the pulse
 (10 ns at 50 MHz). A write of the code already held changes nothing. The kit's
 clock gate (sky130_fd_sc_hd__dlclkp_1) passes CLK to the flops only while
 TRIM_WRITE is high and the lock is clear, so a free-running CLK draws no flop
