@@ -64,7 +64,7 @@ injection fades while the loop follows.
 ## Results
 
 Every figure below comes from `signoff run signoff/impergap.toml` (run by
-`make check`) in the clean-clone run of `.ci/run` at commit 9cb4e22. The core
+`make check`) in the clean-clone run of `.ci/run` at commit ffa664b. The core
 (bgr_pnp, bgr_res, bgr_mirror and ota_in) is simulated from its drawn layout,
 extracted with capacitance only, the other leaves from their xschem schematics
 with estimated wire loads, and the trim register, routed by the kit's stock
@@ -86,8 +86,8 @@ gives the same figures as min, typ and max.
 | VREF error, 0.6 V range | ±0.5 % at tt, ±3 % at corners | +0.08 % | -0.32 % | -0.20 % | -0.34 % | -0.31 % |
 | VREF error, 1.0 V range | ±0.5 % at tt, ±3 % at corners | +0.09 % | -0.31 % | -0.19 % | -0.32 % | -0.29 % |
 | VREF sigma over mean, untrimmed, 30 samples (0.6 V / 1.0 V) | 1 % (stretch 0.6 %, target 0.5 %) | 0.439 % / 0.440 % | | | | |
-| Temperature coefficient, box method, worst range | 50 ppm/°C (stretch 25) | 31.3 | 31.1 | 31.5 | 30.4 | 31.1 |
-| Supply rejection, DC to 10 kHz, 0.6 V range | at least 40 dB | 61.8 dB | 66.4 dB | 65.1 dB | 66.4 dB | 61.3 dB |
+| Temperature coefficient, box method, worst range | 50 ppm/°C (stretch 25) | 31.3 | 31.1 | 31.5 | 30.4 | 31.0 |
+| Supply rejection, DC to 10 kHz, 0.6 V range | at least 40 dB | 61.8 dB | 66.4 dB | 65.1 dB | 66.3 dB | 61.3 dB |
 | OTA loop phase margin | at least 55° | 65.7° | 66.5° | 66.2° | 64.2° | 58.0° |
 | Loop crossover | | 131 kHz | 160 kHz | 101 kHz | 177 kHz | 197 kHz |
 | VREF within 1 % after the ramp, worst of 1 and 100 us | at most 50 us | 20.7 us | 30.5 us | 18.5 us | 34.0 us | 16.7 us |
@@ -95,14 +95,14 @@ gives the same figures as min, typ and max.
 | Supply current | at most 20 µA | 16.2 µA | | | | |
 | Model against transistors, worst range | at most 3 mV | 0.35 mV | 0.43 mV | 0.29 mV | 0.49 mV | 0.23 mV |
 | Committed model card against transistors | at most 3 mV | 0.35 mV | 0.43 mV | 0.29 mV | 0.49 mV | 0.23 mV |
-| Model start-up against the circuit's | at most 5 us | 0.26 us | 0.95 us | 0.71 us | 1.66 us | 1.69 us |
+| Model start-up against the circuit's | at most 5 us | 0.26 us | 0.87 us | 0.67 us | 1.66 us | 1.70 us |
 | Start-up in mismatch, 100 us ramp, 30 samples | at most 50 us | | 17.6 us | | | |
 | nbias within 25 mV of final, after the ramp | at most 20 us | 9.2 us | 15.0 us | 8.0 us | 17.2 us | 11.4 us |
-| Core current when the start-up lets go | at least 70 % | 114 % | 102 % | 127 % | 111 % | 100 % |
+| Core current when the start-up lets go | at least 70 % | 114 % | 101 % | 127 % | 111 % | 100 % |
 | VREF within 1 % after a 20 us dip to 1.2 V, worst range | at most 50 us | 18.7 us | 11.4 us | 7.0 us | 15.7 us | 11.2 us |
 | VREF within 1 % after a RANGE change, worse direction | at most 25 us | 12.9 us | 16.6 us | 10.4 us | 16.2 us | 10.1 us |
 | VREF at code 4 against nominal (0.6 V / 1.0 V) | ±0.1 % at tt | +0.079 % / +0.090 % | | | | |
-| Smallest and largest trim step, both ranges | 0.4 to 0.7 % | 0.552 to 0.573 % | 0.552 to 0.575 % | 0.551 to 0.571 % | 0.552 to 0.575 % | 0.554 to 0.576 % |
+| Smallest and largest trim step, both ranges | 0.4 to 0.7 % | 0.552 to 0.573 % | 0.552 to 0.575 % | 0.551 to 0.571 % | 0.552 to 0.576 % | 0.554 to 0.576 % |
 | VREF within 0.1 % after a one-pulse code write, worse range | at most 25 us | 12.7 us | 16.4 us | 10.2 us | 15.9 us | 10.1 us |
 | Trimmed sigma over mean, 27 °C, 30 samples (0.6 V / 1.0 V) | 0.25 % | 0.155 % / 0.150 % | | | | |
 | Trimmed sigma over mean at -40 and 125 °C (0.6 V / 1.0 V) | 0.6 % | 0.157 % / 0.152 % at -40 °C, 0.203 % / 0.200 % at 125 °C | | | | |
@@ -113,11 +113,11 @@ gives the same figures as min, typ and max.
 | Output branch at the highest code in a part 2 % high | ±0.1 % | -0.0007 % | -0.0013 % | -0.0003 % | -0.0011 % | -0.0014 % |
 | Register as cell transistors, one-pulse writes, errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | Register bench and reset test in Icarus, failures and unknowns | 0 | 0 and 0 | | | | |
-| Routed register, worst setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 4.034 ns and 0.229 ns | | | | |
+| Routed register, worst setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 3.226 ns and 0.188 ns | | | | |
 | Routed register, routing DRC and antenna violations | 0 | 0 | | | | |
 | Supply current with CLK at 50 MHz | at most 20 µA | 16.64 µA | | | | |
-| VREF shift with CLK at 50 MHz, worst range | ±0.05 % | -0.00010 % | -0.00007 % | -0.00002 % | -0.00005 % | -0.00001 % |
-| VREF ripple with CLK at 50 MHz, worst range | at most 0.01 % | 0.00008 % | 0.00005 % | 0.00015 % | 0.00005 % | 0.00005 % |
+| VREF shift with CLK at 50 MHz, worst range | ±0.05 % | -0.00010 % | -0.00006 % | -0.00003 % | -0.00004 % | -0.00001 % |
+| VREF ripple with CLK at 50 MHz, worst range | at most 0.01 % | 0.00005 % | 0.00005 % | 0.00015 % | 0.00005 % | 0.00005 % |
 
 Rows that the locked limits do not hold are the project's own, kept in
 signoff/impergap.toml with their reasons: the spread target, the committed
@@ -185,7 +185,7 @@ since a fault reruns its row and the per-sample rows take thirty runs.
 `make layout` draws the four leaves of the core with the Magic scripts in
 layout/ into build/layout. Each is clean in Magic's and the kit's KLayout DRC
 and matches its schematic in netgen LVS, as `signoff run signoff/core.toml`
-checks at commit 1f6745a and again in the clean-clone run at 9cb4e22 (SIGNOFF
+checks at commit 1f6745a and again in the clean-clone run at ffa664b (SIGNOFF
 PASS both times). doc/core_layout.png shows them, made by
 layout/picture.py.
 
@@ -229,7 +229,7 @@ the delivered netlist with `make -j4` on the clean checkout, and then runs
 `make check`. They need:
 
 - `signoff`, the project's sign-off command. Only a run that ends in
-  SIGNOFF PASS is signed off. At commit 9cb4e22 both configurations end in
+  SIGNOFF PASS is signed off. At commit ffa664b both configurations end in
   SIGNOFF PASS.
 - ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout, OpenVAF, Icarus Verilog,
   Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (platform
@@ -240,15 +240,13 @@ the delivered netlist with `make -j4` on the clean checkout, and then runs
 signoff/pending lists what is still open. It holds the missed stretch row of
 the temperature coefficient, with its worst figure.
 
-On a clean clone of commit 9cb4e22 on this machine's 8 cores, `.ci/run` took
-18 min 24 s of wall time and 126 min 51 s of CPU time (user plus system, as
-`time` prints it). The models configuration's rows took 976 s and its five
-planted faults 62 s of that. Clean clones of 5f86732 (documents changed) and
-a50d8ec (the build in CI without the vref bench at tt) took 19 min 9 s with
-130 min 51 s of CPU time, and 19 min 7 s with 131 min 42 s. A clean clone of
-2f22c9d (the register deck's expected taps taken from its codes) took 20 min
-33 s with 140 min 12 s, its models rows 1103 s, past the aim of 20 minutes with
-the same decks. Every run ended in SIGNOFF PASS for both configurations.
+On a clean clone of commit ffa664b on this machine's 8 cores, `.ci/run` took
+11 min 29 s of wall time and 75 min 0 s of CPU time (user plus system, as
+`time` prints it), and both configurations ended in SIGNOFF PASS. The models
+configuration's rows took 589 s and its five planted faults 50 s of that.
+Before the register was cut to drive-1 cells and a 3-bit closed-tap code,
+clean clones of 9cb4e22, 5f86732, a50d8ec and 2f22c9d took 18 min 24 s to
+20 min 33 s and 127 to 140 CPU minutes with the same rows, corners and samples.
 
 ## Layout of the tree
 

@@ -78,7 +78,7 @@ Typ is tt at code 4, the reset code. Min and max are taken over the five locked
 corners of the table below. Where the 40 crossings of doc/crossings.md reach
 further, their figure is given in the last column, marked (x). Every figure of
 the locked corners is from `signoff run signoff/impergap.toml` at commit
-9cb4e22, with the core (bgr_pnp, bgr_res, bgr_mirror, ota_in) extracted from
+ffa664b, with the core (bgr_pnp, bgr_res, bgr_mirror, ota_in) extracted from
 its layout with capacitance only, the other leaves from their schematics, and
 the routed register as the kit's cell transistors (source "extracted"). Model
 figures are marked "model".
@@ -129,8 +129,8 @@ circuit, so that file does not exist yet.
 
 | Range | Samples | σ over mean | 3σ over mean | Run |
 |---|---|---|---|---|
-| 0.6 V | 30, seeds 1 to 30 | 0.439 % | 1.32 % | spread row, `signoff run` at commit 9cb4e22 |
-| 1.0 V | 30, seeds 1 to 30 | 0.440 % | 1.32 % | spread row, `signoff run` at commit 9cb4e22 |
+| 0.6 V | 30, seeds 1 to 30 | 0.439 % | 1.32 % | spread row, `signoff run` at commit ffa664b |
+| 1.0 V | 30, seeds 1 to 30 | 0.440 % | 1.32 % | spread row, `signoff run` at commit ffa664b |
 
 ![VREF histogram](vref_histogram.png)
 
@@ -210,8 +210,8 @@ current and no write takes place without TRIM_WRITE.
 | TRIM_WRITE, TRIM_DATA, TRIM_LOCK stable before the CLK rising edge | 10 ns | flow SDC input budget |
 | TRIM_WRITE, TRIM_DATA, TRIM_LOCK held after the CLK rising edge | 0 ns | flow SDC input budget |
 | RESET_N released before the CLK rising edge of a write | 15 ns | flow SDC input budget |
-| Worst setup slack, slow and fast corners, 5 % derate | 4.034 ns | flow row, routed |
-| Worst hold slack, slow and fast corners, 5 % derate | 0.229 ns | flow row, routed |
+| Worst setup slack, slow and fast corners, 5 % derate | 3.226 ns | flow row, routed |
+| Worst hold slack, slow and fast corners, 5 % derate | 0.188 ns | flow row, routed |
 | Routing DRC and antenna violations | 0 | flow row, routed |
 | VREF within 0.1 % of its new level after a write | 16.4 µs worst, limit 25 µs | trim_settle row, from the write's rising edge |
 
@@ -336,10 +336,10 @@ model as follows.
 | Corner | Model VREF at 27 °C, 0.6 V | Model VREF at 27 °C, 1.0 V | Fitted card, worst difference | Committed card, worst difference | Start-up, worst difference |
 |---|---|---|---|---|---|
 | tt | 0.60038 V | 1.00074 V | 0.35 mV | 0.35 mV | 0.26 µs |
-| ss_cold | 0.60085 V | 1.00150 V | 0.43 mV | 0.43 mV | 0.94 µs |
-| ff_hot | 0.60008 V | 1.00028 V | 0.29 mV | 0.29 mV | 0.64 µs |
-| fs_cold | 0.60081 V | 1.00144 V | 0.49 mV | 0.49 mV | 1.67 µs |
-| ss_cold_low_rc | 0.60090 V | 1.00164 V | 0.23 mV | 0.23 mV | 1.69 µs |
+| ss_cold | 0.60085 V | 1.00150 V | 0.43 mV | 0.43 mV | 0.87 µs |
+| ff_hot | 0.60008 V | 1.00028 V | 0.29 mV | 0.29 mV | 0.67 µs |
+| fs_cold | 0.60081 V | 1.00144 V | 0.49 mV | 0.49 mV | 1.66 µs |
+| ss_cold_low_rc | 0.60090 V | 1.00164 V | 0.23 mV | 0.23 mV | 1.70 µs |
 
 The supply threshold (1.4 V, since the mirror pfets need up to 1.4 V of
 source-gate voltage) and the switch resistance (20 kΩ, near the selector's
@@ -410,7 +410,7 @@ after reset.
 
 | Figures | Command | Netlist |
 |---|---|---|
-| electrical characteristics, spread at 30 samples, trim, register, clock, start-up, rejection, loop, model rows | `signoff run signoff/impergap.toml` at commit 9cb4e22, in the clean-clone run of .ci/run | extracted core, other leaves schematic, routed register as cell transistors |
+| electrical characteristics, spread at 30 samples, trim, register, clock, start-up, rejection, loop, model rows | `signoff run signoff/impergap.toml` at commit ffa664b, in the clean-clone run of .ci/run | extracted core, other leaves schematic, routed register as cell transistors |
 | register timing and routing | `flow` bench of the same run (rtl/timing.tcl on the routed database) | routed register, extracted wires |
 | core rows, leaf spread shares | `signoff run signoff/core.toml`, and `signoff sim signoff/core.toml pnp_pair` and `res_ratio --corner tt --samples 30`, at commit 1f6745a, whose core is that of b1d03b7 | extracted leaves |
 | spread on 100 samples | `make spread100`, not run on this circuit | as above |
