@@ -8,11 +8,14 @@ itail tail vss 2u
 vreference reference vss 0.5
 .ends
 
-* one resistor unit of bgr_res with 1 V across it, so that the core current can be read from node voltages
+* one resistor unit of bgr_res and R0's head segment, each with 1 V across it, so that the core current
+* can be read from node voltages
 xunit_meter meter 0 0 sky130_fd_pr__res_high_po_2p85 L=85.5 mult=1
 vunit_meter meter 0 1
-* R1 and R0 in units, as drawn in bgr_res
-.param r1_units = {40 + 1/3}
+xhead_meter head_meter 0 0 sky130_fd_pr__res_high_po_2p85 L=0.6 mult=1
+vhead_meter head_meter 0 1
+* R1 and R0 in units, as drawn in bgr_res, R0 with its head segment besides
+.param r1_units = {40 + 1/5}
 .param r0_units = 4
 .csparam r1_units = {r1_units}
 .csparam r0_units = {r0_units}

@@ -24,13 +24,14 @@ xcomparator vref comparator_supply 0 comparator_input
 set num_threads=1
 
 * core current after a power-on from all nodes at zero, run before optran is set, which uic would run for nothing
-save v(xdut.nb) v(xdut.eb) i(vunit_meter)
+save v(xdut.nb) v(xdut.eb) i(vunit_meter) i(vhead_meter)
 tran 0.5u 160u uic
 let unit = -1/i(vunit_meter)
-let core = v(xdut.nb)/(r1_units*unit) + (v(xdut.nb) - v(xdut.eb))/(r0_units*unit)
+let head = -1/i(vhead_meter)
+let core = v(xdut.nb)/(r1_units*unit) + (v(xdut.nb) - v(xdut.eb))/(r0_units*unit + head)
 meas tran core_tran avg core from=150u to=160u
 delete all
-save v(pg_amp) v(pg) v(pg_bias) i(vprobe) i(vbias) v(xdut.nb) v(xdut.eb) i(vunit_meter)
+save v(pg_amp) v(pg) v(pg_bias) i(vprobe) i(vbias) v(xdut.nb) v(xdut.eb) i(vunit_meter) i(vhead_meter)
 
 * Each ac run finds its operating point by 10 ms of transient on a ramped supply, since Newton from a guess can land
 * on a dead core. Gear integration with steps of up to 100 us settles the start-up's leakage nodes, where the
@@ -59,7 +60,8 @@ let worst_share = 0
 foreach point op1 op2 op3
   setplot $point
   let unit = -1/i(vunit_meter)
-  let const.core_op = v(xdut.nb)/(r1_units*unit) + (v(xdut.nb) - v(xdut.eb))/(r0_units*unit)
+  let head = -1/i(vhead_meter)
+  let const.core_op = v(xdut.nb)/(r1_units*unit) + (v(xdut.nb) - v(xdut.eb))/(r0_units*unit + head)
   setplot const
   let share = abs(core_op - core_tran)/core_tran
   if share > worst_share

@@ -23,13 +23,14 @@ set wr_singlescale
 set wr_vecnames
 
 * core current after a power-on from all nodes at zero, run before optran is set, which uic would run for nothing
-save v(xdut.xcore.nb) v(xdut.xcore.eb) i(vunit_meter)
+save v(xdut.xcore.nb) v(xdut.xcore.eb) i(vunit_meter) i(vhead_meter)
 tran 0.5u 160u uic
 let unit = -1/i(vunit_meter)
-let core = v(xdut.xcore.nb)/(r1_units*unit) + (v(xdut.xcore.nb) - v(xdut.xcore.eb))/(r0_units*unit)
+let head = -1/i(vhead_meter)
+let core = v(xdut.xcore.nb)/(r1_units*unit) + (v(xdut.xcore.nb) - v(xdut.xcore.eb))/(r0_units*unit + head)
 meas tran core_tran avg core from=150u to=160u
 delete all
-save v(vref) v(xdut.xcore.nb) v(xdut.xcore.eb) i(vunit_meter)
+save v(vref) v(xdut.xcore.nb) v(xdut.xcore.eb) i(vunit_meter) i(vhead_meter)
 
 * The ac run finds its operating point by 10 ms of transient on a ramped supply, since Newton from a guess can land
 * on a dead core. Gear integration with steps of up to 100 us settles the start-up's leakage nodes, where the
@@ -45,7 +46,8 @@ let gain = mag(v(vref))
 * core current at the operating point of the ac run
 setplot op1
 let unit = -1/i(vunit_meter)
-let core_op = v(xdut.xcore.nb)/(r1_units*unit) + (v(xdut.xcore.nb) - v(xdut.xcore.eb))/(r0_units*unit)
+let head = -1/i(vhead_meter)
+let core_op = v(xdut.xcore.nb)/(r1_units*unit) + (v(xdut.xcore.nb) - v(xdut.xcore.eb))/(r0_units*unit + head)
 let core_tran = tran1.core_tran
 let core_tran_ua = core_tran*1e6
 let core_op_ua = core_op*1e6

@@ -31,7 +31,7 @@ vinjector_meter_pg injector_meter_pg 0 1
 set num_threads=1
 * KLU takes two thirds of Sparse's time on this circuit, and its rounding moves a time by 20 ns at most
 option klu
-save v(vdd) v(vref) v(xdut.xcore.na) v(xdut.xcore.xstartup.kick_b) v(xdut.xcore.nbias) v(xdut.xcore.nb) v(xdut.xcore.eb) v(xdut.xcore.xstartup.inject_a) v(xdut.xcore.xstartup.inject_bias) v(xdut.xcore.xstartup.replica_gate) v(xdut.xcore.xstartup.follow_switch) v(xdut.xcore.xstartup.follow) v(xdut.xcore.xstartup.inject_pg) v(xdut.pg) i(vunit_meter) i(vinjector_meter_a) i(vinjector_meter_bias) i(vinjector_meter_pg)
+save v(vdd) v(vref) v(xdut.xcore.na) v(xdut.xcore.xstartup.kick_b) v(xdut.xcore.nbias) v(xdut.xcore.nb) v(xdut.xcore.eb) v(xdut.xcore.xstartup.inject_a) v(xdut.xcore.xstartup.inject_bias) v(xdut.xcore.xstartup.replica_gate) v(xdut.xcore.xstartup.follow_switch) v(xdut.xcore.xstartup.follow) v(xdut.xcore.xstartup.inject_pg) v(xdut.pg) i(vunit_meter) i(vhead_meter) i(vinjector_meter_a) i(vinjector_meter_bias) i(vinjector_meter_pg)
 let ramp_end = ramp_us*1u
 let stop = ramp_end + 300u
 * Run the start-up at the print step, then let the step grow to a fiftieth of the run, since every
@@ -45,7 +45,8 @@ resume
 unset nostepsizelimit
 
 let unit = -1/i(vunit_meter)
-let core = v(xdut.xcore.nb)/(r1_units*unit) + (v(xdut.xcore.nb) - v(xdut.xcore.eb))/(r0_units*unit)
+let head = -1/i(vhead_meter)
+let core = v(xdut.xcore.nb)/(r1_units*unit) + (v(xdut.xcore.nb) - v(xdut.xcore.eb))/(r0_units*unit + head)
 let injector = -(v(xdut.xcore.xstartup.inject_a) - v(xdut.xcore.na))*i(vinjector_meter_a) - (v(xdut.xcore.xstartup.inject_bias) - v(xdut.xcore.xstartup.replica_gate))*i(vinjector_meter_bias) - (v(xdut.xcore.xstartup.follow_switch) - v(xdut.xcore.xstartup.follow) + v(xdut.pg) - v(xdut.xcore.xstartup.inject_pg))*i(vinjector_meter_pg)
 let window = stop - 10u
 meas tran vref_final avg v(vref) from=$&window to=$&stop

@@ -13,16 +13,18 @@ both ends of the array} 60 -220 0 0 0.25 0.25 {}
 T {R1a} 380 -400 0 0 0.4 0.4 {}
 T {40 units} 380 -220 0 0 0.25 0.25 {}
 T {R1a fine} 700 -400 0 0 0.4 0.4 {}
-T {three units in parallel
-make one third of a unit
-and set the temperature
-coefficient} 700 -220 0 0 0.25 0.25 {}
+T {five units in parallel
+make one fifth of a unit and,
+with R0's head, put VREF's
+peak near 41 C} 700 -220 0 0 0.25 0.25 {}
 T {R1b} 1020 -400 0 0 0.4 0.4 {}
 T {40 units} 1020 -220 0 0 0.25 0.25 {}
 T {R1b fine} 1340 -400 0 0 0.4 0.4 {}
 T {the same as R1a fine} 1340 -220 0 0 0.25 0.25 {}
 T {R0} 1660 -400 0 0 0.4 0.4 {}
-T {4 units, 120 squares} 1660 -220 0 0 0.25 0.25 {}
+T {4 units, 120 squares,
+and a 0.6 um head segment
+of 0.53 % in the centre slot} 1660 -220 0 0 0.25 0.25 {}
 T {R3 high ladder} 1980 -400 0 0 0.4 0.4 {}
 T {seven segments of 0.55 % of
 the 1.0 V tap at code 4, top is
@@ -43,10 +45,9 @@ one seventh of a unit and put
 the low ladder's code 0 at
 19 1/7 units} 3260 -220 0 0 0.25 0.25 {}
 T {ladder dummies} 3580 -400 0 0 0.4 0.4 {}
-T {short bodies at both ends and
-in the middle of the ladder
-block, as long as the high
-ladder's} 3580 -220 0 0 0.25 0.25 {}
+T {short bodies at both ends
+of the ladder block, as long
+as the high ladder's} 3580 -220 0 0 0.25 0.25 {}
 T {dummies} 3900 -400 0 0 0.4 0.4 {}
 T {hold the etch at
 both ends of the array} 3900 -220 0 0 0.25 0.25 {}
@@ -86,7 +87,7 @@ mult=1}
 C {devices/lab_pin.sym} 420 -330 0 0 {name=l4 sig_type=std_logic lab=na,r1a[38:0]}
 C {devices/lab_pin.sym} 420 -270 0 0 {name=l5 sig_type=std_logic lab=r1a[38:0],r1a_fine}
 C {devices/lab_pin.sym} 400 -300 0 0 {name=l6 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 740 -300 0 0 {name=R1AF[2:0]
+C {sky130_fd_pr/res_high_po_2p85.sym} 740 -300 0 0 {name=R1AF[4:0]
 L=85.5
 model=res_high_po_2p85
 spiceprefix=X
@@ -102,7 +103,7 @@ mult=1}
 C {devices/lab_pin.sym} 1060 -330 0 0 {name=l10 sig_type=std_logic lab=nb,r1b[38:0]}
 C {devices/lab_pin.sym} 1060 -270 0 0 {name=l11 sig_type=std_logic lab=r1b[38:0],r1b_fine}
 C {devices/lab_pin.sym} 1040 -300 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1380 -300 0 0 {name=R1BF[2:0]
+C {sky130_fd_pr/res_high_po_2p85.sym} 1380 -300 0 0 {name=R1BF[4:0]
 L=85.5
 model=res_high_po_2p85
 spiceprefix=X
@@ -116,8 +117,16 @@ model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1700 -330 0 0 {name=l16 sig_type=std_logic lab=nb,r0[2:0]}
-C {devices/lab_pin.sym} 1700 -270 0 0 {name=l17 sig_type=std_logic lab=r0[2:0],eb}
+C {devices/lab_pin.sym} 1700 -270 0 0 {name=l17 sig_type=std_logic lab=r0[2:0],r0_head}
 C {devices/lab_pin.sym} 1680 -300 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1700 -120 0 0 {name=R0H
+L=0.6
+model=res_high_po_2p85
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1700 -150 0 0 {name=l60 sig_type=std_logic lab=r0_head}
+C {devices/lab_pin.sym} 1700 -90 0 0 {name=l61 sig_type=std_logic lab=eb}
+C {devices/lab_pin.sym} 1680 -120 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2020 -300 0 0 {name=R3H[6:0]
 L=14.55
 model=res_high_po_2p85
@@ -158,7 +167,7 @@ mult=1}
 C {devices/lab_pin.sym} 3300 -330 0 0 {name=l31 sig_type=std_logic lab=r3_fine}
 C {devices/lab_pin.sym} 3300 -270 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3280 -300 0 0 {name=l33 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 3620 -300 0 0 {name=RS[2:0]
+C {sky130_fd_pr/res_high_po_2p85.sym} 3620 -300 0 0 {name=RS[1:0]
 L=14.55
 model=res_high_po_2p85
 spiceprefix=X

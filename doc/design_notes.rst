@@ -505,3 +505,19 @@ operating point at zero supply singular (a PNP's emitter node) and reached it
 by gmin stepping, which bench/model.tcl takes as a failed run. The model bench's
 whole-circuit transients now start from the unpowered state with uic. The eight
 levels at tt were the same to 0.1 uV.
+
+Centring the temperature coefficient
+------------------------------------
+
+At tt VREF peaked at 52 C, so the cold end lay 5.1 mV below the peak and the
+hot end 2.8 mV (1.0 V range), and a part trimmed at 27 C sat low at -40 C.
+Dropping R1's fine units (40 units) moved the peak to 41.1 C but raised the
+level by 0.46 %, past the mid code's 0.1 %, and R3 has no step fine enough
+to take it back in both ranges. R0's four units left no finer step either.
+The balance is now moved at a fixed level by two small steps. R1 takes five
+fine units in parallel (40 1/5 units, -0.33 %), and R0 gains a 0.6 um head
+segment in the array's centre slot (211 ohm, +0.53 %). A 0.5 um segment
+failed Magic's poly.1a rule. The peak is at 41.5 and 40.9 C at tt and the
+mid code at +0.016 and +0.027 %. The benches that read the core current
+measure the head segment beside the unit, since R0 is no longer whole units.
+

@@ -1,22 +1,24 @@
-# One row of 149 res_high_po_2p85 slots at one pitch, bodies on one guard ring.
+# One row of 153 res_high_po_2p85 slots at one pitch, bodies on one guard ring.
 # Slot letters, left to right.
-#   A, a  R1a series units and its three parallel fine units
-#   B, b  R1b series units and its three parallel fine units
-#   E     R0 units
+#   A, a  R1a series units and its five parallel fine units
+#   B, b  R1b series units and its five parallel fine units
+#   E, e  R0 units and its short head segment
 #   U     R3 upper units, high0 to low7
 #   L, F  R3 lower units, low0 to r3_fine, and the seven parallel fine units
 #   D     dummies
 #   h, l  short segments of the high and low ladders of R3
 #   d     short dummies
 # Each resistor has its centroid on the centre slot, and R1b is the mirror image of R1a.
-# The short segments fill the 17 slots about the centre, a hole cut in the array of long units.
-set pattern "DDBALABUBALFABBAaEULABBALABUBALABBLbALABUBALABBAEAUFBBAbFFABUBALABdhllhlhldhlhhhlldABLBAUABLFaBAALUBEBAABLBAUABLBaFAABLBAUABLBAABLUEbBAABFLBAUABLBADD"
+# The short segments fill the 17 slots about the centre, a hole cut in the array of long units,
+# with R0's head segment in the centre slot itself.
+set pattern "DDabBALABUBALFABBAEaULABBALABUBALABBLbALABUBALABBAEAUFBBAbFFABUBALABdhllhlhlehlhhhlldABLBAUABLFaBAALUBEBAABLBAUABLBaFAABLBAUABLBAABLUbEBAABFLBAUABLBAabDD"
 
 set unit_width 2.85
 set unit_length 85.5
 set short_length(h) 14.55
 set short_length(l) 8.27
 set short_length(d) 14.55
+set short_length(e) 0.6
 set pitch [expr {$unit_width + 0.48}]
 
 # ring and track heights above the array's centre line, for the 85.5 um unit
@@ -49,7 +51,7 @@ foreach old [glob -nocomplain bgr_res.mag bgr_res.gds] {
 }
 
 set count [string length $pattern]
-if {$count != 149} {fail "pattern has $count slots, not 149"}
+if {$count != 153} {fail "pattern has $count slots, not 153"}
 set middle [expr {($count - 1) / 2}]
 
 # resistor array
@@ -74,7 +76,7 @@ proc unit_x {slot} {
 
 proc is_short {slot} {
     global pattern
-    return [expr {[string index $pattern $slot] in {h l d}}]
+    return [expr {[string index $pattern $slot] in {h l d e}}]
 }
 
 # inner edge of a slot's pad above the centre line
@@ -115,11 +117,11 @@ foreach slot $short_slots {
 }
 
 # slots of each letter, left to right
-foreach letter {A a B b E U L F D h l d} {set slots($letter) {}}
+foreach letter {A a B b E e U L F D h l d} {set slots($letter) {}}
 for {set slot 0} {$slot < $count} {incr slot} {
     lappend slots([string index $pattern $slot]) $slot
 }
-foreach {letter expected} {A 40 a 3 B 40 b 3 E 4 U 12 L 19 F 7 D 4 h 7 l 7 d 3} {
+foreach {letter expected} {A 40 a 5 B 40 b 5 E 4 e 1 U 12 L 19 F 7 D 4 h 7 l 7 d 2} {
     if {[llength $slots($letter)] != $expected} {
         fail "pattern has [llength $slots($letter)] units $letter, not $expected"
     }
@@ -157,7 +159,9 @@ proc chain {name slots first last side} {
 set nets [dict create]
 chain r1a $slots(A) na r1a_fine top
 chain r1b $slots(B) nb r1b_fine top
-chain r0 $slots(E) nb eb top
+chain r0 $slots(E) nb r0_head top
+join_end r0_head $slots(e) top
+join_end eb $slots(e) bottom
 ladder $slots(h) {top high6 high5 high4 high3 high2 high1 high0} top
 chain r3_upper $slots(U) high0 low7 bottom
 ladder $slots(l) {low7 low6 low5 low4 low3 low2 low1 low0} bottom

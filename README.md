@@ -192,10 +192,10 @@ layout/picture.py.
 | Leaf | Matching | Area |
 |---|---|---|
 | bgr_pnp | 5x5 array, Q1 in the centre, the eight Q2 units around it, a ring of 16 dummy units | 1,290 µm² |
-| bgr_res | 149 slots in one row, R1a, R1b, R0, R3 and both trim ladders interdigitated about the centre slot, dummies at both ends | 54,895 µm² |
+| bgr_res | 153 slots in one row, R1a, R1b, R0, R3 and both trim ladders interdigitated about the centre slot, R0's head segment in it, dummies at both ends | 57,591 µm² |
 | bgr_mirror | twelve fingers of M1 to M3 in two mirrored rows about one centroid, dummies at both ends, the cascodes in two fingers each in one common-centroid row between dummies | 5,586 µm² |
 | ota_in | input pair as a cross-coupled quad, the load halves in one row between dummies, the two degeneration resistors side by side | 15,564 µm² |
-| core | | 77,335 µm² |
+| core | | 80,031 µm² |
 
 signoff/core.toml judges each drawn leaf alone at the five corners, on its
 extracted netlist.
@@ -203,7 +203,7 @@ extracted netlist.
 | Row | Limit | Result |
 |---|---|---|
 | ΔVEB of the pair above VT ln 8, 1.37 µA each | 0.5 to 2 % | 1.10 % to 1.32 % |
-| R1/R0 against 121/12 | ±0.5 % | below 1e-9 % |
+| R1/R0 against 40 1/5 units over 4 units and the head segment | ±0.5 % | below 1e-9 % |
 | M2 against M1, sigma of 30 samples at tt | 0.28 % | 0.251 % |
 | Input offset of the quad and load, sigma of 30 samples at tt | 0.45 mV | 0.349 mV |
 | A planted 1 mV input read by the quad bench | 0.98 to 1.02 mV | 1.000 mV |

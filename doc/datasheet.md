@@ -357,10 +357,10 @@ The other leaves and the register are not drawn yet.
 | Leaf | Matching | Area |
 |---|---|---|
 | bgr_pnp | 5x5 array, Q1 in the centre, the eight Q2 units around it, a ring of 16 dummy units, one guard ring | 1,290 µm² |
-| bgr_res | 149 slots in one row, R1a, R1b, R0, R3 and both ladders interdigitated about the centre slot, dummies at both ends | 54,895 µm² |
+| bgr_res | 153 slots in one row, R1a, R1b, R0, R3 and both ladders interdigitated about the centre slot, R0's head segment in it, dummies at both ends | 57,591 µm² |
 | bgr_mirror | twelve fingers of M1 to M3 in two mirrored rows about one centroid, dummies at both ends, the cascodes in two fingers each in one common-centroid row between dummies | 5,586 µm² |
 | ota_in | input pair as a cross-coupled quad, the two loads in halves in one row between dummies, the two degeneration resistors side by side | 15,564 µm² |
-| core | | 77,335 µm² |
+| core | | 80,031 µm² |
 
 ![Core layout](core_layout.png)
 
