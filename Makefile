@@ -93,6 +93,7 @@ plots: netlist layout
 	signoff sim $(PLOTS_CONFIG) psrr --samples 0
 	signoff sim $(PLOTS_CONFIG) loop --samples 0
 	signoff sim $(PLOTS_CONFIG) startup --corner tt --samples 0 --at ramp_us=1,100
+	signoff sim $(PLOTS_CONFIG) noise --corner tt
 	python3 -m doc.plots $(PLOTS_NAME)
 	python3 layout/picture.py
 

@@ -74,7 +74,7 @@ def run_folder(runs, bench, point):
 
 
 def read_runs(runs):
-    data = {"tc": {}, "vref": {}, "psrr": {}, "loop": {}, "startup": {}}
+    data = {"tc": {}, "vref": {}, "psrr": {}, "loop": {}, "startup": {}, "noise": {}}
     for corner in CORNERS:
         for range_sel in RANGES:
             folder = run_folder(runs, "tc", f"{corner}_range_sel_{range_sel}")
@@ -92,6 +92,8 @@ def read_runs(runs):
             folder = run_folder(runs, "startup", f"tt_ramp_us_{ramp_us:.1f}_range_sel_{range_sel}")
             end = (ramp_us + AFTER_RAMP_US) * 1e-6
             data["startup"][ramp_us, range_sel] = read_columns(folder / "startup.dat", ["time", "v(vdd)", "v(vref)", "core"], 0, end)
+        folder = run_folder(runs, "noise", f"tt_range_sel_{range_sel}")
+        data["noise"][range_sel] = read_columns(folder / "noise.dat", ["frequency", "density"], 0.1, 1e5)
     return data
 
 
@@ -193,6 +195,20 @@ def plot_startup(data, out):
     save(fig, out, "startup.png", bottom=0.07)
 
 
+def plot_noise(data, out):
+    fig, axes = figure()
+    axis = axes[0][0]
+    for range_sel, label in RANGES.items():
+        sweep = data["noise"][range_sel]
+        axis.loglog(sweep["frequency"], [density * 1e9 for density in sweep["density"]], color=f"C{range_sel}", label=label)
+    axis.set_title("VREF noise density, tt, code 4")
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Noise density (nV/√Hz)")
+    axis.grid(True, which="minor", alpha=0.1)
+    axis.legend()
+    save(fig, out, "vref_noise.png")
+
+
 # The PNGs in doc/ are generated here by make plots, so edit this script and not them.
 def main(name="impergap", out="doc"):
     runs = f"build/signoff/{name}.sim"
@@ -206,6 +222,7 @@ def main(name="impergap", out="doc"):
     plot_rejection(data, out)
     plot_loop(data, out)
     plot_startup(data, out)
+    plot_noise(data, out)
     return 0
 
 

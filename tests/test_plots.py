@@ -10,7 +10,7 @@ spec = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "plots.py"
 plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plots)
 
-PNGS = ["vref_temperature.png", "vref_histogram.png", "psrr.png", "loop.png", "startup.png"]
+PNGS = ["vref_temperature.png", "vref_histogram.png", "psrr.png", "loop.png", "startup.png", "vref_noise.png"]
 
 
 def write_runs(folder):
@@ -30,12 +30,24 @@ def write_runs(folder):
             place("vref", f"tt_range_sel_{range_sel}_sample_{sample}", "plot_vref_run.log", "run.log")
         for ramp_us in plots.RAMPS_US:
             place("startup", f"tt_ramp_us_{ramp_us:.1f}_range_sel_{range_sel}", "plot_startup.dat", "startup.dat")
+        place("noise", f"tt_range_sel_{range_sel}", "plot_noise.dat", "noise.dat")
 
 
 def test_reads_tc():
     sweep = plots.read_columns(CASES / "plot_tc.dat", ["temperature", "vref"], -40, 125)
     assert sweep["temperature"] == [-40, 0, 40, 80, 125]
     assert sweep["vref"][2] == pytest.approx(0.60285)
+
+
+def test_reads_noise():
+    sweep = plots.read_columns(CASES / "plot_noise.dat", ["frequency", "density"], 0.1, 1e5)
+    assert sweep["frequency"] == [0.1, 10, 1e3, 1e5]
+    assert sweep["density"][2] == pytest.approx(9.18e-7)
+
+
+def test_rejects_short_noise():
+    with pytest.raises(plots.SpiceDataError, match="runs from 0.1 to 1000, not over 0.1 to 100000"):
+        plots.read_columns(CASES / "plot_noise_short.dat", ["frequency", "density"], 0.1, 1e5)
 
 
 @pytest.mark.parametrize("case, message", [
