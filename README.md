@@ -256,7 +256,7 @@ clean clones of 9cb4e22, 5f86732, a50d8ec and 2f22c9d took 18 min 24 s to
 | rtl/ | the trim register and its clock gate in SystemVerilog, its SDC, the script that runs the kit's stock OpenROAD flow, and the OpenROAD scripts that write the routed cells as transistors and their slacks |
 | layout/ | the Magic scripts that draw the core's four leaves, and the script of its picture |
 | netlist/ | the hand-written top (impergap_open and the impergap wrapper, with estimated wire loads for the leaves not drawn) and the script that writes the delivered netlist |
-| bench/ | the ngspice benches: vref, tc, psrr, loop, startup, idd, dip, toggle, trim, trim_steps, headroom, selector, register, clock, their fixture, the command benches model.tcl, logic.tcl (with the register's Icarus benches) and flow.tcl (the routed register's slacks and violations), and the benches of the drawn leaves (pnp_pair, res_ratio, mirror_ratio, quad_offset) |
+| bench/ | the ngspice benches: vref, tc, psrr, loop, startup, idd, dip, toggle, trim, trim_steps, headroom, selector, register, clock, noise, their fixture, the command benches model.tcl, logic.tcl (with the register's Icarus benches) and flow.tcl (the routed register's slacks and violations), and the benches of the drawn leaves (pnp_pair, res_ratio, mirror_ratio, quad_offset) |
 | model/ | the Verilog-A model, the fitted card of every locked corner in model/cards, and cards.tcl that writes them |
 | crossings/ | the configuration and the Tcl script of `make crossings` |
 | measure/ | the box-method temperature coefficient and the worst supply rejection, read from the tc and psrr decks |

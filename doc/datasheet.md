@@ -292,6 +292,70 @@ loop through the bias leaf returns 0.004 to 0.022 at the main crossover.
 
 ![Loop gain and phase](loop.png)
 
+## Noise
+
+VREF carries the noise of the core current, scaled by the tap and filtered by
+the tap's resistance and the load. bench/noise.sp finds the operating point of
+the whole circuit at code 4, with the register in reset, by 10 ms of Gear
+transient on a ramped supply, as the rejection and loop benches do. It checks
+VREF there against its level 150 µs after a power-on (within 0.1 %), then runs
+ngspice's small-signal noise analysis on VREF from 0.1 Hz to 100 kHz at 20
+points per decade. The rms figures integrate the power density by the
+trapezoidal rule, and 40 points per decade move them by less than 0.1 % at tt.
+ngspice's devices are silent in transient, so every figure here is
+small-signal.
+
+Every device of the kit makes noise in this analysis. In a deck of single
+devices at tt, outside the project, a res_high_po_2p85 unit gives 4kT/R within
+0.01 %, a pnp_05v5_W3p40L3p40 unit at 1.37 µA gives 2qI within 1 % once its
+flicker noise is taken off (flicker corner near 75 kHz), and diode-connected
+nfet_01v8, nfet_01v8_lvt and pfet_01v8 devices at 2 µA give 1.3 to 2.3 times
+4kT·(2/3)·gm at 1 GHz and flicker noise at low frequency. In the whole circuit
+at tt the shares of the noise power are as follows, from ngspice's per-device
+summary (the last argument of the noise command set to 1).
+
+| Source | 0.1 to 10 Hz | at 1 kHz | 0.1 Hz to 100 kHz |
+|---|---|---|---|
+| PNPs, flicker (Q1 alone) | 94 % (63 %) | 66 % (45 %) | 28 to 33 % |
+| PNPs, shot | below 0.1 % | 1 % | 2 % |
+| ota_in, input quad with its loads and degeneration resistors | 2 % | 20 % | 41 to 44 % |
+| mirrors M1 to M3 with their cascodes | 4 % | 10 % | 15 % |
+| bgr_res | below 0.1 % | 3 % | 6 % |
+| ota_out, bias, selector and register | below 0.1 % | 0.1 % | 3.6 to 4.5 % |
+
+The shares differ between the ranges by less than one point, except in the
+wideband column, whose spread is given. Every source reaches VREF through the
+tap, so the noise as a share of VREF is the same in both ranges below the
+output pole. The 1.0 V range has the higher tap resistance and the lower pole,
+so it passes less of the white noise.
+
+| Parameter | Range | tt | Worst corner | Limit | Row |
+|---|---|---|---|---|---|
+| Noise, rms, 0.1 Hz to 100 kHz | 0.6 V | 164.1 µV, 273 ppm | 196.1 µV, 327 ppm (ff_hot) | 244 ppm | noise_total, missed |
+| Noise, rms, 0.1 Hz to 100 kHz | 1.0 V | 246.6 µV, 246 ppm | 295.9 µV, 296 ppm (ff_hot) | 244 ppm | noise_total, missed |
+| Noise, rms, 0.1 to 10 Hz | 0.6 V | 52.3 µV, 87.0 ppm | 53.8 µV, 89.9 ppm (ss_cold) | 122 ppm | noise_low, met |
+| Noise, rms, 0.1 to 10 Hz | 1.0 V | 87.1 µV, 87.0 ppm | 89.6 µV, 89.9 ppm (ss_cold) | 122 ppm | noise_low, met |
+| Noise density at 1 kHz | 0.6 V | 918 nV/√Hz, 1.53 ppm/√Hz | 948 nV/√Hz, 1.58 ppm/√Hz (ff_hot) | 0.729 ppm/√Hz | noise_density, missed |
+| Noise density at 1 kHz | 1.0 V | 1,529 nV/√Hz, 1.53 ppm/√Hz | 1,579 nV/√Hz, 1.58 ppm/√Hz (ff_hot) | 0.729 ppm/√Hz | noise_density, missed |
+
+The output resistance at VREF is 197 kΩ in the 0.6 V range and 331 kΩ in the
+1.0 V range at tt (164 to 218 kΩ and 294 to 383 kΩ over the corners), and the
+output pole 71.2 kHz and 44.3 kHz (57.6 to 96.2 kHz and 34.5 to 56.6 kHz).
+
+These figures are from `signoff sim signoff/impergap.toml noise --samples 0` at
+commit 7f67786, with the core extracted and the other leaves from their
+schematics (source "extracted", as above). The shares above are from the tt
+decks of that run, run again in ngspice with the summary argument added. The
+wideband row allows one step of a 12-bit ADC with VREF as its full scale, and
+the row below 10 Hz half a step. The density limit is the white density that
+fills the wideband limit over the noise bandwidth of the 0.6 V range's output
+pole at tt, 244 ppm / √(π/2 × 71.2 kHz). The wideband row is missed at tt and
+ff_hot in both ranges and met at the three cold corners (200 to 241 ppm). The
+density row is missed at every corner by about a factor of two, and the PNPs'
+flicker noise carries two thirds of the density power at 1 kHz.
+
+![VREF noise density](vref_noise.png)
+
 ## Verilog-A model
 
 model/impergap.va is compiled by OpenVAF (`make model`, into
@@ -415,4 +479,5 @@ after reset.
 | core rows, leaf spread shares | `signoff run signoff/core.toml`, and `signoff sim signoff/core.toml pnp_pair` and `res_ratio --corner tt --samples 30`, at commit 1f6745a, whose core is that of b1d03b7 | extracted leaves |
 | spread on 100 samples | `make spread100`, not run on this circuit | as above |
 | crossings | `make crossings`, doc/crossings.md, at the commit it names | extracted core, other leaves schematic |
+| noise | `signoff sim signoff/impergap.toml noise --samples 0` at commit 7f67786 | extracted core, other leaves schematic, routed register as cell transistors |
 | plots | `make plots` at commit f6c7cf6, before the trim, which runs `signoff sim` for tc, vref, psrr, loop and startup and draws with doc/plots.py; not run again on this circuit | extracted core, other leaves schematic |
