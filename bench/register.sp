@@ -5,8 +5,27 @@ vsupply supply 0 pwl(0 0 2u {vdd})
 rsupply supply vdd 10
 
 * power-on reset, released between clock edges after the ramp
-vreset reset_source 0 pwl(0 0 2.55u 0 2.551u {vdd})
+vreset reset_power_on 0 pwl(0 0 2.55u 0 2.551u {vdd})
 rreset reset_source reset_n 1k
+
+* resets while a code is held, after the last write, each low for 20 ns
+* Both codes change at such a reset, so its falling edge gets corners every 0.2 ns through the
+* edge and 5 ns beyond, which holds ngspice's steps short enough to resolve an overlap of taps.
+.subckt reset_pulse plus minus at=20u
+vpulse plus minus pwl(0 0 {at} 0 {at + 0.2n} {-0.2*vdd} {at + 0.4n} {-0.4*vdd} {at + 0.6n} {-0.6*vdd}
++ {at + 0.8n} {-0.8*vdd} {at + 1n} {-vdd} {at + 1.2n} {-vdd} {at + 1.4n} {-vdd} {at + 1.6n} {-vdd}
++ {at + 1.8n} {-vdd} {at + 2n} {-vdd} {at + 2.2n} {-vdd} {at + 2.4n} {-vdd} {at + 2.6n} {-vdd}
++ {at + 2.8n} {-vdd} {at + 3n} {-vdd} {at + 3.2n} {-vdd} {at + 3.4n} {-vdd} {at + 3.6n} {-vdd}
++ {at + 3.8n} {-vdd} {at + 4n} {-vdd} {at + 4.2n} {-vdd} {at + 4.4n} {-vdd} {at + 4.6n} {-vdd}
++ {at + 4.8n} {-vdd} {at + 5n} {-vdd} {at + 5.2n} {-vdd} {at + 5.4n} {-vdd} {at + 5.6n} {-vdd}
++ {at + 5.8n} {-vdd} {at + 6n} {-vdd} {at + 20n} {-vdd} {at + 21n} 0)
+.ends
+.param reset_locked = 5.33u
+.param reset_code0 = 5.55u
+xreset_locked reset_after_lock reset_power_on reset_pulse at={reset_locked}
+xreset_code0 reset_source reset_after_lock reset_pulse at={reset_code0}
+.csparam reset_locked = {reset_locked}
+.csparam reset_code0 = {reset_code0}
 
 * a CLK pulse of 10 ns every 100 ns from 2 us, inputs changing between pulses, each pulse
 * from the fixture's write pulse so that its edges are resolved
@@ -43,19 +62,22 @@ xedge29 edge29 edge28 write_pulse at={2u + 29*100n}
 xedge30 edge30 edge29 write_pulse at={2u + 30*100n}
 xedge31 edge31 edge30 write_pulse at={2u + 31*100n}
 xedge32 edge32 edge31 write_pulse at={2u + 32*100n}
-xedge33 clock_source edge32 write_pulse at={2u + 33*100n}
+xedge33 edge33 edge32 write_pulse at={2u + 33*100n}
+xedge34 clock_source edge33 write_pulse at={2u + 34*100n}
 rclock clock_source clk 1k
 
 * The write at 2.3 us lands while the reset is held and must be ignored. The write at
 * 4.4 us repeats the code, so no tap opens. The write at 4.6 us changes the code and locks
-* it, and the writes at 4.8 us and 5.0 us must be ignored.
+* it, and the writes at 4.8 us and 5.0 us must be ignored. The reset at 5.33 us clears the
+* lock, the write at 5.4 us loads code 0, and the reset at 5.55 us leaves code 0 for code 4.
 vwrite write_source 0 pwl(0 0 2.25u 0 2.251u {vdd} 2.35u {vdd} 2.351u 0
 + 2.75u 0 2.751u {vdd} 2.85u {vdd} 2.851u 0 2.95u 0 2.951u {vdd} 3.05u {vdd} 3.051u 0
 + 3.15u 0 3.151u {vdd} 3.25u {vdd} 3.251u 0 3.35u 0 3.351u {vdd} 3.45u {vdd} 3.451u 0
 + 3.55u 0 3.551u {vdd} 3.65u {vdd} 3.651u 0 3.75u 0 3.751u {vdd} 3.85u {vdd} 3.851u 0
 + 3.95u 0 3.951u {vdd} 4.05u {vdd} 4.051u 0 4.15u 0 4.151u {vdd} 4.25u {vdd} 4.251u 0
 + 4.35u 0 4.351u {vdd} 4.45u {vdd} 4.451u 0 4.55u 0 4.551u {vdd} 4.65u {vdd} 4.651u 0
-+ 4.75u 0 4.751u {vdd} 4.85u {vdd} 4.851u 0 4.95u 0 4.951u {vdd} 5.05u {vdd} 5.051u 0)
++ 4.75u 0 4.751u {vdd} 4.85u {vdd} 4.851u 0 4.95u 0 4.951u {vdd} 5.05u {vdd} 5.051u 0
++ 5.35u 0 5.351u {vdd} 5.45u {vdd} 5.451u 0)
 rwrite write_source write 1k
 vdata0 data0_source 0 pwl(0 0 2.25u 0 2.251u {vdd} 2.75u {vdd} 2.751u 0
 + 2.95u 0 2.951u {vdd} 3.15u {vdd} 3.151u 0 3.35u 0 3.351u {vdd} 3.55u {vdd} 3.551u 0
@@ -63,9 +85,10 @@ vdata0 data0_source 0 pwl(0 0 2.25u 0 2.251u {vdd} 2.75u {vdd} 2.751u 0
 + 4.75u 0 4.751u {vdd} 4.95u {vdd} 4.951u 0)
 rdata0 data0_source data0 1k
 vdata1 data1_source 0 pwl(0 0 3.15u 0 3.151u {vdd} 3.55u {vdd} 3.551u 0
-+ 3.95u 0 3.951u {vdd} 4.75u {vdd} 4.751u 0 4.95u 0 4.951u {vdd})
++ 3.95u 0 3.951u {vdd} 4.75u {vdd} 4.751u 0 4.95u 0 4.951u {vdd} 5.35u {vdd} 5.351u 0)
 rdata1 data1_source data1 1k
-vdata2 data2_source 0 pwl(0 0 3.55u 0 3.551u {vdd} 4.55u {vdd} 4.551u 0 4.75u 0 4.751u {vdd})
+vdata2 data2_source 0 pwl(0 0 3.55u 0 3.551u {vdd} 4.55u {vdd} 4.551u 0 4.75u 0 4.751u {vdd}
++ 5.35u {vdd} 5.351u 0)
 rdata2 data2_source data2 1k
 vlock lock_source 0 pwl(0 0 4.55u 0 4.551u {vdd} 4.65u {vdd} 4.651u 0
 + 4.95u 0 4.951u {vdd} 5.05u {vdd} 5.051u 0)
@@ -96,7 +119,7 @@ set num_threads=1
 option klu
 save v(select0) v(select1) v(select2) v(select3) v(select4) v(select5) v(select6) v(select7)
 + v(code0) v(code1) v(code2) v(locked)
-tran 1n 5.35u 0 5n
+tran 1n 5.6u 0 5n
 
 * transitions between 10 % and 90 %, the first rise and fall of each select after the reset
 let low = 0.1*supply
@@ -115,36 +138,81 @@ end
 let select_transition_ps = worst*1e12
 set transition = $&select_transition_ps
 
+* time with two taps closed and with none, on the transient's own steps
+* The 1 ns grid below would step over an overlap of a few tens of ps, so these read every step.
+let half = 0.5*supply
+let taps = (v(select0) gt half) + (v(select1) gt half) + (v(select2) gt half) + (v(select3) gt half)
++ + (v(select4) gt half) + (v(select5) gt half) + (v(select6) gt half) + (v(select7) gt half)
+let closed_together = vecmax(taps) gt 1
+let points = length(time)
+let step = time[1,points-1] - time[0,points-2]
+let start = time[0,points-2]
+let two = ((taps[0,points-2] gt 1) + (taps[1,points-1] gt 1))/2
+let none = ((taps[0,points-2] eq 0) + (taps[1,points-1] eq 0))/2
+let at_locked = (start ge reset_locked) & (start lt reset_locked + 20n)
+let at_code0 = (start ge reset_code0) & (start lt reset_code0 + 20n)
+let elsewhere = 1 - at_locked - at_code0
+let overlap_ps = mean(step*two*elsewhere)*length(step)*1e12
+let locked_overlap_ps = mean(step*two*at_locked)*length(step)*1e12
+let locked_open_ps = mean(step*none*at_locked)*length(step)*1e12
+let reset_overlap_ps = mean(step*two*at_code0)*length(step)*1e12
+let reset_open_ps = mean(step*none*at_code0)*length(step)*1e12
+let reset_step_ps = vecmax(step*((start ge reset_code0) & (start lt reset_code0 + 6n)))*1e12
+set closed_together = $&closed_together
+set overlap = $&overlap_ps
+set locked_overlap = $&locked_overlap_ps
+set locked_open = $&locked_open_ps
+set reset_overlap = $&reset_overlap_ps
+set reset_open = $&reset_open_ps
+set reset_step = $&reset_step_ps
+
 * The samples are read on a 1 ns grid, and the scalars of the transient stay behind in its plot.
 linearize v(select0) v(select1) v(select2) v(select3) v(select4) v(select5) v(select6) v(select7)
 + v(code0) v(code1) v(code2) v(locked)
 let select_transition_ps = $transition
+let overlap_ps = $overlap
+let locked_overlap_ps = $locked_overlap
+let locked_open_ps = $locked_open
+let reset_overlap_ps = $reset_overlap
+let reset_open_ps = $reset_open
+let reset_step_ps = $reset_step
 let low = 0.1*supply
 let high = 0.9*supply
 let half = 0.5*supply
-
-* never two taps closed together
 let taps = (v(select0) gt half) + (v(select1) gt half) + (v(select2) gt half) + (v(select3) gt half)
 + + (v(select4) gt half) + (v(select5) gt half) + (v(select6) gt half) + (v(select7) gt half)
+
+* never two taps closed together, on writes and on both resets
 let errors = 0
-if vecmax(taps) > 1
+if $closed_together > 0
   echo "two taps closed together"
   let errors = errors + 1
 end
 
-* states at 10 ns before each rising edge
-* Each write's pulse has closed its new tap by then, so the closed tap is the code's.
+* states at 10 ns before each rising edge, and 6 ns after each reset from a held code
+* Each write's pulse has closed its new tap by then, so the closed tap is the code's. The
+* reset must have closed the mid tap while the steps are still short, or its overlap is not
+* resolved.
+compose samples values 1990 2090 2190 2290 2390 2490 2590 2690 2790 2890 2990 3090 3190 3290
++ 3390 3490 3590 3690 3790 3890 3990 4090 4190 4290 4390 4490 4590 4690 4790 4890 4990 5090
++ 5190 5290 5336 5390 5490 5556 5590
 compose expected_code values 4 4 4 4 4 4 4 4 4 0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 7 7 2 2 2 2 2 2 2
++ 4 4 0 4 4
 compose expected_locked values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1
-let edge = 0
-while edge < length(expected_code)
-  let sample = 1990 + 100*edge
-  let code = expected_code[edge]
++ 0 0 0 0 0
+if length(samples) <> length(expected_code) | length(samples) <> length(expected_locked)
+  echo "sample and state lists differ in length"
+  let errors = errors + 1
+end
+let index = 0
+while index < length(samples)
+  let sample = samples[index]
+  let code = expected_code[index]
   let bits = vector(12)*0
   let bits[0] = code - 2*floor(code/2)
   let bits[1] = floor(code/2) - 2*floor(code/4)
   let bits[2] = floor(code/4)
-  let bits[3] = expected_locked[edge]
+  let bits[3] = expected_locked[index]
   let bit = 0
   while bit < 8
     let bits[4 + bit] = code eq bit
@@ -176,11 +244,11 @@ while edge < length(expected_code)
     end
     let bit = bit + 1
   end
-  let edge = edge + 1
+  let index = index + 1
 end
 
 * all taps open for the 10 ns of the write pulse on each change of code
-compose change_edges values 8 10 12 14 16 18 20 22 26
+compose change_edges values 8 10 12 14 16 18 20 22 26 34
 let open = taps eq 0
 let open_min_ns = 1000
 let open_max_ns = 0
@@ -201,6 +269,7 @@ if open_min_ns < 8 | open_max_ns > 14
   let errors = errors + 1
 end
 
-print errors select_transition_ps open_min_ns open_max_ns
+print errors select_transition_ps open_min_ns open_max_ns overlap_ps reset_overlap_ps reset_open_ps
++ locked_overlap_ps locked_open_ps reset_step_ps
 .endc
 .end
