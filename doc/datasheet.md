@@ -80,8 +80,9 @@ further, their figure is given in the last column, marked (x). Every figure of
 the locked corners is from `signoff run signoff/impergap.toml` at commit
 ffa664b, with the core (bgr_pnp, bgr_res, bgr_mirror, ota_in) extracted from
 its layout with capacitance only, the other leaves from their schematics, and
-the routed register as the kit's cell transistors (source "extracted"). Model
-figures are marked "model".
+the routed register as the kit's cell transistors (source "extracted"). The
+selector leakage is from `signoff sim signoff/impergap.toml selector` at commit
+d51d3e5 (see Trim). Model figures are marked "model".
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -108,7 +109,7 @@ figures are marked "model".
 | RANGE change, VREF within 1 % | after the edge, worse direction | 10.1 | 12.9 | 16.6 | | µs | extracted |
 | Trim step between adjacent codes | every code, both ranges | 0.551 | 0.552 to 0.573 | 0.576 | | % | extracted |
 | Trim write, VREF within 0.1 % | after the write's CLK pulse, worst write, worse range | 5.8 | 12.7 | 16.4 | | µs | extracted |
-| Selector leakage into VREF | off gates, share of VREF | -0.00008 | 0.000002 | 0.000006 | | % | extracted |
+| Selector leakage into VREF | against the ladder without the selector, share of VREF, both ranges | -0.0235 | +0.00029 / +0.00010 | +0.00040 | | % | extracted |
 | Model against transistors | -40 to 125 °C, eight temperatures, worst range | 0.23 | 0.35 | 0.49 | | mV | model and extracted |
 
 The crossings in doc/crossings.md were run at commit 7e6e0cd, before the trim,
@@ -174,6 +175,30 @@ serves both. The top of R3 is itself the highest tap of the 1.0 V range.
 | 4 | 100, the reset code | low4 | high4 | nominal |
 | 5 to 7 | 101 to 111 | low5 to low7 | high5, high6, top | about +0.55 to +1.65 % |
 
+The selector carries no DC current to VREF, but its off gates leak between the
+taps, into the wells and the substrate, and across the off range gate, and
+that current moves the tap itself through R3. bench/selector.sp feeds 3.06 µA
+into R3 with the selector on it at code 4, and the same current into a second
+bgr_res with no selector, and reads VREF against that ladder's tap. The drop
+of the leakage across the on path alone, VREF against its own tap, is given
+beside it. The selector_leak row holds the first figure to ±0.05 % at every
+corner.
+
+| Corner | 0.6 V range | 1.0 V range | On path alone, worst range | On-resistance, 0.6 V / 1.0 V range |
+|---|---|---|---|---|
+| tt | +0.00029 % | +0.00010 % | +0.0000024 % | 3.6 / 8.4 kΩ |
+| ss_cold | -0.00011 % | -0.00024 % | -0.0000027 % | 5.6 / 18.6 kΩ |
+| ff_hot | -0.0235 % | -0.0191 % | -0.000081 % | 3.4 / 4.6 kΩ |
+| fs_cold | -0.00012 % | -0.00024 % | +0.0000064 % | 5.4 / 11.2 kΩ |
+| ss_cold_low_rc | +0.00040 % | +0.00021 % | +0.0000029 % | 3.4 / 16.1 kΩ |
+
+The figures are from `signoff sim signoff/impergap.toml selector` at commit
+d51d3e5, with R3 extracted and the selector from its schematic. At ff_hot the
+leakage draws VREF low by 0.13 mV in the 0.6 V range, less than a twentieth of
+a trim step. The bench feeds the same 3.06 µA at every corner, so VREF sits
+near 0.537 V at ff_hot, where the core with its low resistors runs a larger
+current and the share is somewhat smaller.
+
 ### Register
 
 trim_reg (rtl/trim_reg.sv) goes through the kit's stock OpenROAD flow to
@@ -198,11 +223,34 @@ A write is one CLK pulse with TRIM_WRITE high. The rising edge loads TRIM_DATA
 and TRIM_LOCK and opens the tap that was closed, and the falling edge copies
 the code into the closed-tap code, which closes the tap of the new code. Each
 select is the product of the two codes' decodes, and only one code changes at
-an edge, so two taps are never closed together in the decks that were run, and VREF holds on its 10 pF for the high half of the pulse
-(10 ns at 50 MHz). A write of the code already held changes nothing. The kit's
-clock gate (sky130_fd_sc_hd__dlclkp_1) passes CLK to the flops only while
-TRIM_WRITE is high and the lock is clear, so a free-running CLK draws no flop
-current and no write takes place without TRIM_WRITE.
+an edge, so a write opens the old tap before it closes the new one, and VREF
+holds on its 10 pF for the high half of the pulse (10 ns at 50 MHz). A write
+of the code already held changes nothing. The kit's clock gate
+(sky130_fd_sc_hd__dlclkp_1) passes CLK to the flops only while TRIM_WRITE is
+high and the lock is clear, so a free-running CLK draws no flop current and no
+write takes place without TRIM_WRITE.
+
+A reset changes both codes at once. The decodes still open the old tap before
+they close the mid tap, as simulated below.
+
+| Break before make, simulated | tt | ss_cold | ff_hot | fs_cold | ss_cold_low_rc |
+|---|---|---|---|---|---|
+| All taps open, write that changes the code | 11 ns | 11 to 12 ns | 11 to 12 ns | 11 ns | 11 to 12 ns |
+| Two taps closed, reset from code 0 (reset_overlap_ps) | 0 ps | 0 ps | 0 ps | 0 ps | 0 ps |
+| All taps open, reset from code 0 | 546 ps | 681 ps | 430 ps | 651 ps | 681 ps |
+| All taps open, reset from code 2, locked | 629 ps | 839 ps | 508 ps | 771 ps | 839 ps |
+
+bench/register.sp writes every code through the routed register as the kit's
+cell transistors, with each select loaded by one inverter of the kit's cells,
+and resets it from code 2 locked and from code 0. A tap counts as closed while
+its select is above half the supply. The deck reads the open time of a write
+on a 1 ns grid, and the overlap and open time of a reset on the transient's
+own steps, which are 0.103 ns or shorter for 6 ns from the reset's falling
+edge. Its register row counts two selects above half the supply at any step
+as an error, and found none at any corner (`signoff sim
+signoff/impergap.toml register` at commit d51d3e5). The figures are of the
+selects, not of the transmission gates, whose pfet follows its select through
+one inverter of the selector.
 
 | Timing, at the register's pins | Value | Source |
 |---|---|---|
@@ -411,6 +459,7 @@ after reset.
 | Figures | Command | Netlist |
 |---|---|---|
 | electrical characteristics, spread at 30 samples, trim, register, clock, start-up, rejection, loop, model rows | `signoff run signoff/impergap.toml` at commit ffa664b, in the clean-clone run of .ci/run | extracted core, other leaves schematic, routed register as cell transistors |
+| selector leakage, break before make of the register on writes and resets | `signoff sim signoff/impergap.toml selector` and `signoff sim signoff/impergap.toml register` at commit d51d3e5, every locked corner | R3 extracted, selector schematic, routed register as cell transistors |
 | register timing and routing | `flow` bench of the same run (rtl/timing.tcl on the routed database) | routed register, extracted wires |
 | core rows, leaf spread shares | `signoff run signoff/core.toml`, and `signoff sim signoff/core.toml pnp_pair` and `res_ratio --corner tt --samples 30`, at commit 1f6745a, whose core is that of b1d03b7 | extracted leaves |
 | spread on 100 samples | `make spread100`, not run on this circuit | as above |
