@@ -14,8 +14,8 @@ T {sink} 280 -90 0 0 0.4 0.4 {}
 T {six copies of the tail device so the tail and sink currents track,
 enough sink to slew the mirror gates down at start-up in a few us} 280 260 0 0 0.3 0.3 {}
 T {Miller compensation} 960 -320 0 0 0.4 0.4 {}
-T {rz near 70 kOhm puts the Miller zero on the pg pole} 1020 -270 0 0 0.3 0.3 {}
-T {9.8 pF puts the crossover near 120 kHz} 1100 -60 0 0 0.3 0.3 {}
+T {rz near 85 kOhm puts the Miller zero below the pg pole for phase lead at the crossover} 1020 -270 0 0 0.3 0.3 {}
+T {11.3 pF puts the crossover near 110 kHz at tt and the phase margin above 60 degrees at every corner} 1100 -60 0 0 0.3 0.3 {}
 N 1000 -120 1000 -80 {lab=z}
 N 1000 -20 1000 20 {lab=pg_amp}
 C {devices/ipin.sym} -300 -400 0 0 {name=p1 lab=x}
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 680 190 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 680 160 0 1 {name=l68 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1000 -150 2 0 {name=RZ
 W=0.35
-L=70
+L=85
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -179,8 +179,8 @@ C {devices/lab_pin.sym} 1000 -120 0 0 {name=l22 lab=z}
 C {devices/lab_pin.sym} 1020 -150 0 1 {name=l23 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -50 0 0 {name=CM
 model=cap_mim_m3_1
-W=70
-L=70
+W=75
+L=75
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 20 0 0 {name=l24 lab=pg_amp}

@@ -521,3 +521,15 @@ failed Magic's poly.1a rule. The peak is at 41.5 and 40.9 C at tt and the
 mid code at +0.016 and +0.027 %. The benches that read the core current
 measure the head segment beside the unit, since R0 is no longer whole units.
 
+Phase margin at the low-RC corner
+---------------------------------
+
+With the resized quad and the cascodes the loop kept 58.0° at ss_cold_low_rc,
+where the Miller capacitor is smallest and the crossover highest (197 kHz).
+A 12.8 pF capacitor gave 69.7° there, but it slowed the OTA's bias at
+power-up, and startup_bias read 20.6 us at fs_cold against 20 us, with the
+supply rejection down to 55.7 dB. The capacitor is now 11.3 pF and the
+nulling resistor 85 kOhm in place of 70, so the zero gives phase lead at the
+crossover: 68.7° at ss_cold_low_rc, startup_bias 18.6 us and rejection
+58.7 dB at worst.
+
