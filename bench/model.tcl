@@ -52,10 +52,11 @@ proc simulate {name title body {wanted {}}} {
     if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
         fail "$name: ngspice failed, see $log ($message)"
     }
+    # ngspice only warns of a card parameter that the model lacks and keeps the default, so that fails too.
     set figures [dict create]
     set file [open $log]
     while {[gets $file line] >= 0} {
-        if {[regexp -nocase {^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|singular matrix} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|singular matrix|unrecognized parameter} $line]} {
             close $file
             fail "$name: $line"
         }
@@ -174,11 +175,13 @@ set resistance_curvature [expr {$resistance_curvature / $resistance}]
 set ratio_r1 [expr {[dict get $resistors res_1_r1a] / $resistance}]
 set ratio_r3 [expr {[dict get $resistors res_1_r3] / $resistance}]
 
-# each range's taps as shares of the top, at the mid code and per code, since the steps are near equal
+# each range's taps by code as shares of the top, whose own tap is code 7 of the 1.0 V range
 dict set resistors res_high7 1.0
+set codes {0 1 2 3 4 5 6 7}
 foreach range {high low} {
-    set fraction($range) [dict get $resistors res_${range}4]
-    set trim_step($range) [expr {([dict get $resistors res_${range}7] - [dict get $resistors res_${range}0]) / (7.0 * $fraction($range))}]
+    foreach code $codes {
+        set share($range,$code) [dict get $resistors res_$range$code]
+    }
 }
 
 # mirror and OTA at the core's current, with the bias leaf
@@ -268,11 +271,16 @@ set parameters [dict create \
     excess_current $excess_current_fit excess_current_slope $excess_current_slope \
     excess_current_curvature $excess_current_curvature \
     resistance $resistance resistance_slope $resistance_slope resistance_curvature $resistance_curvature \
-    ratio_r1 $ratio_r1 ratio_r3 $ratio_r3 high_fraction $fraction(high) low_fraction $fraction(low) \
-    trim_step_high $trim_step(high) trim_step_low $trim_step(low) supply_fit $supply_fit \
+    ratio_r1 $ratio_r1 ratio_r3 $ratio_r3]
+foreach range {high low} {
+    foreach code $codes {
+        dict set parameters ${range}_tap$code $share($range,$code)
+    }
+}
+set parameters [dict merge $parameters [dict create supply_fit $supply_fit \
     mirror_ratio $mirror_ratio mirror_ratio_slope $mirror_ratio_slope \
     mirror_ratio_supply $mirror_ratio_supply mirror_ratio_supply_slope $mirror_ratio_supply_slope \
-    offset $offset offset_slope $offset_slope offset_supply $offset_supply offset_supply_slope $offset_supply_slope]
+    offset $offset offset_slope $offset_slope offset_supply $offset_supply offset_supply_slope $offset_supply_slope]]
 proc card {name parameters} {
     set text ".model $name impergap"
     dict for {key value} $parameters {
@@ -281,19 +289,46 @@ proc card {name parameters} {
     return $text
 }
 
+# trim inputs, idle at the reset code, or writing another code 8 us after the power-on reset
+# The write is one CLK pulse with the lock low, as the trim benches write, and the write and data
+# inputs are tied through 1 kOhm to VDD or ground, so they follow the supply's ramp.
+proc trim_lines {release code} {
+    if {$code == 4} {
+        return [list "xtrim clk reset_n write data2 data1 data0 lock 0 trim_idle release=$release"]
+    }
+    set lines [list \
+        "vreset reset_source 0 pwl(0 0 $release 0 [format %.6g [expr {$release + 1e-9}]] $::supply)" \
+        "rreset reset_source reset_n 1k" \
+        "xpulse clock_source 0 write_pulse at=[format %.6g [expr {$release + 8e-6}]]" "rclock clock_source clk 1k" \
+        "rwrite write vdd 1k" "rlock lock 0 1k"]
+    foreach bit {2 1 0} {
+        lappend lines "rdata$bit data$bit [expr {$code >> $bit & 1 ? "vdd" : "0"}] 1k"
+    }
+    return $lines
+}
+
 # whole circuit with the benches' fixture, from a supply source and a RANGE source
-proc circuit_lines {source range_source release} {
+proc circuit_lines {source range_source release {code 4}} {
     return [list \
         ".include [file join $::root netlist/impergap.spice]" \
         ".include [file join $::root bench/fixture.spice]" \
         "vsupply supply 0 $source" "rsupply supply vdd 10" \
         "vrange range_source 0 $range_source" "rrange range_source range 1k" \
         "xdut vdd 0 range vref clk reset_n write data2 data1 data0 lock code2 code1 code0 locked impergap" \
-        "xtrim clk reset_n write data2 data1 data0 lock 0 trim_idle release=$release" \
+        {*}[trim_lines $release $code] \
         "xreadback code2 code1 code0 locked vdd 0 trim_readback" \
         "xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1" \
         "vcomparator comparator_supply 0 $::supply" \
         "xcomparator vref comparator_supply 0 comparator_input"]
+}
+
+# the model's code pins tied to VDD or ground
+proc code_nodes {code} {
+    set nodes {}
+    foreach bit {2 1 0} {
+        lappend nodes [expr {$code >> $bit & 1 ? "vdd" : "0"}]
+    }
+    return [join $nodes]
 }
 
 # model with the same load, from the same sources
@@ -303,7 +338,7 @@ proc model_lines {source range_source} {
         ".include [file join $::root bench/fixture.spice]" \
         "vsupply supply 0 $source" "rsupply supply vdd 10" \
         "vrange range_source 0 $range_source" "rrange range_source range 1k" \
-        "nmodel vdd 0 range vref impergap_fitted" \
+        "nmodel vdd 0 range vref [code_nodes 4] impergap_fitted" \
         "xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1" \
         "vcomparator comparator_supply 0 $::supply" \
         "xcomparator vref comparator_supply 0 comparator_input"]
@@ -373,7 +408,7 @@ set supply_threshold 1.4
 set load_capacitance 10e-12
 set threshold_time [expr {1e-6 * $supply_threshold / $supply}]
 foreach name {high low} {
-    set output [expr {($fraction($name) * $ratio_r3 * $resistance + $switch_resistance) * $load_capacitance}]
+    set output [expr {($share($name,4) * $ratio_r3 * $resistance + $switch_resistance) * $load_capacitance}]
     set target [expr {[dict get $start start_${name}_us] * 1e-6 + 1e-6 - $threshold_time}]
     set low 1e-8
     set high 1e-3
@@ -396,52 +431,90 @@ set file [open [file join $run_dir impergap_model.spice] w]
 puts $file $fitted_card
 close $file
 
-# whole circuit and model at eight temperatures
+proc indices {items} {
+    set indices {}
+    for {set index 0} {$index < [llength $items]} {incr index} {
+        lappend indices $index
+    }
+    return $indices
+}
+
+# whole circuit at a code and a list of temperatures, with the register's read-back at the end
 # Each start-up runs from the unpowered state at the print step until 60 us, past the slowest, and
 # the step may then grow to 2.4 us for the window. KLU gives the levels of Sparse to 0.1 uV in two
 # thirds of its time.
-set body [join [list {*}[circuit_lines "pwl(0 0 10u $supply)" \
-    "pwl(0 0 10u 0 10.001u [expr {$range_sel * $supply}])" 12u] ".control" "set num_threads=1" "option klu" \
-    "save v(vref)"] "\n"]
-set wanted {}
-foreach temperature $compare_temperatures index {0 1 2 3 4 5 6 7} {
-    append body "\noption temp = $temperature\nstop when time = 60u\ntran 0.2u 120u uic"
-    append body "\nset nostepsizelimit\nresume\nunset nostepsizelimit\ndelete all"
-    append body "\nmeas tran circuit_$index avg v(vref) from=110u to=120u\nprint circuit_$index\ndestroy"
-    lappend wanted circuit_$index
+proc circuit_levels {name title code temperatures} {
+    set body [join [list {*}[circuit_lines "pwl(0 0 10u $::supply)" \
+        "pwl(0 0 10u 0 10.001u [expr {$::range_sel * $::supply}])" 12e-6 $code] ".control" "set num_threads=1" \
+        "option klu" "save v(vref) v(code2) v(code1) v(code0)"] "\n"]
+    set wanted {}
+    foreach temperature $temperatures index [indices $temperatures] {
+        append body "\noption temp = $temperature\nstop when time = 60u\ntran 0.2u 120u uic"
+        append body "\nset nostepsizelimit\nresume\nunset nostepsizelimit\ndelete all"
+        append body "\nmeas tran circuit_$index avg v(vref) from=110u to=120u"
+        foreach bit {2 1 0} {
+            append body "\nmeas tran read${bit}_$index find v(code$bit) at=120u"
+            lappend wanted read${bit}_$index
+        }
+        append body "\nprint circuit_$index read2_$index read1_$index read0_$index\ndestroy"
+        lappend wanted circuit_$index
+    }
+    append body "\n.endc"
+    set figures [simulate $name $title $body $wanted]
+    foreach temperature $temperatures index [indices $temperatures] {
+        foreach bit {2 1 0} {
+            if {([dict get $figures read${bit}_$index] > $::supply / 2.0) != ($code >> $bit & 1)} {
+                fail "$name: the register does not read back code $code at $temperature C"
+            }
+        }
+    }
+    return $figures
 }
-append body "\n.endc"
-set circuit [simulate circuit "the whole circuit at eight temperatures" $body $wanted]
 
-# the model at the same temperatures, with a card of its parameters
-proc model_levels {name card_text} {
+set circuit [circuit_levels circuit "the whole circuit at eight temperatures" 4 $compare_temperatures]
+
+# whole circuit at codes 0 and 7, each written through the register
+# The taps are ratios of one resistor type, so -40, 27 and 125 C at each code carry the trim law
+# over the range, and the eight temperatures stay with code 4.
+set code_temperatures {-40 27 125}
+foreach code {0 7} {
+    set circuit_code($code) [circuit_levels circuit_code$code "the whole circuit at code $code" $code $code_temperatures]
+}
+
+# the model at a code and a list of temperatures, and at 27 C, with a card of its parameters
+proc model_levels {name card_text code temperatures} {
     set body [join [list \
         ".control" "pre_osdi $::osdi" ".endc" \
         "vsupply vdd 0 dc $::supply" "vrange range 0 dc [expr {$::range_sel * $::supply}]" \
-        "nmodel vdd 0 range vref impergap_fitted" \
+        "nmodel vdd 0 range vref [code_nodes $code] impergap_fitted" \
         $card_text \
         ".control" "set num_threads=1"] "\n"]
     set wanted {}
-    foreach temperature [concat $::compare_temperatures 27] index {0 1 2 3 4 5 6 7 typical} {
+    foreach temperature [concat $temperatures 27] index [concat [indices $temperatures] typical] {
         append body "\noption temp = $temperature\nop\nlet model_$index = v(vref)\nprint model_$index\ndestroy"
         lappend wanted model_$index
     }
     append body "\n.endc"
-    return [simulate $name "the model at eight temperatures" $body $wanted]
+    return [simulate $name "the model at code $code" $body $wanted]
 }
 
-proc worst_difference {model label} {
+proc worst_difference {model circuit temperatures label} {
     set worst 0.0
-    foreach index {0 1 2 3 4 5 6 7} temperature $::compare_temperatures {
-        set difference [expr {[dict get $model model_$index] - [dict get $::circuit circuit_$index]}]
+    foreach temperature $temperatures index [indices $temperatures] {
+        set difference [expr {[dict get $model model_$index] - [dict get $circuit circuit_$index]}]
         puts [format "# %-9s %7.2f C  circuit %.5f V  model %.5f V  difference %+.3f mV" $label $temperature \
-            [dict get $::circuit circuit_$index] [dict get $model model_$index] [expr {$difference * 1e3}]]
+            [dict get $circuit circuit_$index] [dict get $model model_$index] [expr {$difference * 1e3}]]
         set worst [expr {max($worst, abs($difference))}]
     }
     return $worst
 }
 
-set worst [worst_difference [set model [model_levels model $fitted_card]] fitted]
+set model [model_levels model $fitted_card 4 $compare_temperatures]
+set worst [worst_difference $model $circuit $compare_temperatures fitted]
+foreach code {0 7} {
+    set model_code($code) [model_levels model_code$code $fitted_card $code $code_temperatures]
+    set worst_code($code) [worst_difference $model_code($code) $circuit_code($code) $code_temperatures "code $code"]
+}
 
 # start-up of the model against the circuit in this range, after ramps of 1 and 100 us
 set body [join [list {*}[circuit_lines {*}[ramp_sources 100 $range_sel]] ".control" "set num_threads=1" \
@@ -468,12 +541,17 @@ set file [open $committed]
 set committed_card [read $file]
 close $file
 regsub -all {\.model impergap_\S+} $committed_card {.model impergap_fitted} committed_card
-set card_worst [worst_difference [model_levels card $committed_card] committed]
+set card_worst [worst_difference [model_levels card $committed_card 4 $compare_temperatures] $circuit \
+    $compare_temperatures committed]
 
 foreach key [lsort [array names gain_points]] {
     puts [format "# gain term %-9s mirror %.6f  offset %+.4f mV" $key $gain_points($key) [expr {$offset_points($key) * 1e3}]]
 }
 puts [format "vref_model = %.6f" [dict get $model model_typical]]
+puts [format "vref_model_code0 = %.6f" [dict get $model_code(0) model_typical]]
+puts [format "vref_model_code7 = %.6f" [dict get $model_code(7) model_typical]]
 puts [format "err_mv = %.4f" [expr {$worst * 1e3}]]
+puts [format "err_mv_code0 = %.4f" [expr {$worst_code(0) * 1e3}]]
+puts [format "err_mv_code7 = %.4f" [expr {$worst_code(7) * 1e3}]]
 puts [format "card_err_mv = %.4f" [expr {$card_worst * 1e3}]]
 puts [format "startup_error_us = %.3f" $start_error]

@@ -1,11 +1,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module impergap(vdd, vss, range, vref);
+module impergap(vdd, vss, range, vref, trim_code2, trim_code1, trim_code0);
     inout vdd, vss;
-    input range;
+    input range, trim_code2, trim_code1, trim_code0;
     output vref;
-    electrical vdd, vss, range, vref;
+    electrical vdd, vss, range, vref, trim_code2, trim_code1, trim_code0;
     electrical level;
 
     // The fitted defaults are the card of the tt corner, written here by make cards (model/cards.tcl).
@@ -34,13 +34,24 @@ module impergap(vdd, vss, range, vref);
     parameter real resistance_curvature = 1.207639509e-06;
     parameter real ratio_r1 = 10.08333333 from (0:inf);
     parameter real ratio_r3 = 8.296749737 from (0:inf);
-    parameter real high_fraction = 0.9835294256 from (0:1];
-    parameter real low_fraction = 0.5900541442 from (0:1];
 
-    // trim, the code as written and each range's step per code as a share of its mid tap
-    parameter integer code = 4 from [0:7];
-    parameter real trim_step_high = 0.005582132384;
-    parameter real trim_step_low = 0.005608036548;
+    // each range's taps by trim code, as shares of R3 below the tap
+    parameter real high_tap0 = 0.9615686598 from (0:1];
+    parameter real high_tap1 = 0.9670588513 from (0:1];
+    parameter real high_tap2 = 0.9725490427 from (0:1];
+    parameter real high_tap3 = 0.9780392342 from (0:1];
+    parameter real high_tap4 = 0.9835294256 from (0:1];
+    parameter real high_tap5 = 0.9890196171 from (0:1];
+    parameter real high_tap6 = 0.9945098085 from (0:1];
+    parameter real high_tap7 = 1 from (0:1];
+    parameter real low_tap0 = 0.5768179634 from (0:1];
+    parameter real low_tap1 = 0.5801270086 from (0:1];
+    parameter real low_tap2 = 0.5834360538 from (0:1];
+    parameter real low_tap3 = 0.586745099 from (0:1];
+    parameter real low_tap4 = 0.5900541442 from (0:1];
+    parameter real low_tap5 = 0.5933631894 from (0:1];
+    parameter real low_tap6 = 0.5966722346 from (0:1];
+    parameter real low_tap7 = 0.5999812798 from (0:1];
 
     // gain term, output mirror ratio and OTA offset (A over B), each bilinear in T and VDD
     // The supply slope s belongs to both parts, because the OTA's offset moves with VDD far more when hot.
@@ -68,7 +79,7 @@ module impergap(vdd, vss, range, vref);
     real ideality_now, excess_now, excess_current_now;
     real resistance_now, gain_now, offset_now;
     real current_ptat, emitter_ptat, delta_emitter, current;
-    real range_fraction, ratio_now, supply_on, reference;
+    real range_fraction, bit2, bit1, bit0, high_now, low_now, ratio_now, supply_on, reference;
     integer step;
 
     analog function real emitter;
@@ -78,6 +89,16 @@ module impergap(vdd, vss, range, vref);
             emitter = bandgap - (bandgap - emitter_fit) * kelvin / kelvin_fit
                 - exponent * thermal * ln(kelvin / kelvin_fit)
                 + slope_term * thermal * ln(current_q1 / current_fit);
+        end
+    endfunction
+
+    // tap of the code, each bit weighing the taps of its two values
+    analog function real tap;
+        input bit2, bit1, bit0, tap0, tap1, tap2, tap3, tap4, tap5, tap6, tap7;
+        real bit2, bit1, bit0, tap0, tap1, tap2, tap3, tap4, tap5, tap6, tap7;
+        begin
+            tap = (1.0 - bit2) * ((1.0 - bit1) * ((1.0 - bit0) * tap0 + bit0 * tap1) + bit1 * ((1.0 - bit0) * tap2 + bit0 * tap3))
+                + bit2 * ((1.0 - bit1) * ((1.0 - bit0) * tap4 + bit0 * tap5) + bit1 * ((1.0 - bit0) * tap6 + bit0 * tap7));
         end
     endfunction
 
@@ -111,11 +132,16 @@ module impergap(vdd, vss, range, vref);
             emitter_voltage, temperature_exponent, ideality_now, current_fit);
         current = current_ptat + emitter_ptat / (ratio_r1 * resistance_now);
 
-        // VREF = k(RANGE) g(T, VDD) R3(T) I
+        // VREF = k(RANGE, code) g(T, VDD) R3(T) I
+        // RANGE and each code pin read 1 above half the supply, over the same 50 mV as a smooth step.
         reference = gain_now * ratio_r3 * resistance_now * current;
         range_fraction = 0.5 * (1.0 + tanh((V(range, vss) - 0.5 * V(vdd, vss)) / 0.05));
-        ratio_now = low_fraction * (1.0 + trim_step_low * (code - 4))
-            + (high_fraction * (1.0 + trim_step_high * (code - 4)) - low_fraction * (1.0 + trim_step_low * (code - 4))) * range_fraction;
+        bit2 = 0.5 * (1.0 + tanh((V(trim_code2, vss) - 0.5 * V(vdd, vss)) / 0.05));
+        bit1 = 0.5 * (1.0 + tanh((V(trim_code1, vss) - 0.5 * V(vdd, vss)) / 0.05));
+        bit0 = 0.5 * (1.0 + tanh((V(trim_code0, vss) - 0.5 * V(vdd, vss)) / 0.05));
+        high_now = tap(bit2, bit1, bit0, high_tap0, high_tap1, high_tap2, high_tap3, high_tap4, high_tap5, high_tap6, high_tap7);
+        low_now = tap(bit2, bit1, bit0, low_tap0, low_tap1, low_tap2, low_tap3, low_tap4, low_tap5, low_tap6, low_tap7);
+        ratio_now = low_now + (high_now - low_now) * range_fraction;
 
         // top of R3, settling to first order once the supply is up
         supply_on = 0.5 * (1.0 + tanh((V(vdd, vss) - supply_threshold) / supply_width));

@@ -121,16 +121,17 @@ gives the same figures as min, typ and max.
 
 Rows that the locked limits do not hold are the project's own, kept in
 signoff/impergap.toml with their reasons: the spread target, the committed
-card and the model's start-up, the start-up in mismatch, its bias and its
-release, the dip, the RANGE change, the trim rows (steps, settling, mid code,
-spread, every part, the mean and the typical part), the selector, headroom and
-register rows, and the clock rows. The dip and RANGE rows serve the ADC and
-brown-out users. A dip stops the core and its recovery is held to the start-up
-time, and firmware waits a fixed time after writing RANGE or a code. The clock
-rows hold the supply current and VREF with CLK running at 50 MHz between
-writes. The stretch row for the temperature coefficient (31.5 ppm/°C at
-ff_hot) is missed and gates nothing. The loop's design aim of 60° is missed at
-ss_cold_low_rc (58.0°, limit 55°). Both configurations end in SIGNOFF PASS.
+card, the model at codes 0 and 7 and the model's start-up, the start-up in
+mismatch, its bias and its release, the dip, the RANGE change, the trim rows
+(steps, settling, mid code, spread, every part, the mean and the typical part),
+the selector, headroom and register rows, and the clock rows. The dip and RANGE
+rows serve the ADC and brown-out users. A dip stops the core and its recovery
+is held to the start-up time, and firmware waits a fixed time after writing
+RANGE or a code. The clock rows hold the supply current and VREF with CLK
+running at 50 MHz between writes. The stretch row for the temperature
+coefficient (31.5 ppm/°C at ff_hot) is missed and gates nothing. The loop's
+design aim of 60° is missed at ss_cold_low_rc (58.0°, limit 55°). Both
+configurations end in SIGNOFF PASS.
 
 The start-up, vref and loop benches were run at each of the 40 crossings of
 process, supply, temperature and passives by `make crossings` at commit
@@ -140,11 +141,12 @@ holds that table. It has not been run on this circuit.
 ## Verilog-A model
 
 model/impergap.va gives VREF as a function of temperature, supply, RANGE and
-the trim code (a parameter), with start-up as first-order settling on an
-internal node. It solves the core's equations for the PTAT current, with VEB
-after Tsividis, the pair's ΔVEB as fitted, R0(T), the resistor ratios and taps,
-and the output mirror ratio and OTA offset bilinear in temperature and supply.
-`make model` compiles it with OpenVAF into build/model/impergap.osdi.
+the trim code, which three pins after vdd, vss, range and vref set, with
+start-up as first-order settling on an internal node. It solves the core's
+equations for the PTAT current, with VEB after Tsividis, the pair's ΔVEB as
+fitted, R0(T), the resistor ratios and the sixteen taps of R3, and the output
+mirror ratio and OTA offset bilinear in temperature and supply. `make model`
+compiles it with OpenVAF into build/model/impergap.osdi.
 
 bench/model.tcl is the command bench `model`. At each corner it fits the
 model's parameters from the leaves alone (bgr_pnp at two currents and three
@@ -154,11 +156,14 @@ and supply current from the whole circuit after a 1 us ramp. It then runs the
 whole circuit and the model at eight temperatures from -40 to 125 °C and prints
 err_mv, the worst difference, card_err_mv, the same for the card committed in
 model/cards for that corner, and startup_error_us, the model's start-up against
-the circuit's after 1 and 100 us ramps. It exits non-zero when a simulation
-fails, a figure is missing or the committed card is missing. `make cards`
-writes the card of every locked corner and the tt card as the model's
-defaults, and tests/test_model_cards.py checks that the defaults are the tt
-card.
+the circuit's after 1 and 100 us ramps. It also writes codes 0 and 7 into the
+circuit's register, one CLK pulse after the power-on reset, and prints
+err_mv_code0 and err_mv_code7, the worst differences at -40, 27 and 125 °C at
+those codes. It exits non-zero when a simulation fails, a figure is missing,
+the committed card is missing or a card holds a parameter that the model lacks.
+`make cards` writes the card of every locked corner and the tt card as the
+model's defaults, and tests/test_model_cards.py checks that the defaults are
+the tt card.
 
 The planted fault tests/faults/pnp_unit_open.patch leaves out the via of one
 Q2 unit in layout/bgr_pnp.tcl, so Q2 is seven units. The model refits from the

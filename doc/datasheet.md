@@ -295,9 +295,22 @@ loop through the bias leaf returns 0.004 to 0.022 at the main crossover.
 ## Verilog-A model
 
 model/impergap.va is compiled by OpenVAF (`make model`, into
-build/model/impergap.osdi) and loaded in ngspice by `pre_osdi`. Its ports are
-vdd, vss, range and vref, and the trim code is a parameter (`code`, 4 by
-default). It solves the core's equations:
+build/model/impergap.osdi) and loaded in ngspice by `pre_osdi`. Its first four
+ports are those of the delivered netlist, and three more set the trim code.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | reference of every other port |
+| range | input | 0 selects 0.6 V, 1 selects 1.0 V |
+| vref | output | the tap, through the tap's resistance |
+| trim_code2, trim_code1, trim_code0 | input | the code that the register holds, most significant bit first |
+
+The model has no register. Its code pins stand for the code that
+TRIM_CODE[2:0] reads back in the circuit, so a deck ties them to VDD or VSS
+at the code that the circuit would hold, code 4 (VDD, VSS, VSS) from reset.
+A code pin or RANGE reads 1 above half the supply, through a smooth step
+50 mV wide. The model solves the core's equations:
 
     I_PTAT = (ΔVEB(I_PTAT, T) - Vos(T, VDD)) / R0(T)
     I = I_PTAT + VEB(I_PTAT, T) / R1(T)
@@ -306,32 +319,48 @@ default). It solves the core's equations:
 VEB follows Tsividis with its current term, ΔVEB is VT ln 8 plus an excess
 fitted from the pair, R0 has two temperature coefficients, and Vos and g are
 the OTA's systematic offset and the output mirror's ratio, each bilinear in
-temperature and supply. k is the share of R3 below the tap of code 4 in each
-range, scaled by the range's mean step per code. The top of R3 settles to first
-order once VDD passes 1.4 V, with one time constant per range, and VREF takes
-its share of it through the tap's resistance, so a RANGE change settles with
-the tap and its load alone, as in the circuit.
+temperature and supply. k is the share of R3 below the tap of the code in the
+selected range, one card parameter for each of the sixteen taps (high_tap0 to
+high_tap7 in the 1.0 V range, high_tap7 being the top itself, and low_tap0 to
+low_tap7 in the 0.6 V range). The top of R3 settles to first order once VDD
+passes 1.4 V, with one time constant per range, and VREF takes its share of it
+through the tap's resistance, so a RANGE change settles with the tap and its
+load alone, as in the circuit.
 
 The command bench (bench/model.tcl) fits every parameter at the corner that it
 runs at: VEB and ΔVEB from bgr_pnp at 1 and 2 µA and -40, 27 and 125 °C, R0(T),
-the ratios and the taps from bgr_res, g and Vos from bgr_mirror, ota_in, ota_out
-and bias at -40 and 125 °C and 1.62 and 1.98 V, and the start-up time constants
-and supply current from the whole circuit after a 1 µs ramp in each range. It
-writes the card to impergap_model.spice in its run folder, then runs the whole
-circuit and the model at eight temperatures from -40 to 125 °C, and both after
-1 and 100 µs ramps.
+the ratios and the taps from bgr_res, g and Vos from bgr_mirror, ota_in,
+ota_out and bias at -40 and 125 °C and 1.62 and 1.98 V, and the start-up time
+constants and supply current from the whole circuit after a 1 µs ramp in each
+range. It writes the card to impergap_model.spice in its run folder, then runs
+the whole circuit and the model at code 4 at eight temperatures from -40 to
+125 °C, at codes 0 and 7 at -40, 27 and 125 °C, and at code 4 after 1 and
+100 µs ramps. The circuit's register takes codes 0 and 7 from one CLK pulse
+8 µs after the power-on reset with TRIM_LOCK low, and the bench checks the
+read-back of every code. The taps are ratios of one resistor type, so three
+temperatures carry the trim law at the outer codes. The bench prints err_mv
+(code 4), err_mv_code0 and err_mv_code7, each the worst difference in the range
+that it runs, and the model rows hold each to 3 mV.
 
 `make cards` writes the fitted card of every locked corner into model/cards
 (CORNER.spice), and the tt card into the defaults of model/impergap.va. The
 model_card row holds each committed card to 3 mV against the circuit at its
 corner, so a card left behind by a circuit change fails CI. A deck loads the
-model as follows.
+model and its card as follows, with the trim code on the last three nodes.
 
     .control
     pre_osdi build/model/impergap.osdi
     .endc
     .include model/cards/tt.spice
-    nref vdd vss range vref impergap_tt code=4
+    nref vdd vss range vref trim_code2 trim_code1 trim_code0 impergap_tt
+
+tests/cases/model_trim.sp runs these lines with the kit's library, a 10 pF
+load on vref and the 1.0 V range, and prints VREF at codes 0, 4 and 7.
+tests/test_model_trim.py runs it in ngspice and checks the three levels
+against the ratios of the card's taps. The figures of the circuit come from
+the kit's continuous models in libs.tech/combined, which the sign-off run
+includes, so a deck names the same library,
+`.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt` at tt.
 
 | Corner | Model VREF at 27 °C, 0.6 V | Model VREF at 27 °C, 1.0 V | Fitted card, worst difference | Committed card, worst difference | Start-up, worst difference |
 |---|---|---|---|---|---|
@@ -345,7 +374,8 @@ The supply threshold (1.4 V, since the mirror pfets need up to 1.4 V of
 source-gate voltage) and the switch resistance (20 kΩ, near the selector's
 18.6 kΩ at ss_cold) are set by hand. The model has no noise, no supply
 rejection beyond the fitted supply terms, no overshoot after a dip, and no
-register: a code is set by the parameter.
+register. Its code pins move the tap at once, and the write, the lock and the
+read-back are the circuit's alone.
 
 ## Core layout
 
