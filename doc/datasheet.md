@@ -362,13 +362,23 @@ the kit's continuous models in libs.tech/combined, which the sign-off run
 includes, so a deck names the same library,
 `.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt` at tt.
 
-| Corner | Model VREF at 27 °C, 0.6 V | Model VREF at 27 °C, 1.0 V | Fitted card, worst difference | Committed card, worst difference | Start-up, worst difference |
-|---|---|---|---|---|---|
-| tt | 0.60038 V | 1.00074 V | 0.35 mV | 0.35 mV | 0.26 µs |
-| ss_cold | 0.60085 V | 1.00150 V | 0.43 mV | 0.43 mV | 0.87 µs |
-| ff_hot | 0.60008 V | 1.00028 V | 0.29 mV | 0.29 mV | 0.67 µs |
-| fs_cold | 0.60081 V | 1.00144 V | 0.49 mV | 0.49 mV | 1.66 µs |
-| ss_cold_low_rc | 0.60090 V | 1.00164 V | 0.23 mV | 0.23 mV | 1.70 µs |
+| Corner | Model VREF at 27 °C, 0.6 V | Model VREF at 27 °C, 1.0 V | Fitted card, worst difference | Committed card, worst difference | Code 0, worst difference | Code 7, worst difference | Start-up, worst difference |
+|---|---|---|---|---|---|---|---|
+| tt | 0.60038 V | 1.00074 V | 0.35 mV | 0.35 mV | 0.28 mV | 0.40 mV | 0.26 µs |
+| ss_cold | 0.60085 V | 1.00150 V | 0.43 mV | 0.43 mV | | | 0.87 µs |
+| ff_hot | 0.60008 V | 1.00028 V | 0.29 mV | 0.29 mV | | | 0.67 µs |
+| fs_cold | 0.60081 V | 1.00144 V | 0.49 mV | 0.49 mV | | | 1.66 µs |
+| ss_cold_low_rc | 0.60090 V | 1.00164 V | 0.23 mV | 0.23 mV | | | 1.70 µs |
+
+| Range | Model VREF at tt and 27 °C, code 0 | Code 4 | Code 7 |
+|---|---|---|---|
+| 0.6 V | 0.58691 V | 0.60038 V | 0.61048 V |
+| 1.0 V | 0.97839 V | 1.00074 V | 1.01749 V |
+
+The columns of codes 0 and 7 and the levels at codes 0 and 7 are from the tt
+runs of `signoff sim signoff/impergap.toml model` at commit 7f0b662, and the
+other figures from the sign-off run of commit ffa664b. The other corners of
+codes 0 and 7 come from the sign-off run of the commit that lands them.
 
 The supply threshold (1.4 V, since the mirror pfets need up to 1.4 V of
 source-gate voltage) and the switch resistance (20 kΩ, near the selector's
@@ -441,6 +451,7 @@ after reset.
 | Figures | Command | Netlist |
 |---|---|---|
 | electrical characteristics, spread at 30 samples, trim, register, clock, start-up, rejection, loop, model rows | `signoff run signoff/impergap.toml` at commit ffa664b, in the clean-clone run of .ci/run | extracted core, other leaves schematic, routed register as cell transistors |
+| model at codes 0 and 7, tt | `signoff sim signoff/impergap.toml model` at commit 7f0b662, its tt runs | as above |
 | register timing and routing | `flow` bench of the same run (rtl/timing.tcl on the routed database) | routed register, extracted wires |
 | core rows, leaf spread shares | `signoff run signoff/core.toml`, and `signoff sim signoff/core.toml pnp_pair` and `res_ratio --corner tt --samples 30`, at commit 1f6745a, whose core is that of b1d03b7 | extracted leaves |
 | spread on 100 samples | `make spread100`, not run on this circuit | as above |
