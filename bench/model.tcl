@@ -440,17 +440,16 @@ proc indices {items} {
 }
 
 # whole circuit at a code and a list of temperatures, with the register's read-back at the end
-# Each start-up runs from the unpowered state at the print step until 60 us, past the slowest, and
-# the step may then grow to 2.4 us for the window. KLU gives the levels of Sparse to 0.1 uV in two
-# thirds of its time.
+# Each start-up runs from the unpowered state at the print step. ngspice drops a stop set in a later
+# run of one deck as lying in the past, so no coarse tail is attempted, and the settled tail takes
+# few iterations anyway. KLU gives the levels of Sparse to 0.1 uV in two thirds of its time.
 proc circuit_levels {name title code temperatures} {
     set body [join [list {*}[circuit_lines "pwl(0 0 10u $::supply)" \
         "pwl(0 0 10u 0 10.001u [expr {$::range_sel * $::supply}])" 12e-6 $code] ".control" "set num_threads=1" \
         "option klu" "save v(vref) v(code2) v(code1) v(code0)"] "\n"]
     set wanted {}
     foreach temperature $temperatures index [indices $temperatures] {
-        append body "\noption temp = $temperature\nstop when time = 60u\ntran 0.2u 120u uic"
-        append body "\nset nostepsizelimit\nresume\nunset nostepsizelimit\ndelete all"
+        append body "\noption temp = $temperature\ntran 0.2u 120u uic"
         append body "\nmeas tran circuit_$index avg v(vref) from=110u to=120u"
         foreach bit {2 1 0} {
             append body "\nmeas tran read${bit}_$index find v(code$bit) at=120u"
