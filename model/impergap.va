@@ -29,11 +29,11 @@ module impergap(vdd, vss, range, vref, trim_code2, trim_code1, trim_code0);
     parameter real excess_current_curvature = 9.91080198e-10;
 
     // R0 and the ratios of bgr_res
-    parameter real resistance = 39526.8636 from (0:inf);
-    parameter real resistance_slope = 0.0005015465464;
-    parameter real resistance_curvature = 1.207639509e-06;
-    parameter real ratio_r1 = 10.08333333 from (0:inf);
-    parameter real ratio_r3 = 8.296749737 from (0:inf);
+    parameter real resistance = 39738.43022 from (0:inf);
+    parameter real resistance_slope = 0.0005001082848;
+    parameter real resistance_curvature = 1.204176419e-06;
+    parameter real ratio_r1 = 9.996494 from (0:inf);
+    parameter real ratio_r3 = 8.252578007 from (0:inf);
 
     // each range's taps by trim code, as shares of R3 below the tap
     parameter real high_tap0 = 0.9615686598 from (0:1];
@@ -56,24 +56,24 @@ module impergap(vdd, vss, range, vref, trim_code2, trim_code1, trim_code0);
     // gain term, output mirror ratio and OTA offset (A over B), each bilinear in T and VDD
     // The supply slope s belongs to both parts, because the OTA's offset moves with VDD far more when hot.
     parameter real supply_fit = 1.8;
-    parameter real mirror_ratio = 0.999909523 from (0:inf);
-    parameter real mirror_ratio_slope = -2.686219697e-07;
-    parameter real mirror_ratio_supply = 0.0001184216677;
-    parameter real mirror_ratio_supply_slope = 6.961621211e-07;
-    parameter real offset = 1.281249317e-05;
-    parameter real offset_slope = -1.34703792e-06;
-    parameter real offset_supply = -2.679052404e-05;
-    parameter real offset_supply_slope = 2.2551148e-07;
+    parameter real mirror_ratio = 0.999909867 from (0:inf);
+    parameter real mirror_ratio_slope = -2.610760606e-07;
+    parameter real mirror_ratio_supply = 0.0001168269249;
+    parameter real mirror_ratio_supply_slope = 6.680138047e-07;
+    parameter real offset = 1.264353832e-05;
+    parameter real offset_slope = -1.351283785e-06;
+    parameter real offset_supply = -2.678376961e-05;
+    parameter real offset_supply_slope = 2.259356508e-07;
 
     // start-up, output and supply
     // The start-up time constants come from the circuit after a 1 us ramp, and the threshold and
     // the switch resistance are estimates that bench/model.tcl does not fit.
-    parameter real settling_time = 2.855207328e-06 from (0:inf);
-    parameter real settling_time_low = 2.318975872e-06 from (0:inf);
+    parameter real settling_time = 2.768444198e-06 from (0:inf);
+    parameter real settling_time_low = 2.356779991e-06 from (0:inf);
     parameter real supply_threshold = 1.4;
     parameter real supply_width = 0.01 from (0:inf);
     parameter real switch_resistance = 20000 from [0:inf);
-    parameter real supply_current = 1.624349e-05 from [0:inf);
+    parameter real supply_current = 1.623465e-05 from [0:inf);
 
     real temperature, thermal_voltage, difference, supply_difference, kelvin_fit;
     real ideality_now, excess_now, excess_current_now;
