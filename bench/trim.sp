@@ -78,13 +78,15 @@ set level2_value = "$&level2"
 set level1_value = "$&level1"
 set level0_value = "$&level0"
 
+* At the ends, the middle of the range is run too, where the temperature coefficient puts the peak.
 if ends > 0.5
-  set temperatures = ( -40 125 )
+  set temperatures = ( -40 42.5 125 )
 else
   set temperatures = ( 27 )
 end
 set readback_errors_value = 0
-set run_count = 0
+set worst_low_value = 0
+set worst_high_value = 0
 
 * The boot code writes the stored code with the lock after a power-on, and the tester's path is gone.
 * Each run is a plot of its own, so the figures cross from one run to the next as variables.
@@ -142,14 +144,32 @@ foreach temperature $temperatures
     let errors = errors + 1
   end
   set readback_errors_value = "$&errors"
-  if $run_count = 0
-    set first_high = "$&high"
-    set first_low = "$&low"
-  else
-    set second_high = "$&high"
-    set second_low = "$&low"
+
+  * worst error of the part over the temperatures run
+  let worst_low = $worst_low_value
+  let worst_high = $worst_high_value
+  let error_low_now = (low - 0.6)/0.6*100
+  let error_high_now = (high - 1.0)*100
+  if abs(error_low_now) > abs(worst_low)
+    let worst_low = error_low_now
   end
-  set run_count = 1
+  if abs(error_high_now) > abs(worst_high)
+    let worst_high = error_high_now
+  end
+  set worst_low_value = "$&worst_low"
+  set worst_high_value = "$&worst_high"
+  if $temperature < 0
+    set cold_high = "$&high"
+    set cold_low = "$&low"
+  end
+  if $temperature > 100
+    set hot_high = "$&high"
+    set hot_low = "$&low"
+  end
+  if $temperature = 27
+    set room_high = "$&high"
+    set room_low = "$&low"
+  end
 end
 
 let untrimmed = $untrimmed_value
@@ -160,14 +180,17 @@ if readback_errors > 0
   echo "the register does not read back the written code and lock: no trim figure"
 else
   if ends > 0.5
-    let vref_cold_low = $first_low
-    let vref_cold_high = $first_high
-    let vref_hot_low = $second_low
-    let vref_hot_high = $second_high
+    let vref_cold_low = $cold_low
+    let vref_cold_high = $cold_high
+    let vref_hot_low = $hot_low
+    let vref_hot_high = $hot_high
+    let worst_error_low_pct = $worst_low_value
+    let worst_error_high_pct = $worst_high_value
     print vref_cold_low vref_cold_high vref_hot_low vref_hot_high
+    print worst_error_low_pct worst_error_high_pct
   else
-    let vref_low = $first_low
-    let vref_high = $first_high
+    let vref_low = $room_low
+    let vref_high = $room_high
     let error_low_pct = (vref_low - 0.6)/0.6*100
     let error_high_pct = (vref_high - 1.0)*100
     print vref_low vref_high error_low_pct error_high_pct
