@@ -119,7 +119,9 @@ set num_threads=1
 option klu
 save v(select0) v(select1) v(select2) v(select3) v(select4) v(select5) v(select6) v(select7)
 + v(code0) v(code1) v(code2) v(locked)
-tran 1n 5.6u 0 5n
+* Steps of 0.2 ns at most, since a flop took a wrong state with 0.5 ns steps at ff, 1.98 V and -40 C
+* where RESET_N, TRIM_WRITE and TRIM_DATA changed in the same nanosecond, and was right at 0.2 ns.
+tran 1n 5.6u 0 0.2n
 
 * transitions between 10 % and 90 %, the first rise and fall of each select after the reset
 let low = 0.1*supply

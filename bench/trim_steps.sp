@@ -90,7 +90,7 @@ let monotonic = 0
 if step_min > 0
   let monotonic = 1
 end
-print level_0 level_7
+print level_0 level_4 level_7
 if abs(level_4 - nominal) > 0.03*nominal
   echo "vref at code 4 lies outside 3 % of nominal: no trim figure"
 else
