@@ -93,7 +93,9 @@ plots: netlist layout
 	signoff sim $(PLOTS_CONFIG) psrr --samples 0
 	signoff sim $(PLOTS_CONFIG) loop --samples 0
 	signoff sim $(PLOTS_CONFIG) startup --corner tt --samples 0 --at ramp_us=1,100
-	signoff sim $(PLOTS_CONFIG) noise --corner tt
+	@# The noise rows are missed and listed in signoff/pending, so this run's exit status is not taken.
+	@# doc/plots.py fails on a missing or short data file.
+	-signoff sim $(PLOTS_CONFIG) noise --corner tt
 	python3 -m doc.plots $(PLOTS_NAME)
 	python3 layout/picture.py
 

@@ -18,6 +18,11 @@ SAMPLES = 30
 RAMPS_US = [1, 100]
 # draw the 50 us that the settling limit allows after the ramp, and a little more
 AFTER_RAMP_US = 60
+# limits drawn on the rejection and loop plots
+REJECTION_LIMIT_DB = 40
+REJECTION_BAND_HZ = 1e4
+PHASE_MARGIN_LIMIT = 55
+PHASE_MARGIN_AIM = 60
 SIZE = (6, 4)
 DPI = 100
 
@@ -148,6 +153,10 @@ def plot_rejection(data, out):
         sweep = data["psrr"][corner]
         rejection = [-20 * math.log10(gain) for gain in sweep["gain"]]
         axis.semilogx(sweep["frequency"], rejection, color=COLOURS[corner], label=corner)
+    low = min(data["psrr"][corner]["frequency"][0] for corner in CORNERS)
+    axis.hlines(REJECTION_LIMIT_DB, low, REJECTION_BAND_HZ, colors="black", linestyles="dashed",
+                label=f"limit, {REJECTION_LIMIT_DB} dB to {REJECTION_BAND_HZ / 1e3:g} kHz")
+    axis.set_ylim(bottom=REJECTION_LIMIT_DB - 5)
     axis.set_title("Supply rejection, 0.6 V range")
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Rejection from VDD to VREF (dB)")
@@ -164,6 +173,11 @@ def plot_loop(data, out):
         phase.semilogx(sweep["frequency"], sweep["loop_phase"], color=COLOURS[corner])
     gain.axhline(0, color="black", linewidth=0.8)
     phase.axhline(-180, color="black", linewidth=0.8)
+    phase.axhline(PHASE_MARGIN_LIMIT - 180, color="black", linestyle="dashed",
+                  label=f"limit, {PHASE_MARGIN_LIMIT}° of margin")
+    phase.axhline(PHASE_MARGIN_AIM - 180, color="black", linestyle="dotted",
+                  label=f"design aim, {PHASE_MARGIN_AIM}°")
+    phase.legend(loc="lower left")
     phase.yaxis.set_major_locator(MultipleLocator(90))
     gain.set_title("OTA loop, broken between pg_amp and pg")
     gain.set_ylabel("Loop gain (dB)")

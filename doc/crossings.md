@@ -4,7 +4,7 @@ This file is written by `make crossings` (crossings/run.tcl), which runs the vre
 the register's transistor deck once each at every crossing of process (tt, ss, ff, sf, fs), supply (1.62, 1.98 V),
 temperature (-40, 125 C) and passives (low, high), from crossings/crossings.toml. The core (bgr_pnp, bgr_res,
 bgr_mirror, ota_in) is simulated from its extracted layout, the other leaves from their schematics and the routed
-register as the kit's cell transistors. It was made at commit 0322a57 with uncommitted changes.
+register as the kit's cell transistors. It was made at commit 29b273e.
 Each cell is the worst value over both ranges and both supply ramps. A figure in bold misses its limit,
 and 'no figure' means the bench printed none there.
 
@@ -30,8 +30,8 @@ and 'no figure' means the bench printed none there.
 | ff_1v62_cold_high | -0.4758 | 74.58 | 30.96 | 15.34 | 16.13 | 151.1 | 0 |
 | ff_1v62_hot_low | -0.4033 | 74.48 | 19.82 | 9.941 | 11.24 | 113.1 | 0 |
 | ff_1v62_hot_high | -0.4431 | 82.55 | 33.97 | 14.99 | 16.38 | 113.2 | 0 |
-| ff_1v98_cold_low | -0.4405 | 67.9 | 12.85 | 5.959 | 7.822 | 121.8 | **3** |
-| ff_1v98_cold_high | -0.4534 | 74.59 | 21.21 | 8.587 | 12.19 | 94.59 | **3** |
+| ff_1v98_cold_low | -0.4405 | 67.9 | 12.85 | 5.959 | 7.822 | 121.8 | 0 |
+| ff_1v98_cold_high | -0.4534 | 74.59 | 21.21 | 8.587 | 12.19 | 94.59 | 0 |
 | ff_1v98_hot_low | -0.388 | 74.66 | 18.26 | 6.936 | 8.782 | 126.2 | 0 |
 | ff_1v98_hot_high | -0.4299 | 82.75 | 30.73 | 10.54 | 12.96 | 141.2 | 0 |
 | sf_1v62_cold_low | -0.5721 | 69.92 | 15.78 | 8.576 | 9.486 | 115.5 | 0 |
@@ -53,4 +53,4 @@ and 'no figure' means the bench printed none there.
 
 Limits: VREF within 3 %, phase margin 55 deg or more, settle and core low 50 us or less (specification);
 bias settle 20 us or less, release 70 % or more and no register error (the project's own rows).
-Misses: 2. Crossings with a phase margin below the design aim of 60 deg: 0.
+Misses: 0. Crossings with a phase margin below the design aim of 60 deg: 0.
