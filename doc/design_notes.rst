@@ -533,3 +533,35 @@ nulling resistor 85 kOhm in place of 70, so the zero gives phase lead at the
 crossover: 68.7° at ss_cold_low_rc, startup_bias 18.6 us and rejection
 58.7 dB at worst.
 
+A register deck error at one crossing
+-------------------------------------
+
+make crossings with the register deck counted 3 errors at ff, 1.98 V and
+-40 C (both passives): a flop took a wrong state, and one write left every
+tap open for 53 ns. It happened where RESET_N, TRIM_WRITE and TRIM_DATA
+changed in the same nanosecond, with no CLK edge. With a 0.5 ns step limit
+the error moved to another write, and with 0.2, 0.1 and 0.05 ns the deck was
+right (errors 0, open 12 ns), so it is a time-step artefact of the kind met
+at T4, on edges that write_pulse does not shape. The deck now runs at 0.2 ns
+at most.
+
+The model bench's dropped stop
+------------------------------
+
+In the model bench's whole circuit at eight temperatures, ngspice took the
+stop at 60 us set before each later run as a breakpoint in the past and
+dropped it, so seven of the eight runs never took the coarse tail that the
+comment promised. Each run now goes at the print step alone, and err_mv
+moved by 0.0001 mV.
+
+VREF noise
+----------
+
+The first noise rows miss two of their limits. From 0.1 Hz to 100 kHz VREF
+carries 269 ppm at tt in the 0.6 V range and 320 ppm at ff_hot, against one
+12-bit step (244 ppm), and the density at 1 kHz is about twice the white
+level that would fill that limit, at every corner. In the tt decks the OTA's
+input quad makes 41 to 44 % of the wideband power and the PNPs 30 to 35 %,
+which VREF's own pole (44 to 96 kHz) passes, and at 1 kHz the PNPs' flicker
+noise makes two thirds of the density. Both rows stand in signoff/pending.
+

@@ -64,7 +64,7 @@ injection fades while the loop follows.
 ## Results
 
 Every figure below comes from `signoff run signoff/impergap.toml` (run by
-`make check`) in the clean-clone run of `.ci/run` at commit ffa664b. The core
+`make check`) in the clean-clone run of `.ci/run` at commit 0e96294. The core
 (bgr_pnp, bgr_res, bgr_mirror and ota_in) is simulated from its drawn layout,
 extracted with capacitance only, the other leaves from their xschem schematics
 with estimated wire loads, and the trim register, routed by the kit's stock
@@ -83,60 +83,75 @@ gives the same figures as min, typ and max.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | ss_cold_low_rc |
 |---|---|---|---|---|---|---|
-| VREF error, 0.6 V range | ±0.5 % at tt, ±3 % at corners | +0.08 % | -0.32 % | -0.20 % | -0.34 % | -0.31 % |
-| VREF error, 1.0 V range | ±0.5 % at tt, ±3 % at corners | +0.09 % | -0.31 % | -0.19 % | -0.32 % | -0.29 % |
-| VREF sigma over mean, untrimmed, 30 samples (0.6 V / 1.0 V) | 1 % (stretch 0.6 %, target 0.5 %) | 0.439 % / 0.440 % | | | | |
-| Temperature coefficient, box method, worst range | 50 ppm/°C (stretch 25) | 31.3 | 31.1 | 31.5 | 30.4 | 31.0 |
-| Supply rejection, DC to 10 kHz, 0.6 V range | at least 40 dB | 61.8 dB | 66.4 dB | 65.1 dB | 66.3 dB | 61.3 dB |
-| OTA loop phase margin | at least 55° | 65.7° | 66.5° | 66.2° | 64.2° | 58.0° |
-| Loop crossover | | 131 kHz | 160 kHz | 101 kHz | 177 kHz | 197 kHz |
-| VREF within 1 % after the ramp, worst of 1 and 100 us | at most 50 us | 20.7 us | 30.5 us | 18.5 us | 34.0 us | 16.7 us |
-| Core current below half, after the ramp | at most 50 us | 8.1 us | 14.0 us | 6.5 us | 17.6 us | 10.0 us |
+| VREF error, 0.6 V range | ±0.5 % at tt, ±3 % at corners | +0.02 % | -0.30 % | -0.39 % | -0.31 % | -0.29 % |
+| VREF error, 1.0 V range | ±0.5 % at tt, ±3 % at corners | +0.03 % | -0.28 % | -0.38 % | -0.30 % | -0.27 % |
+| VREF sigma over mean, untrimmed, 30 samples (0.6 V / 1.0 V) | 1 % (stretch 0.6 %, target 0.5 %) | 0.386 % / 0.392 % | | | | |
+| Temperature coefficient, box method, worst range | 50 ppm/°C (stretch 25) | 24.7 | 24.6 | 24.8 | 24.8 | 24.5 |
+| Supply rejection, DC to 10 kHz, 0.6 V range | at least 40 dB | 65.3 dB | 62.8 dB | 69.0 dB | 66.4 dB | 58.7 dB |
+| OTA loop phase margin | at least 55° | 76.0° | 76.7° | 74.7° | 73.6° | 68.7° |
+| Loop crossover | | 123 kHz | 162 kHz | 90 kHz | 186 kHz | 187 kHz |
+| VREF within 1 % after the ramp, worst of 1 and 100 us | at most 50 us | 20.5 us | 31.2 us | 18.3 us | 34.9 us | 17.7 us |
+| Core current below half, after the ramp | at most 50 us | 8.5 us | 14.8 us | 6.9 us | 19.0 us | 10.6 us |
 | Supply current | at most 20 µA | 16.2 µA | | | | |
-| Model against transistors, worst range | at most 3 mV | 0.35 mV | 0.43 mV | 0.29 mV | 0.49 mV | 0.23 mV |
-| Committed model card against transistors | at most 3 mV | 0.35 mV | 0.43 mV | 0.29 mV | 0.49 mV | 0.23 mV |
-| Model start-up against the circuit's | at most 5 us | 0.26 us | 0.87 us | 0.67 us | 1.66 us | 1.70 us |
-| Start-up in mismatch, 100 us ramp, 30 samples | at most 50 us | | 17.6 us | | | |
-| nbias within 25 mV of final, after the ramp | at most 20 us | 9.2 us | 15.0 us | 8.0 us | 17.2 us | 11.4 us |
-| Core current when the start-up lets go | at least 70 % | 114 % | 101 % | 127 % | 111 % | 100 % |
-| VREF within 1 % after a 20 us dip to 1.2 V, worst range | at most 50 us | 18.7 us | 11.4 us | 7.0 us | 15.7 us | 11.2 us |
+| Model against transistors, worst range | at most 3 mV | 0.25 mV | 0.33 mV | 0.19 mV | 0.40 mV | 0.20 mV |
+| Committed model card against transistors | at most 3 mV | 0.25 mV | 0.33 mV | 0.19 mV | 0.40 mV | 0.20 mV |
+| Model against transistors at code 0, worst range | at most 3 mV | 0.18 mV | 0.26 mV | 0.13 mV | 0.33 mV | 0.20 mV |
+| Model against transistors at code 7, worst range | at most 3 mV | 0.30 mV | 0.38 mV | 0.24 mV | 0.45 mV | 0.21 mV |
+| Model start-up against the circuit's | at most 5 us | 0.27 us | 1.33 us | 0.64 us | 0.79 us | 1.68 us |
+| Start-up in mismatch, 100 us ramp, 30 samples | at most 50 us | | 19.4 us | | | |
+| nbias within 25 mV of final, after the ramp | at most 20 us | 9.3 us | 14.2 us | 8.8 us | 18.6 us | 11.6 us |
+| Core current when the start-up lets go | at least 70 % | 127 % | 103 % | 126 % | 131 % | 101 % |
+| VREF within 1 % after a 20 us dip to 1.2 V, worst range | at most 50 us | 19.1 us | 12.9 us | 8.2 us | 17.0 us | 11.0 us |
 | VREF within 1 % after a RANGE change, worse direction | at most 25 us | 12.9 us | 16.6 us | 10.4 us | 16.2 us | 10.1 us |
-| VREF at code 4 against nominal (0.6 V / 1.0 V) | ±0.1 % at tt | +0.079 % / +0.090 % | | | | |
-| Smallest and largest trim step, both ranges | 0.4 to 0.7 % | 0.552 to 0.573 % | 0.552 to 0.575 % | 0.551 to 0.571 % | 0.552 to 0.576 % | 0.554 to 0.576 % |
+| VREF noise, rms from 0.1 Hz to 100 kHz, worst range | at most 244 ppm of VREF | **269 ppm** | 237 ppm | **320 ppm** | 221 ppm | 229 ppm |
+| VREF noise, rms from 0.1 to 10 Hz, worst range | at most 122 ppm of VREF | 87 ppm | 90 ppm | 82 ppm | 76 ppm | 79 ppm |
+| VREF noise density at 1 kHz, worst range | at most 0.729 ppm/√Hz | **1.53** | **1.50** | **1.58** | **1.33** | **1.33** |
+| VREF at code 4 against nominal (0.6 V / 1.0 V) | ±0.1 % at tt | +0.016 % / +0.027 % | | | | |
+| Smallest and largest trim step, both ranges | 0.4 to 0.7 % | 0.552 to 0.573 % | 0.553 to 0.575 % | 0.551 to 0.571 % | 0.553 to 0.580 % | 0.554 to 0.576 % |
 | VREF within 0.1 % after a one-pulse code write, worse range | at most 25 us | 12.7 us | 16.4 us | 10.2 us | 15.9 us | 10.1 us |
-| Trimmed sigma over mean, 27 °C, 30 samples (0.6 V / 1.0 V) | 0.25 % | 0.155 % / 0.150 % | | | | |
-| Trimmed sigma over mean at -40 and 125 °C (0.6 V / 1.0 V) | 0.6 % | 0.157 % / 0.152 % at -40 °C, 0.203 % / 0.200 % at 125 °C | | | | |
-| Trimmed error of every part, 27 °C, 30 samples (0.6 V / 1.0 V) | ±0.35 % | -0.261 to +0.298 % / -0.240 to +0.300 % | | | | |
-| Trimmed mean error, 27 °C, 30 samples (0.6 V / 1.0 V) | ±0.1 % | +0.039 % / +0.050 % | | | | |
-| Trimmed error of the typical part, 1.0 V range | ±0.35 % | +0.090 % | | | | |
-| Selector leakage, share of VREF, worst range | ±0.05 % | +0.000002 % | -0.000003 % | -0.000081 % | +0.000006 % | +0.000003 % |
-| Output branch at the highest code in a part 2 % high | ±0.1 % | -0.0007 % | -0.0013 % | -0.0003 % | -0.0011 % | -0.0014 % |
-| Register as cell transistors, one-pulse writes, errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| Trimmed sigma over mean, 27 °C, 30 samples (0.6 V / 1.0 V) | 0.25 % | 0.163 % / 0.157 % | | | | |
+| Trimmed sigma over mean at -40 and 125 °C (0.6 V / 1.0 V) | 0.6 % | 0.161 % / 0.156 % at -40 °C, 0.218 % / 0.213 % at 125 °C | | | | |
+| Trimmed error of every part, 27 °C, 30 samples (0.6 V / 1.0 V) | ±0.35 % | -0.251 to +0.295 % / -0.247 to +0.287 % | | | | |
+| Trimmed mean error, 27 °C, 30 samples (0.6 V / 1.0 V) | ±0.1 % | +0.019 % / +0.028 % | | | | |
+| Trimmed error of the typical part, 1.0 V range | ±0.35 % | +0.027 % | | | | |
+| Worst trimmed error of every part at -40, 42.5 and 125 °C, 30 samples (0.6 V / 1.0 V) | ±1 % | -0.679 to +0.306 % / -0.656 to +0.299 % | | | | |
+| Selector leakage against the ladder without it, share of VREF, worst range | ±0.05 % | +0.0003 % | -0.0002 % | -0.0235 % | -0.0002 % | +0.0004 % |
+| Output branch at the highest code in a part 2 % high | ±0.1 % | -0.0007 % | -0.0013 % | -0.0004 % | -0.0014 % | -0.0014 % |
+| Register as cell transistors, one-pulse writes and resets, errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | Register bench and reset test in Icarus, failures and unknowns | 0 | 0 and 0 | | | | |
 | Routed register, worst setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 3.226 ns and 0.188 ns | | | | |
 | Routed register, routing DRC and antenna violations | 0 | 0 | | | | |
-| Supply current with CLK at 50 MHz | at most 20 µA | 16.64 µA | | | | |
-| VREF shift with CLK at 50 MHz, worst range | ±0.05 % | -0.00010 % | -0.00006 % | -0.00003 % | -0.00004 % | -0.00001 % |
-| VREF ripple with CLK at 50 MHz, worst range | at most 0.01 % | 0.00005 % | 0.00005 % | 0.00015 % | 0.00005 % | 0.00005 % |
+| Supply current with CLK at 50 MHz | at most 20 µA | 16.63 µA | | | | |
+| VREF shift with CLK at 50 MHz, worst range | ±0.05 % | -0.00010 % | -0.00008 % | -0.00002 % | +0.00013 % | -0.00001 % |
+| VREF ripple with CLK at 50 MHz, worst range | at most 0.01 % | 0.00010 % | 0.00005 % | 0.00015 % | 0.00005 % | 0.00005 % |
 
 Rows that the locked limits do not hold are the project's own, kept in
 signoff/impergap.toml with their reasons: the spread target, the committed
 card, the model at codes 0 and 7 and the model's start-up, the start-up in
-mismatch, its bias and its release, the dip, the RANGE change, the trim rows
-(steps, settling, mid code, spread, every part, the mean and the typical part),
-the selector, headroom and register rows, and the clock rows. The dip and RANGE
-rows serve the ADC and brown-out users. A dip stops the core and its recovery
-is held to the start-up time, and firmware waits a fixed time after writing
-RANGE or a code. The clock rows hold the supply current and VREF with CLK
-running at 50 MHz between writes. The stretch row for the temperature
-coefficient (31.5 ppm/°C at ff_hot) is missed and gates nothing. The loop's
-design aim of 60° is missed at ss_cold_low_rc (58.0°, limit 55°). Both
-configurations end in SIGNOFF PASS.
+mismatch, its bias and its release, the dip, the RANGE change, the noise rows,
+the trim rows (steps, settling, mid code, spread, every part, the mean, the
+typical part and every part's worst error over temperature), the selector,
+headroom and register rows, and the clock rows. The dip and RANGE rows serve
+the ADC and brown-out users. A dip stops the core and its recovery is held to
+the start-up time, and firmware waits a fixed time after writing RANGE or a
+code. The clock rows hold the supply current and VREF with CLK running at
+50 MHz between writes. The noise rows hold VREF's noise to one step of a 12-bit
+ADC that takes VREF as its full scale (0.1 Hz to 100 kHz), to half a step below
+10 Hz, and the density at 1 kHz to the white level that would fill the first.
+The wideband row is missed at tt and ff_hot and the density row at every
+corner (figures in bold). Both stand in signoff/pending with their causes, so
+the models configuration ends in SIGNOFF OPEN, and the core configuration in
+SIGNOFF PASS. The stretch row for the temperature coefficient is met at every
+corner (24.8 ppm/°C at worst).
 
-The start-up, vref and loop benches were run at each of the 40 crossings of
-process, supply, temperature and passives by `make crossings` at commit
-7e6e0cd, before the trim, the resized quad and the cascodes. doc/crossings.md
-holds that table. It has not been run on this circuit.
+The start-up, vref and loop benches and the register's transistor deck were
+run at each of the 40 crossings of process, supply, temperature and passives by
+`make crossings` at commit 29b273e, on this circuit. doc/crossings.md holds the
+table. No row is missed there: the phase margin is 66.3° at worst (fs, 1.62 V,
+-40 °C, passives low), VREF lies within -0.58 % of nominal, the start-up settles
+within 37.7 µs and the register makes no error. `make spread100` at 863a462
+gives σ over mean of 0.430 % in both ranges on seeds 1 to 100
+(doc/spread100.md).
 
 ## Verilog-A model
 
@@ -190,7 +205,7 @@ since a fault reruns its row and the per-sample rows take thirty runs.
 `make layout` draws the four leaves of the core with the Magic scripts in
 layout/ into build/layout. Each is clean in Magic's and the kit's KLayout DRC
 and matches its schematic in netgen LVS, as `signoff run signoff/core.toml`
-checks at commit 1f6745a and again in the clean-clone run at ffa664b (SIGNOFF
+checks at commit 1f6745a and again in the clean-clone run at 0e96294 (SIGNOFF
 PASS both times). doc/core_layout.png shows them, made by
 layout/picture.py.
 
@@ -227,29 +242,31 @@ layout script, and LVS catches it.
     make cards      # refits the model card of every locked corner into model/cards and the model's defaults (not run by CI)
     make spread100  # the untrimmed spread on 100 samples at tt, into doc/spread100.md (not run by CI)
     make plots      # remakes the PNGs of doc/ from signoff sim runs (not run by CI)
-    make crossings  # the start-up, vref and loop benches at the 40 crossings, into doc/crossings.md (not run by CI)
+    make crossings  # the start-up, vref, loop and register benches at the 40 crossings, into doc/crossings.md (not run by CI)
 
 `.ci/run` builds the netlists, the routed register, the layouts, the model and
 the delivered netlist with `make -j4` on the clean checkout, and then runs
 `make check`. They need:
 
 - `signoff`, the project's sign-off command. Only a run that ends in
-  SIGNOFF PASS is signed off. At commit ffa664b both configurations end in
-  SIGNOFF PASS.
+  SIGNOFF PASS is signed off. At commit 0e96294 the core configuration ends
+  in SIGNOFF PASS and the models configuration in SIGNOFF OPEN, on the two
+  noise rows of signoff/pending alone.
 - ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout, OpenVAF, Icarus Verilog,
   Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (platform
   sky130hd), tclsh and the sky130A kit under `$PDK_ROOT`.
 - Python 3.11 with pytest, klayout and matplotlib (`.ci/run` installs them from
   PyPI).
 
-signoff/pending lists what is still open. It holds the missed stretch row of
-the temperature coefficient, with its worst figure.
+signoff/pending lists what is still open. It holds the missed wideband noise
+and noise density rows, with their worst figures and causes.
 
-On a clean clone of commit ffa664b on this machine's 8 cores, `.ci/run` took
-11 min 29 s of wall time and 75 min 0 s of CPU time (user plus system, as
-`time` prints it), and both configurations ended in SIGNOFF PASS. The models
-configuration's rows took 589 s and its five planted faults 50 s of that.
-Before the register was cut to drive-1 cells and a 3-bit closed-tap code,
+On a clean clone of commit 0e96294 on this machine's 8 cores, `.ci/run` took
+11 min 56 s of wall time and 79 min 32 s of CPU time (user plus system, as
+`time` prints it). The models configuration's rows took 623 s and its five
+planted faults 39 s of that. A clean clone of ffa664b, before the noise, the
+model's code rows and the slower register deck, took 11 min 29 s and 75 min
+0 s, both configurations in SIGNOFF PASS. Before the register was cut to drive-1 cells and a 3-bit closed-tap code,
 clean clones of 9cb4e22, 5f86732, a50d8ec and 2f22c9d took 18 min 24 s to
 20 min 33 s and 127 to 140 CPU minutes with the same rows, corners and samples.
 

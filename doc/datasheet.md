@@ -77,12 +77,13 @@ load limit keeps the error below 0.1 % in the 0.6 V range.
 Typ is tt at code 4, the reset code. Min and max are taken over the five locked
 corners of the table below. Where the 40 crossings of doc/crossings.md reach
 further, their figure is given in the last column, marked (x). Every figure of
-the locked corners is from `signoff run signoff/impergap.toml` at commit
-ffa664b, with the core (bgr_pnp, bgr_res, bgr_mirror, ota_in) extracted from
-its layout with capacitance only, the other leaves from their schematics, and
-the routed register as the kit's cell transistors (source "extracted"). The
-selector leakage is from `signoff sim signoff/impergap.toml selector` at commit
-d51d3e5 (see Trim). Model figures are marked "model".
+the locked corners is from `signoff run signoff/impergap.toml` in the
+clean-clone run of .ci/run at commit 0e96294, with the core (bgr_pnp, bgr_res,
+bgr_mirror, ota_in) extracted from its layout with capacitance only, the other
+leaves from their schematics, and the routed register as the kit's cell
+transistors (source "extracted"). VREF's minimum and maximum are taken over
+the tc bench's curves from -40 to 125 °C at every corner, from the same run.
+Model figures are marked "model".
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -94,30 +95,30 @@ d51d3e5 (see Trim). Model figures are marked "model".
 
 | Parameter | Conditions | Min | Typ | Max | Crossings (x) | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| VREF, 0.6 V range, code 4 | each corner, after 150 µs | 0.59799 | 0.60047 | 0.60047 | not run | V | extracted |
-| VREF, 1.0 V range, code 4 | each corner, after 150 µs | 0.99677 | 1.00090 | 1.00090 | | V | extracted |
-| VREF error from nominal, code 4 | both ranges, each corner | -0.34 | +0.08 / +0.09 | +0.09 | | % | extracted |
-| Temperature coefficient, box method | -40 to 125 °C, worst range | 30.4 | 31.3 | 31.5 | | ppm/°C | extracted |
-| Supply rejection | 0.6 V range, worst from DC to 10 kHz | 61.3 | 61.8 | 66.4 | | dB | extracted |
+| VREF, 0.6 V range, code 4 | every corner across -40 to 125 °C | 0.59736 (ff_hot, -40 °C) | 0.60010 | 0.60069 (ss_cold_low_rc, 40 °C) | 0.59653 (x, sf, 1.62 V, -40 °C, passives high) | V | extracted |
+| VREF, 1.0 V range, code 4 | every corner across -40 to 125 °C | 0.99578 (ff_hot, -40 °C) | 1.00027 | 1.00127 (ss_cold_low_rc, 40 °C) | 0.99434 (x, sf, 1.62 V, -40 °C, passives high) | V | extracted |
+| VREF error from nominal, code 4 | both ranges, each corner at its own temperature, after 150 µs | -0.39 | +0.02 / +0.03 | +0.03 | -0.58 (x) | % | extracted |
+| Temperature coefficient, box method | -40 to 125 °C, worst range | 24.5 | 24.7 | 24.8 | | ppm/°C | extracted |
+| Supply rejection | 0.6 V range, worst from DC to 10 kHz | 58.7 | 65.3 | 69.0 | | dB | extracted |
 | Supply current | tt, 1.8 V, 27 °C | | 16.2 | | | µA | extracted |
-| OTA loop phase margin | broken loop | 58.0 | 65.7 | 66.5 | | ° | extracted |
-| Loop crossover | | 100.8 | 131.0 | 196.7 | | kHz | extracted |
+| OTA loop phase margin | broken loop | 68.7 | 76.0 | 76.7 | 66.3 (x) | ° | extracted |
+| Loop crossover | | 90.5 | 123.1 | 187.4 | | kHz | extracted |
 | Loop gain at DC | | 80.5 | 83.2 | 83.2 | | dB | extracted |
-| Start-up, VREF within 1 % | after the ramp's end, worst of 1 and 100 µs ramps and both ranges | 16.7 | 20.7 | 34.0 | | µs | extracted |
-| Start-up, core current below half | after the ramp's end | 6.5 | 8.1 | 17.6 | | µs | extracted |
-| Recovery from a supply dip, VREF within 1 % | 20 µs at 1.2 V, after the supply is back | 7.0 | 18.7 | 18.7 | | µs | extracted |
+| Start-up, VREF within 1 % | after the ramp's end, worst of 1 and 100 µs ramps and both ranges | 17.7 | 20.5 | 34.9 | 37.7 (x) | µs | extracted |
+| Start-up, core current below half | after the ramp's end | 6.9 | 8.5 | 19.0 | | µs | extracted |
+| Recovery from a supply dip, VREF within 1 % | 20 µs at 1.2 V, after the supply is back | 8.2 | 19.1 | 19.1 | | µs | extracted |
 | RANGE change, VREF within 1 % | after the edge, worse direction | 10.1 | 12.9 | 16.6 | | µs | extracted |
-| Trim step between adjacent codes | every code, both ranges | 0.551 | 0.552 to 0.573 | 0.576 | | % | extracted |
+| Noise, rms, 0.1 Hz to 100 kHz | worst range, share of VREF | 221 | 269 | 320 | | ppm | extracted |
+| Noise, rms, 0.1 to 10 Hz | worst range, share of VREF | 76 | 87 | 90 | | ppm | extracted |
+| Trim step between adjacent codes | every code, both ranges | 0.551 | 0.552 to 0.573 | 0.580 | | % | extracted |
 | Trim write, VREF within 0.1 % | after the write's CLK pulse, worst write, worse range | 5.8 | 12.7 | 16.4 | | µs | extracted |
+| Trimmed VREF error over temperature | every one of 30 parts trimmed at 27 °C, at -40, 42.5 and 125 °C, both ranges | -0.68 | | +0.31 | | % | extracted |
 | Selector leakage into VREF | against the ladder without the selector, share of VREF, both ranges | -0.0235 | +0.00029 / +0.00010 | +0.00040 | | % | extracted |
-| Model against transistors | -40 to 125 °C, eight temperatures, worst range | 0.23 | 0.35 | 0.49 | | mV | model and extracted |
+| Model against transistors | -40 to 125 °C, eight temperatures, worst range | 0.19 | 0.25 | 0.40 | | mV | model and extracted |
 
-The crossings in doc/crossings.md were run at commit 7e6e0cd, before the trim,
-the quad and the cascodes were changed, with the range switch that the trim
-selector replaced, so they are not repeated here beyond the one figure that
-the review quoted (sf at -40 °C and 1.62 V with passives low, VREF -0.55 %
-in the 0.6 V range at that commit). `make crossings` has not been run on this
-circuit.
+The crossings in doc/crossings.md were run at commit 29b273e on this circuit
+(`make crossings`, the vref, loop and start-up benches and the register's
+transistor deck at each of the 40 crossings). No row is missed there.
 
 ![VREF against temperature](vref_temperature.png)
 
@@ -125,13 +126,15 @@ circuit.
 
 The spread is judged at tt, 1.8 V and 27 °C on 30 fixed-seed mismatch samples
 of the whole circuit with the extracted core, at code 4. `make spread100`
-records seeds 1 to 100 in doc/spread100.md. It has not been run on this
-circuit, so that file does not exist yet.
+records seeds 1 to 100 in doc/spread100.md, at commit 863a462 on this circuit:
+σ over mean is 0.430 % in both ranges (3σ 1.29 %).
 
 | Range | Samples | σ over mean | 3σ over mean | Run |
 |---|---|---|---|---|
-| 0.6 V | 30, seeds 1 to 30 | 0.439 % | 1.32 % | spread row, `signoff run` at commit ffa664b |
-| 1.0 V | 30, seeds 1 to 30 | 0.440 % | 1.32 % | spread row, `signoff run` at commit ffa664b |
+| 0.6 V | 30, seeds 1 to 30 | 0.386 % | 1.16 % | spread row, `signoff run` at commit 0e96294 |
+| 1.0 V | 30, seeds 1 to 30 | 0.392 % | 1.18 % | spread row, `signoff run` at commit 0e96294 |
+| 0.6 V | 100, seeds 1 to 100 | 0.430 % | 1.29 % | `make spread100` at commit 863a462 |
+| 1.0 V | 100, seeds 1 to 100 | 0.430 % | 1.29 % | `make spread100` at commit 863a462 |
 
 ![VREF histogram](vref_histogram.png)
 
@@ -170,10 +173,17 @@ serves both. The top of R3 is itself the highest tap of the 1.0 V range.
 
 | Code | TRIM_DATA | Tap of the 0.6 V range | Tap of the 1.0 V range | VREF against code 4 |
 |---|---|---|---|---|
-| 0 | 000 | low0 | high0 | about -2.2 % |
+| 0 | 000 | low0 | high0 | -2.24 % (0.6 V range), -2.23 % (1.0 V range) |
 | 1 to 3 | 001 to 011 | low1 to low3 | high1 to high3 | about -1.65 to -0.55 % |
 | 4 | 100, the reset code | low4 | high4 | nominal |
-| 5 to 7 | 101 to 111 | low5 to low7 | high5, high6, top | about +0.55 to +1.65 % |
+| 5 to 7 | 101 to 111 | low5 to low7 | high5, high6, top | about +0.55 to +1.12 %, and +1.68 % (0.6 V range), +1.67 % (1.0 V range) at code 7 |
+
+The codes 0 and 7 are as simulated by trim_steps at tt (`make spread100` at
+commit 863a462). The production procedure therefore brings a part within half
+a step of nominal when it reads from -1.95 % to +2.51 % untrimmed in the 1.0 V
+range. Code 4 has four steps below it and three above, so the reach is wider
+for parts that read high. None of the 100 samples of doc/spread100.md lies
+outside that range, and the procedure gives them codes 2 to 6.
 
 The selector carries no DC current to VREF, but its off gates leak between the
 taps, into the wells and the substrate, and across the off range gate, and
@@ -193,7 +203,7 @@ corner.
 | ss_cold_low_rc | +0.00040 % | +0.00021 % | +0.0000029 % | 3.4 / 16.1 kΩ |
 
 The figures are from `signoff sim signoff/impergap.toml selector` at commit
-d51d3e5, with R3 extracted and the selector from its schematic. At ff_hot the
+d51d3e5, and the clean-clone run of 0e96294 gave the same, with R3 extracted and the selector from its schematic. At ff_hot the
 leakage draws VREF low by 0.13 mV in the 0.6 V range, less than a twentieth of
 a trim step. The bench feeds the same 3.06 µA at every corner, so VREF sits
 near 0.537 V at ff_hot, where the core with its low resistors runs a larger
@@ -242,13 +252,16 @@ they close the mid tap, as simulated below.
 
 bench/register.sp writes every code through the routed register as the kit's
 cell transistors, with each select loaded by one inverter of the kit's cells,
-and resets it from code 2 locked and from code 0. A tap counts as closed while
+and resets it from code 2 locked and from code 0. It runs at steps of 0.2 ns
+at most, since longer steps let a flop take a wrong state at ff, 1.98 V and
+-40 °C (design notes). A tap counts as closed while
 its select is above half the supply. The deck reads the open time of a write
 on a 1 ns grid, and the overlap and open time of a reset on the transient's
 own steps, which are 0.103 ns or shorter for 6 ns from the reset's falling
 edge. Its register row counts two selects above half the supply at any step
 as an error, and found none at any corner (`signoff sim
-signoff/impergap.toml register` at commit d51d3e5). The figures are of the
+signoff/impergap.toml register` at commit d51d3e5, and the clean-clone run of
+0e96294 with the same figures) or at any of the 40 crossings (doc/crossings.md). The figures are of the
 selects, not of the transmission gates, whose pfet follows its select through
 one inverter of the selector.
 
@@ -379,28 +392,31 @@ so it passes less of the white noise.
 
 | Parameter | Range | tt | Worst corner | Limit | Row |
 |---|---|---|---|---|---|
-| Noise, rms, 0.1 Hz to 100 kHz | 0.6 V | 164.1 µV, 273 ppm | 196.1 µV, 327 ppm (ff_hot) | 244 ppm | noise_total, missed |
-| Noise, rms, 0.1 Hz to 100 kHz | 1.0 V | 246.6 µV, 246 ppm | 295.9 µV, 296 ppm (ff_hot) | 244 ppm | noise_total, missed |
-| Noise, rms, 0.1 to 10 Hz | 0.6 V | 52.3 µV, 87.0 ppm | 53.8 µV, 89.9 ppm (ss_cold) | 122 ppm | noise_low, met |
-| Noise, rms, 0.1 to 10 Hz | 1.0 V | 87.1 µV, 87.0 ppm | 89.6 µV, 89.9 ppm (ss_cold) | 122 ppm | noise_low, met |
-| Noise density at 1 kHz | 0.6 V | 918 nV/√Hz, 1.53 ppm/√Hz | 948 nV/√Hz, 1.58 ppm/√Hz (ff_hot) | 0.729 ppm/√Hz | noise_density, missed |
-| Noise density at 1 kHz | 1.0 V | 1,529 nV/√Hz, 1.53 ppm/√Hz | 1,579 nV/√Hz, 1.58 ppm/√Hz (ff_hot) | 0.729 ppm/√Hz | noise_density, missed |
+| Noise, rms, 0.1 Hz to 100 kHz | 0.6 V | 161.3 µV, 269 ppm | 191.3 µV, 320 ppm (ff_hot) | 244 ppm | noise_total, missed |
+| Noise, rms, 0.1 Hz to 100 kHz | 1.0 V | 243.5 µV, 243 ppm | 290.2 µV, 291 ppm (ff_hot) | 244 ppm | noise_total, missed at ff_hot |
+| Noise, rms, 0.1 to 10 Hz | 0.6 V | 52.1 µV, 86.9 ppm | 53.6 µV, 89.6 ppm (ss_cold) | 122 ppm | noise_low, met |
+| Noise, rms, 0.1 to 10 Hz | 1.0 V | 86.9 µV, 86.9 ppm | 89.4 µV, 89.6 ppm (ss_cold) | 122 ppm | noise_low, met |
+| Noise density at 1 kHz | 0.6 V | 916 nV/√Hz, 1.52 ppm/√Hz | 946 nV/√Hz, 1.58 ppm/√Hz (ff_hot) | 0.729 ppm/√Hz | noise_density, missed |
+| Noise density at 1 kHz | 1.0 V | 1,525 nV/√Hz, 1.52 ppm/√Hz | 1,575 nV/√Hz, 1.58 ppm/√Hz (ff_hot) | 0.729 ppm/√Hz | noise_density, missed |
 
 The output resistance at VREF is 197 kΩ in the 0.6 V range and 331 kΩ in the
 1.0 V range at tt (164 to 218 kΩ and 294 to 383 kΩ over the corners), and the
-output pole 71.2 kHz and 44.3 kHz (57.6 to 96.2 kHz and 34.5 to 56.6 kHz).
+output pole 71.2 kHz and 44.3 kHz (57.5 to 96.1 kHz and 34.5 to 56.6 kHz).
 
-These figures are from `signoff sim signoff/impergap.toml noise --samples 0` at
-commit 7f67786, with the core extracted and the other leaves from their
-schematics (source "extracted", as above). The shares above are from the tt
-decks of that run, run again in ngspice with the summary argument added. The
+These figures are from the clean-clone run of .ci/run at commit 0e96294, with
+the core extracted and the other leaves from their schematics (source
+"extracted", as above). The shares above are from the tt decks of
+`signoff sim signoff/impergap.toml noise` at commit 7f67786, before the core
+was centred and the loop compensated again, run again in ngspice with the
+summary argument added. The
 wideband row allows one step of a 12-bit ADC with VREF as its full scale, and
 the row below 10 Hz half a step. The density limit is the white density that
 fills the wideband limit over the noise bandwidth of the 0.6 V range's output
-pole at tt, 244 ppm / √(π/2 × 71.2 kHz). The wideband row is missed at tt and
-ff_hot in both ranges and met at the three cold corners (200 to 241 ppm). The
-density row is missed at every corner by about a factor of two, and the PNPs'
-flicker noise carries two thirds of the density power at 1 kHz.
+pole at tt, 244 ppm / √(π/2 × 71.2 kHz). The wideband row is missed at tt in
+the 0.6 V range and at ff_hot in both ranges, and met at the three cold corners
+(198 to 237 ppm). The density row is missed at every corner by about a factor
+of two, and the PNPs' flicker noise carries two thirds of the density power at
+1 kHz. Both misses stand in signoff/pending.
 
 ![VREF noise density](vref_noise.png)
 
@@ -476,21 +492,19 @@ includes, so a deck names the same library,
 
 | Corner | Model VREF at 27 °C, 0.6 V | Model VREF at 27 °C, 1.0 V | Fitted card, worst difference | Committed card, worst difference | Code 0, worst difference | Code 7, worst difference | Start-up, worst difference |
 |---|---|---|---|---|---|---|---|
-| tt | 0.60038 V | 1.00074 V | 0.35 mV | 0.35 mV | 0.28 mV | 0.40 mV | 0.26 µs |
-| ss_cold | 0.60085 V | 1.00150 V | 0.43 mV | 0.43 mV | | | 0.87 µs |
-| ff_hot | 0.60008 V | 1.00028 V | 0.29 mV | 0.29 mV | | | 0.67 µs |
-| fs_cold | 0.60081 V | 1.00144 V | 0.49 mV | 0.49 mV | | | 1.66 µs |
-| ss_cold_low_rc | 0.60090 V | 1.00164 V | 0.23 mV | 0.23 mV | | | 1.70 µs |
+| tt | 0.60000 V | 1.00010 V | 0.25 mV | 0.25 mV | 0.18 mV | 0.30 mV | 0.27 µs |
+| ss_cold | 0.60048 V | 1.00089 V | 0.33 mV | 0.33 mV | 0.26 mV | 0.38 mV | 1.33 µs |
+| ff_hot | 0.59968 V | 0.99961 V | 0.19 mV | 0.19 mV | 0.13 mV | 0.24 mV | 0.64 µs |
+| fs_cold | 0.60045 V | 1.00084 V | 0.40 mV | 0.40 mV | 0.33 mV | 0.45 mV | 0.79 µs |
+| ss_cold_low_rc | 0.60050 V | 1.00098 V | 0.20 mV | 0.20 mV | 0.20 mV | 0.21 mV | 1.68 µs |
 
 | Range | Model VREF at tt and 27 °C, code 0 | Code 4 | Code 7 |
 |---|---|---|---|
-| 0.6 V | 0.58691 V | 0.60038 V | 0.61048 V |
-| 1.0 V | 0.97839 V | 1.00074 V | 1.01749 V |
+| 0.6 V | 0.58654 V | 0.60000 V | 0.61009 V |
+| 1.0 V | 0.97777 V | 1.00010 V | 1.01685 V |
 
-The columns of codes 0 and 7 and the levels at codes 0 and 7 are from the tt
-runs of `signoff sim signoff/impergap.toml model` at commit 7f0b662, and the
-other figures from the sign-off run of commit ffa664b. The other corners of
-codes 0 and 7 come from the sign-off run of the commit that lands them.
+Every figure of these tables is from the clean-clone run of .ci/run at commit
+0e96294.
 
 The supply threshold (1.4 V, since the mirror pfets need up to 1.4 V of
 source-gate voltage) and the switch resistance (20 kΩ, near the selector's
@@ -562,12 +576,11 @@ after reset.
 
 | Figures | Command | Netlist |
 |---|---|---|
-| electrical characteristics, spread at 30 samples, trim, register, clock, start-up, rejection, loop, model rows | `signoff run signoff/impergap.toml` at commit ffa664b, in the clean-clone run of .ci/run | extracted core, other leaves schematic, routed register as cell transistors |
-| selector leakage, break before make of the register on writes and resets | `signoff sim signoff/impergap.toml selector` and `signoff sim signoff/impergap.toml register` at commit d51d3e5, every locked corner | R3 extracted, selector schematic, routed register as cell transistors |
-| model at codes 0 and 7, tt | `signoff sim signoff/impergap.toml model` at commit 7f0b662, its tt runs | as above |
+| electrical characteristics, spread at 30 samples, trim, register, clock, start-up, rejection, loop, noise, selector, model rows | `signoff run signoff/impergap.toml` at commit 0e96294, in the clean-clone run of .ci/run | extracted core, other leaves schematic, routed register as cell transistors |
+| selector leakage, break before make of the register on writes and resets | `signoff sim signoff/impergap.toml selector` and `signoff sim signoff/impergap.toml register` at commit d51d3e5, every locked corner, and the run above with the same figures | R3 extracted, selector schematic, routed register as cell transistors |
 | register timing and routing | `flow` bench of the same run (rtl/timing.tcl on the routed database) | routed register, extracted wires |
 | core rows, leaf spread shares | `signoff run signoff/core.toml`, and `signoff sim signoff/core.toml pnp_pair` and `res_ratio --corner tt --samples 30`, at commit 1f6745a, whose core is that of b1d03b7 | extracted leaves |
-| spread on 100 samples | `make spread100`, not run on this circuit | as above |
+| spread on 100 samples, the trim's reach | `make spread100` at commit 863a462, doc/spread100.md | as above |
 | crossings | `make crossings`, doc/crossings.md, at the commit it names | extracted core, other leaves schematic |
-| noise | `signoff sim signoff/impergap.toml noise --samples 0` at commit 7f67786 | extracted core, other leaves schematic, routed register as cell transistors |
-| plots | `make plots` at commit f6c7cf6, before the trim, which runs `signoff sim` for tc, vref, psrr, loop and startup and draws with doc/plots.py; not run again on this circuit | extracted core, other leaves schematic |
+| noise shares by device, tt | the tt decks of `signoff sim signoff/impergap.toml noise` at commit 7f67786, with ngspice's summary | extracted core, other leaves schematic, routed register as cell transistors |
+| plots | `make plots` at commit 29b273e, which runs `signoff sim` for tc, vref, psrr, loop, startup and noise and draws with doc/plots.py; the rejection and loop plots drawn again with their limits at 863a462 from the same runs | extracted core, other leaves schematic, routed register as cell transistors |
