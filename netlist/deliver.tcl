@@ -23,7 +23,11 @@ append text "* netlist/impergap.spice. It needs the kit's device models (the con
 append text "* libs.tech/combined, from which the datasheet's figures come) and sky130_fd_sc_hd.spice.\n"
 append text "* A transient that writes a code must resolve each CLK edge with steps of 0.2 ns or less through\n"
 append text "* the edge and 2 ns beyond it, for example by PWL corners on CLK every 0.2 ns. With ngspice's\n"
-append text "* default truncation control a longer step can let a flop take an edge wrongly.\n"
+append text "* default truncation control a longer step can let a flop take an edge wrongly. Where RESET_N,\n"
+append text "* TRIM_WRITE or TRIM_DATA change together, hold the step to 0.2 ns there too.\n"
+append text "* Run ngspice with the kit's spinit as .spiceinit (ngbehavior=hsa, ng_nomodcheck). Without\n"
+append text "* ng_nomodcheck ngspice stops at ss and -40 C on BSIM4's check of an hvt pfet bin of the\n"
+append text "* register's hold cells (sky130_fd_sc_hd__dlygate4sd3_1).\n"
 
 # xschem writes a leaf's own .subckt and .ends as comments, for signoff, so they are restored here
 foreach leaf $argv {

@@ -541,19 +541,25 @@ The other leaves and the register are not drawn yet.
 - Wait 25 µs after a RANGE change before an ADC conversion or a comparator
   decision (toggle_settle row, 16.6 µs at worst).
 - Ramp VDD in 1 to 100 µs and wait 50 µs after the ramp's end before using
-  VREF (startup_settle row, 34.0 µs at worst). After a dip of VDD below
-  1.62 V, ignore VREF for 50 µs after the supply is back (dip_recover row,
-  18.7 µs at worst), since it can read high while the core restarts.
+  VREF (startup_settle row, 34.9 µs at worst, 37.7 µs at the crossings).
+  After a dip of VDD below 1.62 V, ignore VREF for 50 µs after the supply is
+  back (dip_recover row, 19.1 µs at worst), since it can read high while the
+  core restarts.
 - Hold RESET_N low from power-on until VDD is within its range, and release
   it before the boot code writes the trim. Write the code with TRIM_LOCK set
   in one CLK pulse, then wait 25 µs before using VREF (trim_settle row,
   16.4 µs at worst). CLK may run between writes.
 - In a transient that writes a code, resolve each CLK edge with steps of 0.2 ns
   or less through the edge and 2 ns beyond it, for example by PWL corners on
-  CLK every 0.2 ns, as the project's decks do. With ngspice's default
-  truncation control a longer step can let a flop take an edge wrongly in
-  simulation (design notes), and ngspice can step over the later pulses of a
-  repeated PULSE or PWL source.
+  CLK every 0.2 ns, as the project's decks do. Where RESET_N, TRIM_WRITE or
+  TRIM_DATA change together, hold the step to 0.2 ns there too, as the
+  register deck does. With ngspice's default truncation control a longer step
+  can let a flop take an edge or a state wrongly in simulation (design notes),
+  and ngspice can step over the later pulses of a repeated PULSE or PWL source.
+- Run ngspice with the kit's spinit as .spiceinit (ngbehavior=hsa and
+  ng_nomodcheck), as the figures were made. Without ng_nomodcheck ngspice stops
+  at ss and -40 °C on BSIM4's parameter check of an hvt pfet bin in the
+  register's hold cells (sky130_fd_sc_hd__dlygate4sd3_1).
 - RANGE and the trim inputs are CMOS inputs of the VDD domain. Drive them from
   gates on the same supply.
 
