@@ -264,11 +264,14 @@ and noise density rows, with their worst figures and causes.
 On a clean clone of commit 0e96294 on this machine's 8 cores, `.ci/run` took
 11 min 56 s of wall time and 79 min 32 s of CPU time (user plus system, as
 `time` prints it). The models configuration's rows took 623 s and its five
-planted faults 39 s of that. A clean clone of ffa664b, before the noise, the
-model's code rows and the slower register deck, took 11 min 29 s and 75 min
-0 s, both configurations in SIGNOFF PASS. Before the register was cut to drive-1 cells and a 3-bit closed-tap code,
-clean clones of 9cb4e22, 5f86732, a50d8ec and 2f22c9d took 18 min 24 s to
-20 min 33 s and 127 to 140 CPU minutes with the same rows, corners and samples.
+planted faults 39 s of that. A clean clone of 8cbd2d2, whose changes after
+0e96294 are documents and the delivered netlist's header, took 11 min 18 s
+and 76 min 15 s with the same figures and verdicts. A clean clone of ffa664b,
+before the noise, the model's code rows and the slower register deck, took
+11 min 29 s and 75 min 0 s, both configurations in SIGNOFF PASS. Before the
+register was cut to drive-1 cells and a 3-bit closed-tap code, clean clones of
+9cb4e22, 5f86732, a50d8ec and 2f22c9d took 18 min 24 s to 20 min 33 s and 127
+to 140 CPU minutes with the same rows, corners and samples.
 
 ## Layout of the tree
 
