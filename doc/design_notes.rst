@@ -565,3 +565,15 @@ input quad makes 41 to 44 % of the wideband power and the PNPs 30 to 35 %,
 which VREF's own pole (44 to 96 kHz) passes, and at 1 kHz the PNPs' flicker
 noise makes two thirds of the density. Both rows stand in signoff/pending.
 
+Three attempts on the OTA's current were simulated with signoff sim noise at
+tt and ff_hot and not kept (0.6 V range figures). Doubling the tail device
+(W 4 to 8 um) gave 236 and 271 ppm, with VREF 1.0 % low through the OTA's
+systematic offset. Doubling it with the second-stage pfet narrowed from 18 to
+9 um, so that its source-gate voltage follows the load's, gave 238 and 276 ppm
+with VREF 0.65 % low and 17.0 uA of supply current. Tripling it with the pfet
+at 6 um gave 229 and 258 ppm, VREF 1.2 % low, and a phase margin of 25° at
+ss_cold_low_rc. The density stayed at 1.42 to 1.46 ppm/rtHz throughout, since
+the PNPs' flicker noise sets it. The quad's current alone does not bring
+ff_hot under one step, so the cut needs the PNPs' noise or the core's gain to
+VREF as well.
+
