@@ -11,7 +11,12 @@ set columns {
     {startup release_pct lowest "Release, %" {70 {}}}
     {register errors highest "Register errors" {{} 0}}
 }
-set benches {vref loop startup register}
+set benches {}
+foreach column $columns {
+    if {[lindex $column 0] ni $benches} {
+        lappend benches [lindex $column 0]
+    }
+}
 
 # corners in file order
 set corners {}
