@@ -7,10 +7,6 @@ E {}
 T {Q1 in the centre of the 3x3 so the array is common centroid} 160 -680 0 0 0.3 0.3 {}
 T {3.40 um emitter for 0.22 % saturation current mismatch} 160 -80 0 0 0.3 0.3 {}
 T {dummy ring of the 5x5, so each Q2 unit has neighbours on every side} 160 140 0 0 0.3 0.3 {}
-T {base resistors of 20 um of 0.35 um res_high_po, near the emitter resistance
-VT / I of Q1 and of Q2 as a whole (19 kOhm at 1.37 uA), so that the base current's
-flicker noise cancels at the emitter. Each carries its own transistor's base current,
-so the drops are equal and leave the difference of the emitter voltages} 900 -680 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 40 -820 0 0 {name=p1 lab=ea}
 C {devices/iopin.sym} 40 -790 0 0 {name=p2 lab=eb}
 C {devices/iopin.sym} 40 -760 0 0 {name=p3 lab=vss}
@@ -20,7 +16,7 @@ m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -530 0 1 {name=l1 sig_type=std_logic lab=eb}
-C {devices/lab_pin.sym} 180 -500 0 0 {name=l2 sig_type=std_logic lab=bb}
+C {devices/lab_pin.sym} 180 -500 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -470 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pnp_05v5.sym} 450 -500 0 0 {name=Q2[1]
 model=pnp_05v5_W3p40L3p40
@@ -28,7 +24,7 @@ m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 470 -530 0 1 {name=l4 sig_type=std_logic lab=eb}
-C {devices/lab_pin.sym} 430 -500 0 0 {name=l5 sig_type=std_logic lab=bb}
+C {devices/lab_pin.sym} 430 -500 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 470 -470 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pnp_05v5.sym} 700 -500 0 0 {name=Q2[2]
 model=pnp_05v5_W3p40L3p40
@@ -36,7 +32,7 @@ m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 -530 0 1 {name=l7 sig_type=std_logic lab=eb}
-C {devices/lab_pin.sym} 680 -500 0 0 {name=l8 sig_type=std_logic lab=bb}
+C {devices/lab_pin.sym} 680 -500 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -470 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pnp_05v5.sym} 200 -330 0 0 {name=Q2[3]
 model=pnp_05v5_W3p40L3p40
@@ -44,7 +40,7 @@ m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -360 0 1 {name=l10 sig_type=std_logic lab=eb}
-C {devices/lab_pin.sym} 180 -330 0 0 {name=l11 sig_type=std_logic lab=bb}
+C {devices/lab_pin.sym} 180 -330 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pnp_05v5.sym} 450 -330 0 0 {name=Q1
 model=pnp_05v5_W3p40L3p40
@@ -52,7 +48,7 @@ m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 470 -360 0 1 {name=l13 sig_type=std_logic lab=ea}
-C {devices/lab_pin.sym} 430 -330 0 0 {name=l14 sig_type=std_logic lab=ba}
+C {devices/lab_pin.sym} 430 -330 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 470 -300 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pnp_05v5.sym} 700 -330 0 0 {name=Q2[4]
 model=pnp_05v5_W3p40L3p40
@@ -60,7 +56,7 @@ m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 -360 0 1 {name=l16 sig_type=std_logic lab=eb}
-C {devices/lab_pin.sym} 680 -330 0 0 {name=l17 sig_type=std_logic lab=bb}
+C {devices/lab_pin.sym} 680 -330 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -300 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pnp_05v5.sym} 200 -160 0 0 {name=Q2[5]
 model=pnp_05v5_W3p40L3p40
@@ -68,7 +64,7 @@ m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -190 0 1 {name=l19 sig_type=std_logic lab=eb}
-C {devices/lab_pin.sym} 180 -160 0 0 {name=l20 sig_type=std_logic lab=bb}
+C {devices/lab_pin.sym} 180 -160 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -130 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pnp_05v5.sym} 450 -160 0 0 {name=Q2[6]
 model=pnp_05v5_W3p40L3p40
@@ -76,7 +72,7 @@ m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 470 -190 0 1 {name=l22 sig_type=std_logic lab=eb}
-C {devices/lab_pin.sym} 430 -160 0 0 {name=l23 sig_type=std_logic lab=bb}
+C {devices/lab_pin.sym} 430 -160 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 470 -130 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pnp_05v5.sym} 700 -160 0 0 {name=Q2[7]
 model=pnp_05v5_W3p40L3p40
@@ -84,7 +80,7 @@ m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 -190 0 1 {name=l25 sig_type=std_logic lab=eb}
-C {devices/lab_pin.sym} 680 -160 0 0 {name=l26 sig_type=std_logic lab=bb}
+C {devices/lab_pin.sym} 680 -160 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pnp_05v5.sym} 200 260 0 0 {name=QD[0]
 model=pnp_05v5_W3p40L3p40
@@ -214,19 +210,3 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1270 400 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1230 430 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1270 460 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -450 0 0 {name=RBA
-L=20
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1000 -480 0 1 {name=l76 sig_type=std_logic lab=ba}
-C {devices/lab_pin.sym} 1000 -420 0 1 {name=l77 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 980 -450 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -450 0 0 {name=RBB
-L=20
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1200 -480 0 1 {name=l79 sig_type=std_logic lab=bb}
-C {devices/lab_pin.sym} 1200 -420 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1180 -450 0 0 {name=l81 sig_type=std_logic lab=vss}
