@@ -577,3 +577,58 @@ the PNPs' flicker noise sets it. The quad's current alone does not bring
 ff_hot under one step, so the cut needs the PNPs' noise or the core's gain to
 VREF as well.
 
+
+Base resistors and the core's noise gain
+----------------------------------------
+
+At ff_hot in the 0.6 V range, at 10 kHz, the input quad makes 56 % of the
+noise power, the PNPs 14 %, the mirrors 13 %, the quad's degeneration
+resistors 8 % and bgr_res 7 % (ngspice's per-device summary). At 1 kHz the
+flicker noise of Q1's base current, across its emitter resistance, makes 38 %
+of it.
+
+A resistor equal to the emitter resistance in a PNP's base cancels the
+emitter voltage that the base current's noise makes. With 20 um of 0.35 um
+res_high_po in Q1's base and another in the common base of Q2 (fce0218, both
+in bgr_pnp, drawn and clean in DRC and LVS), signoff sim noise gave 166 to
+300 ppm from 0.1 Hz to 100 kHz (238 at tt, 300 at ff_hot), 0.73 to 1.11
+ppm/rtHz at 1 kHz and 21 to 23 ppm below 10 Hz, against 198 to 320, 1.32 to
+1.58 and 76 to 90 without them. make signoff at fce0218 then missed
+spread_target, 0.583 % on the 30 fixed-seed samples against 0.44 % before.
+The two new devices come early in the netlist, so every later device takes
+other draws and the 30 samples are new parts. On 24 of them the resistors
+themselves move VREF by 0.054 % σ (their bases shorted against not, with the
+same draws), and 100 samples give 0.479 %, so the design's spread sits near
+the row's 0.5 % and a fresh draw of 30 can cross it. The resistors were
+taken out again (b5bf1ba), which also undoes their move of the tc stretch
+row from 24.8 to 26.5 ppm/°C at fs_cold. On the circuit with the resistors,
+doubling the load pfets' width (with the second-stage pfet) moved the
+100-sample spread only from 0.479 to 0.463 %.
+
+Larger gains were tried on copies of the noise, loop and start-up decks,
+with PNPs added to Q2 and R0 lengthened by an ideal resistor to keep the
+temperature coefficient, VREF left 2 to 4 % low, outside the project. The
+OTA's share falls with the square of Z_B - Z_A and the PNPs' with that of
+the emitter difference, and both grow with Q2's size, but so does the loop
+gain. With the base resistors, Q2 of 24 units gave 182 and 232 ppm (tt and
+ff_hot) and 0.71 and 0.83 ppm/rtHz, Q2 of 48 units 164 and 210 ppm and 0.65
+and 0.75, and Q2 of 80 units 154 and 196 ppm and 0.61 and 0.70. Q2 of 24
+units with a second ota_in in parallel and twice the tail gave 156 and 192
+ppm and 0.62 and 0.70. Each needs a larger Miller capacitor than 11.3 pF. At
+ss_cold_low_rc Q2 of 24 units gave 59.4° with 16.2 pF and 60 kOhm, Q2 of 80
+units 53° with 20 pF and 55 kOhm, and the pair of ota_in 48.7° with 32.8 pF
+and 45 kOhm. Twice the OTA current with the load scaled alone, at 22.5 pF
+and 42 kOhm, gave 66 to 75° but 239 and 275 ppm.
+
+The start-up cannot slew the larger capacitor in time: startup_bias rose
+from 18.6 us at fs_cold to 24.6 us at 16.2 pF, 27.0 us at 22.5 pF with the
+tail boost doubled, and 29.1 us at 20 pF, against 20 us. While the core is
+kicked, nbias sits 60 mV under its level at fs_cold, so the second-stage
+sink runs at a small part of its current and pg falls at 0.04 to 0.05 V/us. A
+sink boost of 24 um during the kick brought the bias in at 14.6 us but held
+the core low for 49 to 66 us, and wider boosts left the core at a wrong
+level. The noise rows therefore wait on, in this order, a start-up that
+slews pg without regard to the Miller capacitor, an OTA offset near the
+0.2 mV σ that the curvature correction also needs, so that new devices do
+not tip spread_target, and then the base resistors and a larger Q2 with R0,
+R1 and the compensation set again.
