@@ -594,7 +594,7 @@ in bgr_pnp, drawn and clean in DRC and LVS), signoff sim noise gave 166 to
 300 ppm from 0.1 Hz to 100 kHz (238 at tt, 300 at ff_hot), 0.73 to 1.11
 ppm/rtHz at 1 kHz and 21 to 23 ppm below 10 Hz, against 198 to 320, 1.32 to
 1.58 and 76 to 90 without them. make signoff at fce0218 then missed
-spread_target, 0.583 % on the 30 fixed-seed samples against 0.44 % before.
+spread_target, 0.583 % on the 30 fixed-seed samples against 0.392 % before.
 The two new devices come early in the netlist, so every later device takes
 other draws and the 30 samples are new parts. On 24 of them the resistors
 themselves move VREF by 0.054 % σ (their bases shorted against not, with the
@@ -618,7 +618,9 @@ ppm and 0.62 and 0.70. Each needs a larger Miller capacitor than 11.3 pF. At
 ss_cold_low_rc Q2 of 24 units gave 59.4° with 16.2 pF and 60 kOhm, Q2 of 80
 units 53° with 20 pF and 55 kOhm, and the pair of ota_in 48.7° with 32.8 pF
 and 45 kOhm. Twice the OTA current with the load scaled alone, at 22.5 pF
-and 42 kOhm, gave 66 to 75° but 239 and 275 ppm.
+and 42 kOhm, gave 66 to 75° but 239 and 275 ppm, and more OTA current takes the supply
+margin that the curvature correction's fourth mirror leg needs (about 3 uA
+of the 3.8 uA left under the 20 uA row).
 
 The start-up cannot slew the larger capacitor in time: startup_bias rose
 from 18.6 us at fs_cold to 24.6 us at 16.2 pF, 27.0 us at 22.5 pF with the

@@ -266,7 +266,10 @@ On a clean clone of commit 0e96294 on this machine's 8 cores, `.ci/run` took
 `time` prints it). The models configuration's rows took 623 s and its five
 planted faults 39 s of that. A clean clone of 8cbd2d2, whose changes after
 0e96294 are documents and the delivered netlist's header, took 11 min 18 s
-and 76 min 15 s with the same figures and verdicts. A clean clone of ffa664b,
+and 76 min 15 s with the same figures and verdicts. A clean clone of 79adba3,
+whose circuit is again that of 0e96294 (the PNP base resistors of fce0218
+were taken out at b5bf1ba, design notes), took 15 min 56 s and 98 min 2 s
+with the same figures and verdicts. A clean clone of ffa664b,
 before the noise, the model's code rows and the slower register deck, took
 11 min 29 s and 75 min 0 s, both configurations in SIGNOFF PASS. Before the
 register was cut to drive-1 cells and a 3-bit closed-tap code, clean clones of
