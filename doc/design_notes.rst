@@ -618,11 +618,11 @@ ppm and 0.62 and 0.70. Each needs a larger Miller capacitor than 11.3 pF. At
 ss_cold_low_rc Q2 of 24 units gave 59.4° with 16.2 pF and 60 kOhm, Q2 of 80
 units 53° with 20 pF and 55 kOhm, and the pair of ota_in 48.7° with 32.8 pF
 and 45 kOhm. Twice the OTA current with the load scaled alone, at 22.5 pF
-and 42 kOhm, gave 66 to 75° but 239 and 275 ppm, and more OTA current takes the supply
-margin that the curvature correction's fourth mirror leg needs (about 3 uA
-of the 3.8 uA left under the 20 uA row).
+and 42 kOhm, gave 66 to 75° but 239 and 275 ppm. More OTA current also
+takes the supply margin that the curvature correction's fourth mirror leg
+needs (about 3 uA of the 3.8 uA left under the 20 uA row).
 
-The start-up cannot slew the larger capacitor in time: startup_bias rose
+The start-up cannot slew the larger capacitor in time. startup_bias rose
 from 18.6 us at fs_cold to 24.6 us at 16.2 pF, 27.0 us at 22.5 pF with the
 tail boost doubled, and 29.1 us at 20 pF, against 20 us. While the core is
 kicked, nbias sits 60 mV under its level at fs_cold, so the second-stage
