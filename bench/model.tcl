@@ -289,6 +289,15 @@ proc card {name parameters} {
     return $text
 }
 
+# a code's bits as VDD or ground, for the model's pins and the register's data inputs
+proc code_nodes {code} {
+    set nodes {}
+    foreach bit {2 1 0} {
+        lappend nodes [expr {$code >> $bit & 1 ? "vdd" : "0"}]
+    }
+    return [join $nodes]
+}
+
 # trim inputs, idle at the reset code, or writing another code 8 us after the power-on reset
 # The write is one CLK pulse with the lock low, as the trim benches write, and the write and data
 # inputs are tied through 1 kOhm to VDD or ground, so they follow the supply's ramp.
@@ -301,8 +310,8 @@ proc trim_lines {release code} {
         "rreset reset_source reset_n 1k" \
         "xpulse clock_source 0 write_pulse at=[format %.6g [expr {$release + 8e-6}]]" "rclock clock_source clk 1k" \
         "rwrite write vdd 1k" "rlock lock 0 1k"]
-    foreach bit {2 1 0} {
-        lappend lines "rdata$bit data$bit [expr {$code >> $bit & 1 ? "vdd" : "0"}] 1k"
+    foreach bit {2 1 0} node [code_nodes $code] {
+        lappend lines "rdata$bit data$bit $node 1k"
     }
     return $lines
 }
@@ -320,15 +329,6 @@ proc circuit_lines {source range_source release {code 4}} {
         "xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1" \
         "vcomparator comparator_supply 0 $::supply" \
         "xcomparator vref comparator_supply 0 comparator_input"]
-}
-
-# the model's code pins tied to VDD or ground
-proc code_nodes {code} {
-    set nodes {}
-    foreach bit {2 1 0} {
-        lappend nodes [expr {$code >> $bit & 1 ? "vdd" : "0"}]
-    }
-    return [join $nodes]
 }
 
 # model with the same load, from the same sources
