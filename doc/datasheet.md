@@ -269,7 +269,7 @@ one inverter of the selector.
 |---|---|---|
 | CLK period | 20 ns or more | flow SDC |
 | TRIM_WRITE, TRIM_DATA, TRIM_LOCK stable before the CLK rising edge | 10 ns | flow SDC input budget |
-| TRIM_WRITE, TRIM_DATA, TRIM_LOCK held after the CLK rising edge | 0 ns | flow SDC input budget |
+| TRIM_WRITE, TRIM_DATA, TRIM_LOCK held after the CLK rising edge | 0.8 ns | flow SDC input budget, counted from CLK's arrival at the flops |
 | RESET_N released before the CLK rising edge of a write | 15 ns | flow SDC input budget |
 | Worst setup slack, slow and fast corners, 5 % derate | 3.226 ns | flow row, routed |
 | Worst hold slack, slow and fast corners, 5 % derate | 0.188 ns | flow row, routed |
@@ -279,7 +279,11 @@ one inverter of the selector.
 The flow times the register at ss, 1.60 V, -40 °C and at ff, 1.95 V, -40 °C,
 the slowest and fastest Liberty views of the kit near the supply range, with
 the reset's recovery and removal and the clock gate's checks among the
-setup and hold figures.
+setup and hold figures. The input budgets count from CLK's arrival at the
+flops, not from the CLK pin. The flow's timing run puts that arrival 0.774 ns
+after the CLK edge at the slow corner and 0.239 ns at the fast corner. The hold
+at the pins is the slow arrival rounded up. The times before the edge are the
+budgets' own, which leaves the arrival as margin at the pins.
 
 A free-running CLK at 50 MHz between writes raises the supply current from
 16.24 to 16.64 µA at tt (clock_idd row, limit 20 µA). It moves VREF by at most
