@@ -280,10 +280,11 @@ The flow times the register at ss, 1.60 V, -40 °C and at ff, 1.95 V, -40 °C,
 the slowest and fastest Liberty views of the kit near the supply range, with
 the reset's recovery and removal and the clock gate's checks among the
 setup and hold figures. The input budgets count from CLK's arrival at the
-flops, not from the CLK pin. The flow's timing run puts that arrival 0.774 ns
-after the CLK edge at the slow corner and 0.239 ns at the fast corner. The hold
-at the pins is the slow arrival rounded up. The times before the edge are the
-budgets' own, which leaves the arrival as margin at the pins.
+flops, not from the CLK pin. The flow's timing run of the routed register, in
+the clean-clone run of d41ed42, puts that arrival 0.774 ns after the CLK edge
+at the slow corner and 0.239 ns at the fast corner. The hold at the pins is
+the slow arrival rounded up. The times before the edge are the budgets' own,
+which leaves the arrival as margin at the pins.
 
 A free-running CLK at 50 MHz between writes raises the supply current from
 16.24 to 16.64 µA at tt (clock_idd row, limit 20 µA). It moves VREF by at most
